@@ -1,0 +1,25 @@
+PYTHON ?= python3
+KITS = sky130
+CONFIGS = dice8x8_sky130 dice8x8_sg13g2
+DEFAULT_KIT = sky130
+
+.PHONY: all build test unit signoff signoff-all clean
+
+all: build signoff
+
+build:
+	for kit in $(KITS); do $(PYTHON) -m isobit build --kit $$kit || exit 1; done
+
+signoff: build
+	signoff run signoff/dice8x8_$(DEFAULT_KIT).toml
+
+unit: build
+	$(PYTHON) -m pytest -q tests
+
+signoff-all: build
+	scripts/signoff_all $(CONFIGS)
+
+test: unit signoff-all
+
+clean:
+	rm -rf build

@@ -1,0 +1,245 @@
+Benches
+=======
+
+Each bench is a plain ngspice deck under ``benches/``. signoff runs it on the extracted netlists at
+every corner of the specification, and ``isobit sim`` runs it on the schematic netlists. A deck
+prints its figures as ``name = value``. A deck that cannot measure a figure must fail, and never
+prints a zero in its place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cell
+     - Rows
+     - State
+   * - write_margin
+     - ``dice_cell``
+     - write_margin, mc_write_margin
+     - built on sky130
+   * - pattern
+     - ``dice8x8``
+     - pattern, read_time
+     - not built yet
+   * - strike
+     - ``dice_col``
+     - strike
+     - not built yet
+   * - strike_write
+     - ``dice_col``
+     - strike_write
+     - not built yet
+   * - strike_read
+     - ``dice_col``
+     - strike_read
+     - not built yet
+
+To run a bench at one corner while you work, use one of these:
+
+.. code-block:: sh
+
+   signoff sim signoff/dice8x8_sky130.toml write_margin --corner tt
+   isobit sim write_margin --kit sky130 --corner tt
+
+The first runs on the extracted cell and the second on the schematic. signoff sets the supply of
+each corner through the deck's parameter ``vdd``.
+
+write_margin
+------------
+
+The bench measures how far the bitlines must fall to write ``dice_cell``. The word line is held at
+the supply for the whole run, and the cell starts at zero, set by ``.ic`` on its four storage
+nodes.
+
+First a one is written. BL and BL1 stay at the supply while BL\_ and BL1\_ ramp together from the
+supply to ground in 200 ns. The bench records the level of BL\_ at which X0\_ falls through half the
+supply. BL\_ and BL1\_ then return to the supply, and at 220 ns BL and BL1 ramp down in the same way
+to write the zero back, with the level of BL taken where X0 falls through half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``write_one``
+     - BL\_ level at which the cell takes a one
+   * - ``write_zero``
+     - BL level at which the cell takes a zero
+   * - ``margin_v``
+     - the smaller of the two, which the rows judge
+
+The ramp must be slow enough for the cell to follow it. To check this,
+``tests/test_write_margin.py`` repeats the write as a DC sweep of the falling bitline pair at tt,
+and the two results must agree within 10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Limit on sky130
+     - Limit on sg13g2
+   * - write_margin
+     - every corner
+     - at least 0.27 V
+     - at least 0.18 V
+   * - mc_write_margin
+     - 40 mismatch samples with fixed seeds, every sample judged
+     - at least 0.27 V
+     - at least 0.18 V
+
+On sg13g2 both rows stand in ``signoff/pending`` until the sg13g2 cells are built.
+
+The column cycle
+----------------
+
+The benches on ``dice_col`` and ``dice8x8`` use a 5 ns cycle. The control edges are driven by the
+bench, and one timing serves every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time in the cycle (ns)
+     - Read
+     - Write
+   * - 0 to 3.2
+     - PRE_N low, bitlines precharged
+     - PRE_N low, GCLK high while D settles
+   * - 2.8
+     -
+     - GCLK low, the write latches hold
+   * - 3.2
+     - PRE_N high
+     - PRE_N high, WE high
+   * - 3.3 to 4.0
+     - RS high, bitlines split
+     - RS high, bitlines driven
+   * - 3.8 to 4.3
+     - SAE high
+     -
+   * - 3.9 to 4.2
+     - SP high, then Q held
+     -
+   * - 4.2
+     -
+     - WE low
+
+pattern
+-------
+
+Not built yet.
+
+The bench writes and reads every cell of ``dice8x8`` in both values with its neighbours opposite.
+It writes a checkerboard row by row and reads it back row by row, then does the same with the
+inverse, 32 cycles in all. This is the form that runs at every corner in CI. The datasheet run adds
+all zeros and all ones outside CI.
+
+A checkerboard holds only two words, so a row select that reaches the wrong word line, or two
+joined word lines, can still read back right. The bench therefore has a second pass, in which it
+writes all eight rows and then reads all eight rows. Row r holds ones in D[0] to D[r] and zeros
+above, so every row and every column holds a different number of ones. This pass runs at least once
+at tt on the schematic array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``errors``
+     - bits read wrong
+   * - ``read_ns``
+     - slowest read, from RS rising through half the supply to Q crossing half the supply
+
+strike
+------
+
+Not built yet.
+
+The bench strikes one storage node of a cell in ``dice_col`` while that cell is read. The strike
+current is a fixed PWL shape scaled so that its integral equals the charge. It pulls the struck
+node toward the other rail, down for a node at one (a hit on an NMOS drain) and up for a node at
+zero (a hit on a PMOS drain). At the base strike time of 3.4 ns the pulse peaks 10 ps later and
+has ended by 3.6 ns. A unit test checks the sign and the integral of the written PWL for both
+polarities.
+
+The charge is twice the critical charge of ``ref6t`` for the same polarity. That critical charge is
+measured in hold (word line low) with the same current shape, by a bisection of 14 steps on the
+extracted ``ref6t`` over a 0.5 ns window from the settled state, once for each polarity and corner.
+
+Each case starts from the held state, set with ``.ic`` on the labelled storage nodes and solved at
+the operating point (no ``uic``). It reads the cell once, then reads it again with the strike on one
+node. The cases are the four nodes, with the cell holding zero and one, and with the first read
+returning the same data and the opposite data. The case of section 3 of "SEU-hardened SRAM design
+based on the DICE cell" (X0\_ struck while the cell holds a zero) is one of them.
+
+The strike time is swept on the clean extracted column from RS rising to SP falling, at every
+corner. For each node and polarity, the worst time found (the one that leaves the smallest split at
+SAE in the right sense) is added to the bench beside 3.4 ns, whether or not a tied column differs at
+that time. Times that the strike study finds to separate a tied column from a clean one are added
+as well.
+
+A case fails in any of these events:
+
+* the cell holds the wrong value after the cycle (an upset)
+* Q of the struck read is wrong at any time from SP rising to the next precharge, including a Q held
+  from a read of different data (a read error)
+* the split of either bitline pair at SAE rising, in the right sense, is below four standard
+  deviations of the sense amplifier offset (a read error)
+
+The offset is measured over mismatch samples on the extracted column at each corner. The cases
+themselves run with matched devices, on which even a small split reads right, so this bound stands
+in for the offset of a real amplifier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``errors``
+     - failed cases
+   * - ``upsets``
+     - cases that left the cell flipped
+   * - ``read_errors``
+     - cases that failed on Q or on the split at SAE
+   * - ``qcrit_6t_n_fc``, ``qcrit_6t_p_fc``
+     - hold critical charge of ``ref6t`` for each polarity
+   * - ``charge_n_fc``, ``charge_p_fc``
+     - charges used
+   * - ``dice_qcrit_fc``
+     - charge at which the DICE cell itself first upsets during an access, printed for study
+
+The same figure for the conventional DICE cell with shared bitlines is swept outside CI, and the
+two give the comparison of Fig. 9 of "SEU-hardened SRAM design based on the DICE cell".
+
+strike_write
+------------
+
+Not built yet.
+
+The write latches close when GCLK falls at 2.8 ns, and one latch copy is struck at 3.0 ns. The
+charge is twice the critical charge of the latch storage node. That critical charge is measured by
+bisection with GCLK low on the leaf cell ``wlatch``, which is signed off on its own, once for each
+polarity and corner. All copies are identical, so the figure serves every copy. It is compared once
+at tt with the same bisection inside the column.
+
+The bench checks that the struck latch still holds the flipped value when RS rises at 3.3 ns, and a
+case in which it does not fails. The cases are the eight latch copies, each with both data values,
+and every write stores the value opposite to the one held. Half of the cases add a wrong pull-down.
+The other half remove one of the two parallel pull-downs of a bitline, which its other copy must
+then still pull low in time. A case fails when the cell holds the wrong value after the word line
+closes and settles. ``errors`` counts the failed cases.
+
+strike_read
+-----------
+
+Not built yet.
+
+Each case reads a word, and one output latch node (Q0\_ or Q1\_) is struck after SP has fallen. The
+charge is twice that node's critical charge, measured by bisection on the leaf cell ``olatch``,
+which is signed off on its own, once for each polarity and corner. The bench checks that the latch
+did flip. The cases are the two latches, each with Q at zero and at one.
+
+A missing keeper lets Q drift only slowly, so the bench watches Q well past the next precharge.
+After the upset SP stays low, and the run goes on through a full write cycle and then at least
+10 us of idle time with long time steps. A case fails if Q crosses half the supply at any time.
+``errors`` counts the failed cases.

@@ -1,0 +1,225 @@
+Design review
+=============
+
+The plan of ``dice8x8`` went through a design review before any design work, made by reading and
+hand calculation. Each finding below changed the plan, and no requirement or limit was eased to
+meet it. The last column names the test or sign-off run that checks the fix. Where the part that
+carries that test is not built yet, the row says so. Until it is built, its specification rows stand
+in ``signoff/pending``, one row for each item. When you build such a part, name its test or run
+in the row.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 26 24 24
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - The leaf cells had no well or substrate taps.
+     - high
+     - signoff checks ``dice_cell`` and ``ref6t`` on their own. Without taps they fail the tap rules
+       of Magic's full sky130 deck and LU.b of the sg13g2 deck, and LVS finds a floating n-well.
+       Neither write_margin nor the strike charge could then be signed off.
+     - Each leaf cell draws its own n-well and substrate taps on a mirrored edge, which its
+       neighbours share.
+     - sky130: drc and lvs of ``dice_cell`` and ``ref6t`` in ``signoff run`` on
+       ``signoff/dice8x8_sky130.toml``, and ``tests/test_layout.py``. sg13g2: not built yet. The
+       sg13g2 cells of the next issue will carry drc and lvs on ``signoff/dice8x8_sg13g2.toml``.
+   * - 2
+     - Under a layout fault the benches could not reach the nets they strike and probe, and a patch
+       to the sources changed no built file.
+     - high
+     - signoff finds inner nets of a faulted layout only where the top cell labels them. A strike
+       deck that names an unlabelled node errors, and an error does not count as a catch. GDS is
+       built and never committed, so a patch has no effect without a rebuild.
+     - Every net that a bench drives or judges is labelled on metal in the ``dice_col`` top cell,
+       and starting states are set on those labelled nodes. Each patch changes the netlister and the
+       layout generator together, and each ``[[fault]]`` entry rebuilds with its ``build`` key. The
+       write_latch patch leaves the removed latch drawn.
+     - Not built yet. ``dice_col`` and the patches under ``tests/faults/`` will carry it, through
+       the faults check of ``signoff run`` and a unit test that every bench net of ``dice_col`` has
+       a label.
+   * - 3
+     - Tying BL to BL1 does not make the strike row fail at the specified charge.
+     - high
+     - Both sense amplifiers misread on the tied line (twice one bitline's capacitance) only when
+       the charge exceeds the read current times twice the development time. The hand calculation of
+       the review puts that at 50 fC or more, against 20 to 26 fC from twice the 6T critical charge.
+     - The plan no longer claims that Q catches the tie. A study on schematics adds every strike
+       case that separates a tied column from a clean one (see `Strike study`_). A second entry,
+       bl_tied_bl1_write, applies the same patch to strike_write. An entry that stays uncaught is
+       listed as a miss, with the sweep.
+     - Not built yet. The strike study on the schematic ``dice_col`` and the bl_tied_bl1 and
+       bl_tied_bl1_write entries will carry it.
+   * - 4
+     - strike_write struck a write latch while it was still transparent.
+     - high
+     - GCLK stayed high until 3.2 ns, so D rewrote the node struck at 3.0 ns through the open gate.
+       Either the write_latch fault would escape, or the sound column would fail the bench's own
+       check that the latch flipped.
+     - GCLK falls at 2.8 ns. The latch critical charge is measured with GCLK low, and the bench
+       checks at 3.3 ns that the struck latch still holds the flipped value.
+     - Not built yet. strike_write on ``dice_col`` at every corner will carry it, with its check
+       that the latch flipped, and with the critical charge measured on ``wlatch``.
+   * - 5
+     - The strike bench excused a Q held over from a read of other data.
+     - medium
+     - The previous read returned one, the cell holds zero and X0\_ is struck. SA0 misreads, SA1
+       reads zero, and the C-element keeps the old one. The locked row counts that wrong Q as a
+       failure.
+     - Both orders of previous data are cases, and a stale Q is an error. The sizer holds the split
+       at SAE above the strike's disturbance of the bitline plus the amplifier offset at ss_low_hot.
+     - Not built yet. The strike bench on ``dice_col`` at every corner and a sizer test of the read
+       bound will carry it.
+   * - 6
+     - SAE and SP shared both edges.
+     - medium
+     - At 3.8 ns the open output latches passed an unresolved amplifier output, and at 4.2 ns they
+       closed while the amplifier reset. Both copies could take the same wrong level, and the
+       C-element would then drive it onto Q.
+     - SAE is high from 3.8 to 4.3 ns and SP from 3.9 to 4.2 ns. Both margins are checked at every
+       corner and stated in the datasheet.
+     - Not built yet. The pattern bench on ``dice8x8`` at every corner and the timing table of the
+       datasheet will carry it.
+   * - 7
+     - The CI budget left out the bisections and fault re-runs, and assumed that decks run in
+       parallel.
+     - high
+     - By the review's count, the strike runs, the pattern runs and two fault re-runs came to about
+       97 minutes of serial ngspice for each kit, and signoff runs the decks of a configuration one
+       after another.
+     - One bisection for each struck node kind, polarity and corner, on a 0.5 ns window. The budget
+       is counted on 2 cores with both kits side by side, and measured minutes are recorded.
+     - The README records the sign-off minutes measured under ``taskset -c 0,1``. The strike,
+       pattern and fault budgets wait for their benches, which are not built yet.
+   * - 8
+     - The sg13g2 read-time stretch row cannot be met with SAE at 3.8 ns.
+     - medium
+     - SAE already comes 0.5 ns after RS, which is the whole sg13g2 limit, before the amplifier,
+       latch and C-element delays.
+     - The limit stands. SAE timing is a design choice, but it is never moved earlier at the cost of
+       a binding row. While the row is unmet it is printed with its analysis.
+     - Not built yet. ``pattern.read_ns`` in the sg13g2 sign-off table, from the pattern bench on
+       ``dice8x8``, will carry it.
+   * - 9
+     - The sg13g2 area stretch row lies below the kit's own cell density.
+     - medium
+     - By estimate, about 1,400 devices at the 1.7 um2 per device of the kit's own latch need about
+       2,400 um2, against a limit of 1,500 um2.
+     - The limit stands. The sg13g2 layout is drawn as densely as the rules allow, and the row is
+       printed as unmet with its analysis while it is.
+     - Not built yet. ``dice8x8.area_um2`` in the sg13g2 sign-off table will carry it.
+   * - 10
+     - A strike on a node at zero had the wrong polarity.
+     - medium
+     - Every strike current pulled its node down. A hit on a PMOS drain lifts a node at zero, so
+       half of the cases tested nothing physical.
+     - The current pulls the struck node toward the other rail, and the 6T critical charge is
+       measured for each polarity.
+     - Not built yet. A unit test of the sign and the integral of the written PWL, for both
+       polarities, will come with the strike bench.
+   * - 11
+     - One upset write latch could leave high a bitline that must be pulled low, and the other three
+       bitlines cannot write the cell.
+     - high
+     - Runs of the cell alone (8 fF bitlines, word line open from 3.3 to 4.0 ns, a one written into
+       a zero with BL\_ left high) failed at ss_low_hot on sky130 for every size tried, and at tt on
+       sg13g2. The opposite upset, an extra pull-down, wrote correctly at every corner on both kits.
+     - Each bitline has two latch copies, eight in all, each with its own pull-down stack in
+       parallel on the bitline. One upset can then only add a pull-down. write_latch now removes one
+       BL\_ copy.
+     - Not built yet. strike_write on ``dice_col`` at every corner on both kits, with its eight
+       latches and both data values, will carry it.
+   * - 12
+     - With two stacks on each bitline, a tie of BL to BL1 biases the write toward the right value,
+       so bl_tied_bl1_write is not expected to fail.
+     - high
+     - One upset BL copy pulls the tied line through one stack against the pull-ups of two cells,
+       while BL\_ and BL1\_ each have two stacks against one pull-up. The right pair ends lower, and
+       the cell stores the right value. The cell-alone runs had no driver and cannot show this.
+     - The entry is kept as an expected miss, and the cell-alone runs are no longer cited for it.
+       The strike study runs every strike_write case on a tied and a clean schematic column at every
+       corner on both kits.
+     - Not built yet. The strike study and the bl_tied_bl1_write entry will carry it.
+   * - 13
+     - With 16 strike_write cases, bisections inside the column and three fault re-runs, one kit's
+       run came to about 54 minutes against 35.
+     - high
+     - The review's estimate was 15 minutes of pattern, 14 of strike rows, 6 of mismatch samples and
+       other decks, and 19 of fault re-runs.
+     - The CI pattern is the checkerboard and its inverse (32 cycles). Latch critical charges are
+       measured on the leaf cells ``wlatch`` and ``olatch``. Cases start from ``.ic`` on labelled
+       nodes without ``uic``. Each fault re-run has its own budget line, and one strike_write case
+       and one pattern run are timed before their rows are fixed.
+     - As for finding 7. The README records the sign-off minutes measured under ``taskset -c 0,1``.
+       The strike, pattern and fault budgets wait for their benches, which are not built yet.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan found the four cases below. They come from reading the plan alone,
+and nothing was simulated for them. Each gives a rule that the plan now takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 34 22
+
+   * - No.
+     - Case
+     - Rule
+     - State
+   * - 1
+     - The strike bench uses one strike time. The pulse starts at 3.4 ns and is over by 3.6 ns,
+       which leaves 0.2 ns to recover before SAE rises at 3.8 ns. A strike on X0\_ at 3.65 ns, with
+       the cell at zero and the old Q at one, lasts until 3.85 ns. It stops BL\_ falling and leaves
+       SA0 a reduced split with no time to recover. If SA0 misreads, the C-element keeps the old
+       one, which is wrong. The study adds only times that separate a tied column from a clean one,
+       so a time at which both columns misread never enters the bench.
+     - The strike time is swept on the clean extracted column from RS rising to SP falling at every
+       corner. The worst time for each node and polarity is added to the bench whether or not a tied
+       column differs.
+     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
+       reason of the strike row in ``signoff/pending`` names this case.
+   * - 2
+     - No row reads with sense amplifier mismatch. pattern and strike run matched devices, so a
+       struck read at ss_low_hot that leaves a split of, for example, 15 mV passes, while a real
+       amplifier with an offset of tens of mV misreads. One wrong amplifier of the 16 leaves its
+       C-element holding old data. The sizer applies its read bound on schematics at one corner
+       only.
+     - A struck read also fails when the split at SAE in the right sense is below four standard
+       deviations of the sense amplifier offset. The offset is measured over mismatch samples on the
+       extracted column at each corner.
+     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
+       reason of the strike row in ``signoff/pending`` names this case.
+   * - 3
+     - A checkerboard holds only two words. An array in which RS[i] drives word line i mod 2, or in
+       which word lines 0 and 2 are joined, passes the pattern. LVS cannot catch this, because the
+       schematic and the layout come from one description.
+     - Besides the checkerboard and its inverse, the pattern bench writes every row and then reads
+       every row, with words that make every row and every column different (row r holds r+1 ones,
+       in D[0] to D[r]). This runs at least once at tt on the schematic array.
+     - Not built yet. The rule is in the pattern section of the bench guide (Benches), and the
+       reason of the pattern row in ``signoff/pending`` names this case.
+   * - 4
+     - strike_read watches Q only until the next precharge, at most 0.8 ns after SP falls. Without
+       its keeper, Q moves by about 0.2 mV in that time and is lost some microseconds later.
+     - After each latch upset SP stays low, and the run goes on through a full write cycle and then
+       at least 10 us of idle time with long time steps. The case fails if Q crosses half the supply
+       at any time.
+     - Not built yet. The rule is in the strike_read section of the bench guide (Benches), and
+       the reason of the strike_read row in ``signoff/pending`` names this case.
+
+Strike study
+------------
+
+The study sweeps strike cases on a tied and a clean schematic column to find those that separate
+the two, as findings 3 and 12 require. It has not been run yet, because ``dice_col`` is not built.
+This section will name the run that does it and record its sweep. If no case separates the
+columns, bl_tied_bl1 stays in both configurations and in ``signoff/pending`` as a listed miss.

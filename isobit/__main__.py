@@ -1,0 +1,5 @@
+import sys
+
+from isobit.cli import main
+
+sys.exit(main())

@@ -1,0 +1,6 @@
+# The pull-down width falls between two grid points
+
+[cell]
+P = { w = 0.42, l = 0.15 }
+N = { w = 0.843, l = 0.15 }
+A = { w = 0.42, l = 0.15 }

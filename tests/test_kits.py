@@ -1,0 +1,212 @@
+"""Kit module against the kit files"""
+
+import functools
+import re
+import subprocess
+import xml.etree.ElementTree as ElementTree
+
+import pytest
+
+from isobit import kits
+from isobit.kits import sky130
+
+TECH = "sky130A/libs.tech"
+LAYER_PROPERTIES = f"{TECH}/klayout/tech/sky130A.lyp"
+DECKS = {"magic": f"{TECH}/magic/sky130A.tech", "klayout": f"{TECH}/klayout/drc/sky130A_mr.drc",
+         "klayout_full": f"{TECH}/klayout/drc/sky130A.lydrc"}
+NUMBER = re.compile(r"(?<![\w.])\d+(?:\.\d+)?")
+SPECIAL = re.compile(r"SRAM|core|standard cell|SONOS|\bMV\b|varactor|resistor|diode", re.I)
+
+
+def kit_file(relative):
+    path = kits.pdk_root() / relative
+    assert path.is_file(), f"{path} is missing"
+    return path
+
+
+# Read the kit files once
+
+@functools.cache
+def layer_properties():
+    names = {}
+    tree = ElementTree.parse(kit_file(LAYER_PROPERTIES))
+    for entry in tree.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        match = re.fullmatch(r"\s*([\w.]+) - (\d+)/(\d+)\s*", name or "")
+        if not match:
+            continue
+        numbers = (int(match[2]), int(match[3]))
+        assert source and source.startswith(f"{numbers[0]}/{numbers[1]}@"), \
+            f"{match[1]}: name says {numbers}, source says {source}"
+        names.setdefault(match[1], set()).add(numbers)
+    assert names, f"no layer names read from {LAYER_PROPERTIES}"
+    return names
+
+
+@functools.cache
+def magic_rules():
+    text = kit_file(DECKS["magic"]).read_text()
+    section = re.search(r"^drc\s*$(.*?)^end\s*$", text, re.S | re.M)
+    assert section, "the Magic tech file has no drc section"
+    joined = re.sub(r"\\\s*\n", " ", section[1])
+    return [line.strip() for line in joined.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+
+
+@functools.cache
+def klayout_rules(deck):
+    lines = kit_file(DECKS[deck]).read_text().splitlines()
+    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("#")]
+
+
+def numbers(line, rule_id):
+    return [float(number) for number in NUMBER.findall(line.replace(rule_id, " "))]
+
+
+def statements(deck, rule_id):
+    if deck == "magic":
+        return [line for line in magic_rules() if f"({rule_id})" in line]
+    if deck in ("klayout", "klayout_full"):
+        return [line for line in klayout_rules(deck) if f'output("{rule_id}"' in line]
+    pytest.fail(f"unknown deck {deck!r}, expected magic or klayout")
+
+
+def plain(lines):
+    # Drop the variants for SRAM core, standard cell and special devices, so
+    # that a value taken from one of them does not pass for a plain transistor.
+    kept = [line for line in lines if not SPECIAL.search((re.findall(r'"([^"]*)"', line) or [""])[-1])]
+    return kept or lines
+
+
+def stated_value(deck, line, value):
+    if deck != "magic":
+        return value
+    # Convert to nm, or to nm2 for Magic's area rules
+    return value * (1e6 if line.split()[0] == "area" else 1e3)
+
+
+@functools.cache
+def library_sections():
+    sections, current = {}, None
+    for line in kit_file(f"{TECH}/combined/sky130.lib.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            current = words[1]
+            sections[current] = []
+        elif words and words[0].lower() == ".endl":
+            current = None
+        elif current and len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            sections[current].append(words[1].strip("\"'"))
+    assert sections, "no .lib sections read from sky130.lib.spice"
+    return sections
+
+
+@functools.cache
+def subcircuits(relative):
+    text = kit_file(f"{TECH}/combined/{relative}").read_text(errors="replace")
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+# Kit lookup
+
+def test_unknown_kit_names_the_known_kits():
+    print("checking that kit nokit is refused")
+    with pytest.raises(kits.KitError) as error:
+        kits.load("nokit")
+    for name in kits.NAMES:
+        assert name in str(error.value)
+
+
+def test_known_kit_loads():
+    print("checking that kit sky130 loads")
+    assert kits.load("sky130") is sky130
+
+
+# Layers
+
+def test_layer_tables_agree():
+    print("checking that LAYERS and LAYER_NAMES hold the same layers")
+    assert set(sky130.LAYERS) == set(sky130.LAYER_NAMES)
+
+
+@pytest.mark.parametrize("layer", sorted(sky130.LAYERS))
+def test_layer(layer):
+    numbers = sky130.LAYERS[layer]
+    name = sky130.LAYER_NAMES.get(layer)
+    print(f"checking layer {layer} = {name} {numbers[0]}/{numbers[1]} against the layer properties")
+    assert name in layer_properties(), f"{name} is not named in {LAYER_PROPERTIES}"
+    assert layer_properties()[name] == {tuple(numbers)}, \
+        f"{layer}: kit has {name} at {sorted(layer_properties()[name])}, the module says {numbers}"
+
+
+# Design rules
+
+@pytest.mark.parametrize("rule", sorted(sky130.RULES))
+def test_rule(rule):
+    value, deck, rule_id = sky130.RULES[rule]
+    print(f"checking rule {rule} = {value:g} um as {rule_id} of the {deck} deck")
+    lines = statements(deck, rule_id)
+    assert lines, f"{rule}: no rule {rule_id} in the {deck} deck"
+    for line in plain(lines):
+        wanted = stated_value(deck, line, value)
+        if any(abs(number - wanted) < 1e-6 * max(1.0, wanted) for number in numbers(line, rule_id)):
+            return
+    pytest.fail(f"{rule}: {value:g} um is not on any line of {rule_id} in the {deck} deck:\n" + "\n".join(lines))
+
+
+# Models
+
+def test_corner_sections():
+    for process, section in sky130.CORNERS.items():
+        for name in (section, section + sky130.MISMATCH_SUFFIX):
+            print(f"checking that corner {process} has section {name} in sky130.lib.spice")
+            assert name in library_sections(), f"no section {name} in sky130.lib.spice"
+
+
+@pytest.mark.parametrize("device", [sky130.NMOS, sky130.PMOS])
+def test_device_defined(device):
+    sections = {section + suffix for section in sky130.CORNERS.values() for suffix in ("", sky130.MISMATCH_SUFFIX)}
+    for section in sorted(sections):
+        print(f"checking that section {section} defines {device}")
+        files = library_sections().get(section)
+        assert files, f"no section {section} in sky130.lib.spice"
+        assert any(device.lower() in subcircuits(file) for file in files), \
+            f"no file loaded by section {section} defines {device}"
+
+
+def run_ngspice(folder, deck):
+    (folder / ".spiceinit").write_text("\n".join(sky130.spiceinit()) + "\n")
+    (folder / "run.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        pytest.fail("ngspice is not installed")
+    except subprocess.TimeoutExpired:
+        pytest.fail("ngspice timed out")
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, f"ngspice ended with {done.returncode}:\n{output}"
+    assert "error" not in output.lower(), f"ngspice reported an error:\n{output}"
+    return output
+
+
+def test_least_devices_simulate(tmp_path):
+    print(f"checking that ngspice accepts both devices at W={sky130.W_MIN:g} L={sky130.L_MIN:g} um")
+    assert sky130.spiceinit() == ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+    size = f"W={sky130.W_MIN:g} L={sky130.L_MIN:g}"
+    deck = "\n".join([
+        "* least devices",
+        *sky130.model_lines("tt"),
+        f"vdd supply 0 {sky130.VDD:g}",
+        f"xn supply supply 0 0 {sky130.NMOS} {size}",
+        f"xp 0 0 supply supply {sky130.PMOS} {size}",
+        ".control",
+        "op",
+        "print i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    output = run_ngspice(tmp_path, deck)
+    current = re.search(r"^i\(vdd\)\s*=\s*(\S+)", output, re.M)
+    assert current, f"no supply current printed:\n{output}"
+    print(f"supply current {float(current[1]):.3e} A")
+    assert float(current[1]) < 0

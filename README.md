@@ -1,0 +1,52 @@
+# isobit
+
+isobit sizes, netlists, lays out and characterises a single-event-upset hardened SRAM block built on the separated-bitline DICE cell. One Python description builds the block on SKY130 (1.8 V) and on SG13G2 (1.2 V), and every simulation is a batch ngspice run.
+
+## Setup and use
+
+You need the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2), ngspice, Magic, Netgen, KLayout with its Python module, and the machine's sign-off command `signoff`. The project cannot be signed off without `signoff`: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+```
+python3 -m pip install -e ".[test]"
+make            # build both kits and sign off the default kit (sky130)
+make test       # unit tests, then signoff run on both configurations
+```
+
+`make build` writes every netlist and GDS of both kits into `build/`. `python3 -m isobit sim write_margin --kit sky130 --corner tt` runs a bench on the schematic netlists.
+
+## Sign-off
+
+Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/dice8x8_sg13g2.toml`. Each includes the locked limits file of its name, copied from the project's shared lock by `scripts/copy_lock`, and lists the six cells of the block. A cell whose layout is not drawn yet has `layout = ""`, and the rows that wait for it stand in `signoff/pending`, one row for each item with its reason. `signoff lock` compares the copies with the lock.
+
+`make test` runs the unit tests and then `scripts/signoff_all`, which starts `signoff run` on both configurations side by side and fails when either ends in FAIL or ERROR. `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
+
+### Results
+
+| row | figure | worst | where | limit |
+|---|---|---|---|---|
+| write_margin (sky130) | write_margin.margin_v | 0.451 V | ss_low_hot | at least 0.27 V |
+| mc_write_margin (sky130) | write_margin.margin_v, 40 samples | 0.548 V | tt, sample 31 | at least 0.27 V |
+
+Both figures come from `signoff run signoff/dice8x8_sky130.toml` on the extracted `dice_cell`, in the run timed below. The sg13g2 cells are not built yet, so every sg13g2 row stands in `signoff/pending`.
+
+### Run times
+
+Measured with `taskset -c 0,1` on the sign-off runs of the first sky130 cells (`dice_cell` and `ref6t`, with the write_margin bench).
+
+| run | minutes |
+|---|---|
+| `make test` (build, unit tests, both sign-off runs side by side) | 0.54 |
+| `signoff run signoff/dice8x8_sky130.toml` alone | 0.34 |
+| `signoff run signoff/dice8x8_sg13g2.toml` alone | 0.01 |
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `isobit/` | the Python package: kits, design, netlist, layout, sim, cli |
+| `designs/KIT.toml` | device sizes of each kit |
+| `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `scripts/` | the lock copy and the side-by-side sign-off runs |
+| `doc/` | the project's design review and the bench guide |
+| `tests/` | unit tests, with project-written inputs in `tests/cases/` |
