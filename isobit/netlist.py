@@ -21,8 +21,9 @@ LATCH_PAIR = [("Q", "Q_", "BL"), ("Q_", "Q", "BL_")]
 CELLS = tuple(PORTS)
 
 
-def device(name, drain, gate, source, body, model, size):
-    return f"X{name} {drain} {gate} {source} {body} {model} W={size.w:g} L={size.l:g}"
+def device(kit, name, drain, gate, source, body, model, size):
+    unit = getattr(kit, "SIZE_SUFFIX", "")
+    return f"X{name} {drain} {gate} {source} {body} {model} W={size.w:g}{unit} L={size.l:g}{unit}"
 
 
 def dice_cell(design):
@@ -30,9 +31,9 @@ def dice_cell(design):
     lines = []
     for node, up, down, bitline in DICE_RING:
         tag = node.replace("_", "B")
-        lines.append(device(f"P{tag}", node, up, "VDD", "VDD", kit.PMOS, size["P"]))
-        lines.append(device(f"N{tag}", node, down, "VSS", "VSS", kit.NMOS, size["N"]))
-        lines.append(device(f"A{tag}", bitline, "WL", node, "VSS", kit.NMOS, size["A"]))
+        lines.append(device(kit, f"P{tag}", node, up, "VDD", "VDD", kit.PMOS, size["P"]))
+        lines.append(device(kit, f"N{tag}", node, down, "VSS", "VSS", kit.NMOS, size["N"]))
+        lines.append(device(kit, f"A{tag}", bitline, "WL", node, "VSS", kit.NMOS, size["A"]))
     return lines
 
 
@@ -41,9 +42,9 @@ def ref6t(design):
     lines = []
     for node, gate, bitline in LATCH_PAIR:
         tag = node.replace("_", "B")
-        lines.append(device(f"P{tag}", node, gate, "VDD", "VDD", kit.PMOS, size["P"]))
-        lines.append(device(f"N{tag}", node, gate, "VSS", "VSS", kit.NMOS, size["N"]))
-        lines.append(device(f"A{tag}", bitline, "WL", node, "VSS", kit.NMOS, size["A"]))
+        lines.append(device(kit, f"P{tag}", node, gate, "VDD", "VDD", kit.PMOS, size["P"]))
+        lines.append(device(kit, f"N{tag}", node, gate, "VSS", "VSS", kit.NMOS, size["N"]))
+        lines.append(device(kit, f"A{tag}", bitline, "WL", node, "VSS", kit.NMOS, size["A"]))
     return lines
 
 

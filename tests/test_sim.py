@@ -1,14 +1,17 @@
 """Batch ngspice runs"""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from isobit import design, netlist, sim
+from isobit import design, kits, netlist, sim
 
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "write_margin.sp"
+WRITE = ("write_one", "write_zero", "margin_v")
+OSDI = re.compile(r"^\s*osdi\s", re.IGNORECASE)
 
 
 @pytest.fixture(scope="module")
@@ -19,6 +22,16 @@ def chosen():
 @pytest.fixture(scope="module")
 def netlists(chosen, tmp_path_factory):
     return netlist.write(chosen, tmp_path_factory.mktemp("spice"))
+
+
+@pytest.fixture(scope="module")
+def sg13g2_design():
+    return design.load("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def sg13g2_netlists(sg13g2_design, tmp_path_factory):
+    return netlist.write(sg13g2_design, tmp_path_factory.mktemp("spice_sg13g2"))
 
 
 def job(chosen, netlists, folder, deck, **options):
@@ -70,6 +83,69 @@ def test_same_seed_agrees(chosen, netlists, tmp_path):
         print(f"seed {seed}: margin_v = {figures['margin_v']}")
     assert results[0] == results[1]
     assert results[0]["margin_v"] != results[2]["margin_v"]
+
+
+# Runs on sg13g2
+
+def spiceinit_lines(folder):
+    return (Path(folder) / ".spiceinit").read_text().splitlines()
+
+
+def kit_osdi_lines():
+    lines = [line for line in kits.load("sg13g2").spiceinit() if OSDI.match(line)]
+    assert lines, "the sg13g2 kit module gives no OSDI line"
+    return lines
+
+
+def test_sg13g2_run_loads_its_models(sg13g2_design, sg13g2_netlists, tmp_path):
+    folder = tmp_path / "run"
+    figures = sim.run(job(sg13g2_design, sg13g2_netlists, folder, BENCH, figures=WRITE))
+    print("sg13g2 at tt: " + ", ".join(f"{name} = {figures[name]:.4f}" for name in WRITE))
+    assert 0 < figures["margin_v"] < sg13g2_design.kit.VDD
+    lines = spiceinit_lines(folder)
+    print(f".spiceinit: {lines}")
+    assert [line for line in lines if OSDI.match(line)] == kit_osdi_lines()
+    assert [line for line in lines if "num_threads" in line] == ["set num_threads=1"]
+
+
+def test_kits_keep_their_own_spiceinit_in_one_pool(chosen, netlists, sg13g2_design, sg13g2_netlists, tmp_path):
+    # Alternate the kits so that each worker of the pool is likely to run both
+    plan = [("sky130", chosen, netlists), ("sg13g2", sg13g2_design, sg13g2_netlists)] * 2
+    jobs = [job(kit_design, kit_netlists, tmp_path / f"{index}_{name}", BENCH)
+            for index, (name, kit_design, kit_netlists) in enumerate(plan)]
+    results = sim.run_all(jobs, workers=2)
+    margins = {}
+    for (name, _, _), run_job, figures in zip(plan, jobs, results):
+        lines = spiceinit_lines(run_job.folder)
+        found = [line for line in lines if OSDI.match(line)]
+        print(f"{Path(run_job.folder).name}: margin_v = {figures['margin_v']:.4f}, {len(found)} OSDI lines")
+        margins.setdefault(name, set()).add(figures["margin_v"])
+        if name == "sky130":
+            assert not found and not any("ihp-sg13g2" in line for line in lines), lines
+        else:
+            assert found == kit_osdi_lines()
+    assert all(len(values) == 1 for values in margins.values()), margins
+
+
+@pytest.mark.parametrize("mismatch", [False, True], ids=["nominal", "mismatch"])
+def test_sg13g2_sections_expand_like_the_library(sg13g2_design, sg13g2_netlists, tmp_path, monkeypatch, mismatch):
+    options = {"figures": WRITE, "seed": 3, "mismatch": mismatch}
+    expanded = sim.run(job(sg13g2_design, sg13g2_netlists, tmp_path / "expanded", BENCH, **options))
+
+    # Keep the plain .lib line, so that ngspice reads IHP's library itself
+    monkeypatch.setattr(sim, "expand", lambda line, folder, depth=0: [line])
+    plain = sim.run(job(sg13g2_design, sg13g2_netlists, tmp_path / "plain", BENCH, **options))
+
+    # Check that the two decks differ only in how they load the models
+    library = sg13g2_design.kit.model_lines("tt", mismatch=mismatch)[0]
+    expanded_deck = (tmp_path / "expanded" / "run.sp").read_text().splitlines()
+    plain_deck = (tmp_path / "plain" / "run.sp").read_text().splitlines()
+    assert library in plain_deck and not any(line.lower().startswith(".lib") for line in expanded_deck)
+    assert any(line.startswith(".include /") and "sg13g2_moslv_mod" in line for line in expanded_deck)
+
+    for name in WRITE:
+        print(f"{name}: expanded {expanded[name]:.6f} V, plain .lib {plain[name]:.6f} V")
+    assert expanded == pytest.approx(plain, abs=1e-6)
 
 
 # Checks made before ngspice starts

@@ -11,15 +11,35 @@ BENCH = Path(__file__).resolve().parent.parent / "benches" / "write_margin.sp"
 FIGURES = ("write_one", "write_zero", "margin_v")
 AGREEMENT = 0.010
 
+# Mismatch seeds at tt: the first writes zero harder, the second writes one harder
+SEEDS = {"sky130": (1, 2), "sg13g2": (2, 1)}
 
-@pytest.fixture(scope="module")
-def chosen():
-    return design.load("sky130")
+
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def chosen(request):
+    return design.load(request.param)
 
 
 @pytest.fixture(scope="module")
 def netlists(chosen, tmp_path_factory):
-    return netlist.write(chosen, tmp_path_factory.mktemp("spice"))
+    return netlist.write(chosen, tmp_path_factory.mktemp(f"spice_{chosen.name}"))
+
+
+def closed_word_line(chosen, folder):
+    # Tie every access gate of the design's cell to VSS
+    lines, tied = [], 0
+    for line in netlist.dice_cell(chosen):
+        words = line.split()
+        if words[0].startswith("XA") and words[2] == "WL":
+            words[2] = "VSS"
+            tied += 1
+        lines.append(" ".join(words))
+    assert tied == 4, f"found {tied} access devices on WL in dice_cell, expected 4"
+    path = Path(folder) / "dice_cell_wl_low.spice"
+    path.write_text("\n".join([f"* dice_cell on {chosen.name} with every access gate on VSS",
+                               f".subckt dice_cell {' '.join(netlist.PORTS['dice_cell'])}", *lines,
+                               ".ends dice_cell", ""]))
+    return path
 
 
 def test_bench_agrees_with_dc_sweep(chosen, netlists, tmp_path):
@@ -27,19 +47,19 @@ def test_bench_agrees_with_dc_sweep(chosen, netlists, tmp_path):
             for name, deck in (("ramp", BENCH), ("sweep", CASES / "write_margin_dc.sp"))]
     ramp, sweep = sim.run_all(jobs, workers=2)
     for name in FIGURES:
-        print(f"{name}: ramp {ramp[name]:.4f} V, DC sweep {sweep[name]:.4f} V, "
+        print(f"{chosen.name} {name}: ramp {ramp[name]:.4f} V, DC sweep {sweep[name]:.4f} V, "
               f"difference {1000 * (ramp[name] - sweep[name]):+.1f} mV")
     assert abs(ramp["write_one"] - sweep["write_one"]) <= AGREEMENT
     assert abs(ramp["write_zero"] - sweep["write_zero"]) <= AGREEMENT
 
 
 def test_margin_is_the_lesser_write(chosen, netlists, tmp_path):
-    # Seed 1 writes zero harder at tt and seed 2 writes one harder
+    seeds = SEEDS[chosen.name]
     jobs = [sim.bench_job(chosen, BENCH, netlists, "tt", tmp_path / f"seed{seed}", seed=seed, mismatch=True,
-                          figures=FIGURES) for seed in (1, 2)]
+                          figures=FIGURES) for seed in seeds]
     results = sim.run_all(jobs, workers=2)
-    for seed, figures in zip((1, 2), results):
-        print(f"seed {seed}: " + ", ".join(f"{name} = {figures[name]:.4f}" for name in FIGURES))
+    for seed, figures in zip(seeds, results):
+        print(f"{chosen.name} seed {seed}: " + ", ".join(f"{name} = {figures[name]:.4f}" for name in FIGURES))
     first, second = results
     assert first["write_zero"] < first["write_one"] and second["write_one"] < second["write_zero"]
     for figures in results:
@@ -47,6 +67,20 @@ def test_margin_is_the_lesser_write(chosen, netlists, tmp_path):
 
 
 def test_closed_word_line_fails(chosen, tmp_path):
-    print("running the bench with every access gate on VSS")
+    # Keep the fixed sky130 case, and write the same case from the design for other kits
+    case = CASES / "dice_cell_wl_low.spice" if chosen.name == "sky130" else closed_word_line(chosen, tmp_path)
+    print(f"running the bench on {chosen.name} with every access gate on VSS ({case.name})")
     with pytest.raises(sim.SimError, match=r"measure\s+write_one"):
-        sim.run_bench(chosen, BENCH, [CASES / "dice_cell_wl_low.spice"], "tt", tmp_path / "run", figures=FIGURES)
+        sim.run_bench(chosen, BENCH, [case], "tt", tmp_path / "run", figures=FIGURES)
+
+
+def test_generated_closed_word_line_matches_the_fixed_case(tmp_path):
+    print("writing the closed word-line cell of sky130 from the design")
+    generated = closed_word_line(design.load("sky130"), tmp_path).read_text().splitlines()
+    fixed = (CASES / "dice_cell_wl_low.spice").read_text().splitlines()
+
+    # Compare the connections and models, leaving out the sizes that the sizer may change
+    def wiring(lines):
+        return [line.split()[:6] for line in lines[1:] if line.strip()]
+
+    assert wiring(generated) == wiring(fixed)

@@ -4,7 +4,7 @@ import importlib
 import os
 from pathlib import Path
 
-NAMES = ("sky130",)
+NAMES = ("sky130", "sg13g2")
 
 
 class KitError(ValueError):

@@ -1,0 +1,247 @@
+"""SG13G2 kit module against the kit files"""
+
+import functools
+import json
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ElementTree
+
+import pytest
+
+from isobit import kits
+from isobit.kits import sg13g2
+
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+MANUAL = "ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf"
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+CORNER_LIBRARY = f"{MODELS}/cornerMOSlv.lib"
+TOLERANCE = 1e-9
+
+
+def kit_file(relative):
+    path = kits.pdk_root() / relative
+    assert path.is_file(), f"{path} is missing"
+    return path
+
+
+# Read the kit files once
+
+@functools.cache
+def layer_properties():
+    names = {}
+    tree = ElementTree.parse(kit_file(LAYER_PROPERTIES))
+    for entry in tree.iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        if not name:
+            continue
+        match = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source or "")
+        assert match, f"{name}: source {source!r} is not LAYER/DATATYPE"
+        names.setdefault(name.strip(), set()).add((int(match[1]), int(match[2])))
+    assert names, f"no layer names read from {LAYER_PROPERTIES}"
+    return names
+
+
+@functools.cache
+def rule_table():
+    table = json.loads(kit_file(RULE_TABLE).read_text()).get("drc_rules")
+    assert table, f"no drc_rules in {RULE_TABLE}"
+    return table
+
+
+@functools.cache
+def manual_text():
+    path = kit_file(MANUAL)
+    program = shutil.which("pdftotext")
+    if program is None:
+        pytest.fail("pdftotext is not installed (Debian package poppler-utils)")
+    done = subprocess.run([program, "-layout", str(path), "-"], capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, f"pdftotext ended with {done.returncode}: {done.stderr}"
+    assert "Act.a" in done.stdout, f"no rule text read from {MANUAL}"
+    return done.stdout
+
+
+def manual_values(text, rule_id):
+    # Take the last word of each line that starts with the rule name, where the manual puts the value
+    values = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != rule_id:
+            continue
+        try:
+            values.append(float(words[-1]))
+        except ValueError:
+            raise ValueError(f"{rule_id}: the manual line ends in {words[-1]!r}, not a value:\n{line}") from None
+    return values
+
+
+@functools.cache
+def library_sections():
+    sections, current = {}, None
+    for line in kit_file(CORNER_LIBRARY).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            current = words[1]
+            sections[current] = []
+        elif words and words[0].lower() == ".endl":
+            assert current, f"{CORNER_LIBRARY}: {line.strip()} closes no section"
+            current = None
+        elif current and len(words) == 2 and words[0].lower() in (".include", ".inc"):
+            sections[current].append(words[1].strip("\"'"))
+    assert sections, f"no .LIB sections read from {CORNER_LIBRARY}"
+    assert current is None, f"{CORNER_LIBRARY}: section {current} is not closed"
+    return sections
+
+
+@functools.cache
+def subcircuits(relative):
+    text = kit_file(f"{MODELS}/{relative}").read_text(errors="replace")
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+# Kit lookup
+
+def test_known_kit_loads():
+    print("checking that kit sg13g2 loads")
+    assert kits.load("sg13g2") is sg13g2
+
+
+# Layers
+
+def test_layer_tables_agree():
+    print("checking that LAYERS and LAYER_NAMES hold the same layers")
+    assert set(sg13g2.LAYERS) == set(sg13g2.LAYER_NAMES)
+
+
+@pytest.mark.parametrize("layer", sorted(sg13g2.LAYERS))
+def test_layer(layer):
+    numbers = tuple(sg13g2.LAYERS[layer])
+    name = sg13g2.LAYER_NAMES.get(layer)
+    print(f"checking layer {layer} = {name} {numbers[0]}/{numbers[1]} against sg13g2.lyp")
+    assert name in layer_properties(), f"{name} is not named in {LAYER_PROPERTIES}"
+    assert layer_properties()[name] == {numbers}, \
+        f"{layer}: kit has {name} at {sorted(layer_properties()[name])}, the module says {numbers}"
+
+
+# Design rules
+
+@pytest.mark.parametrize("rule", sorted(sg13g2.RULES))
+def test_rule(rule):
+    value, source, rule_id = sg13g2.RULES[rule]
+    print(f"checking rule {rule} = {value:g} um as {rule_id} of the {source}")
+    if source == "table":
+        assert rule_id in rule_table(), f"{rule}: no rule {rule_id} in the drc_rules of {RULE_TABLE}"
+        stated = rule_table()[rule_id]
+        assert type(stated) in (int, float), f"{rule}: {rule_id} = {stated!r} in the table is no number"
+        assert abs(stated - value) < TOLERANCE, f"{rule}: the module says {value:g} um, the table {rule_id} = {stated:g}"
+    elif source == "manual":
+        try:
+            stated = manual_values(manual_text(), rule_id)
+        except ValueError as error:
+            pytest.fail(str(error))
+        assert stated, f"{rule}: no line of rule {rule_id} in the layout rules manual"
+        assert any(abs(number - value) < TOLERANCE for number in stated), \
+            f"{rule}: the module says {value:g} um, the manual {rule_id} gives {stated}"
+    else:
+        pytest.fail(f"{rule}: unknown source {source!r}, expected table or manual")
+
+
+# Manual reader
+
+MANUAL_LINES = """
+ Rule             Description                                                       Value
+ Mn.c             Min. Metal(n) enclosure of Via(n-1)                               0.005
+ Mn.c1            Min. Metal(n) endcap enclosure of Via(n-1) (Note 1)               0.05
+ Mn.e             Min. space of Metal(n) lines if, at least one line is wider than  0.24
+                  0.39 um and the parallel run is more than 1.0 um
+ Mn.x             Min. Metal(n) width of something                                  allowed
+     rule Mn.c can be applied.
+"""
+
+
+def test_manual_reader_takes_the_value_column():
+    print("reading Mn.c, Mn.c1 and Mn.e from a sample of the manual")
+    assert manual_values(MANUAL_LINES, "Mn.c") == [0.005]
+    assert manual_values(MANUAL_LINES, "Mn.c1") == [0.05]
+    assert manual_values(MANUAL_LINES, "Mn.e") == [0.24]
+    assert manual_values(MANUAL_LINES, "Mn.d") == []
+
+
+def test_manual_reader_refuses_a_line_without_value():
+    print("reading a rule line that ends in a word")
+    with pytest.raises(ValueError, match="Mn.x"):
+        manual_values(MANUAL_LINES, "Mn.x")
+
+
+# Models
+
+def test_corner_sections():
+    for process, section in sg13g2.CORNERS.items():
+        for mismatch, name in ((False, section), (True, section + sg13g2.MISMATCH_SUFFIX)):
+            print(f"checking that corner {process} has section {name} in cornerMOSlv.lib")
+            assert name in library_sections(), f"no section {name} in cornerMOSlv.lib"
+            assert f".lib {kit_file(CORNER_LIBRARY)} {name}" in sg13g2.model_lines(process, mismatch=mismatch)
+
+
+@pytest.mark.parametrize("device", [sg13g2.NMOS, sg13g2.PMOS])
+def test_device_defined(device):
+    sections = {section + suffix for section in sg13g2.CORNERS.values() for suffix in ("", sg13g2.MISMATCH_SUFFIX)}
+    for section in sorted(sections):
+        print(f"checking that section {section} defines {device}")
+        files = library_sections().get(section)
+        assert files, f"section {section} of cornerMOSlv.lib loads no file"
+        assert any(device.lower() in subcircuits(file) for file in files), \
+            f"no file loaded by section {section} defines {device}"
+
+
+def test_spiceinit_names_kit_files():
+    lines = sg13g2.spiceinit()
+    modules = [re.fullmatch(r"\s*osdi\s+'([^']+)'\s*", line) for line in lines if line.split()[:1] == ["osdi"]]
+    print(f"checking {len(modules)} OSDI modules and the model sourcepath of .spiceinit")
+    assert modules and all(modules), f"garbled OSDI line in {lines}"
+    for match in modules:
+        assert kits.pdk_root() in kit_file(match[1]).parents
+    assert any("sourcepath" in line and str(kit_file(CORNER_LIBRARY).parent) in line for line in lines), \
+        f"no sourcepath to {MODELS} in {lines}"
+
+
+def run_ngspice(folder, deck):
+    (folder / ".spiceinit").write_text("\n".join(sg13g2.spiceinit()) + "\n")
+    (folder / "run.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, HOME=str(folder)),
+                              capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        pytest.fail("ngspice is not installed")
+    except subprocess.TimeoutExpired:
+        pytest.fail("ngspice timed out")
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, f"ngspice ended with {done.returncode}:\n{output}"
+    assert "error" not in output.lower(), f"ngspice reported an error:\n{output}"
+    return output
+
+
+def test_least_devices_simulate(tmp_path):
+    unit = sg13g2.SIZE_SUFFIX
+    size = f"W={sg13g2.W_MIN:g}{unit} L={sg13g2.L_MIN:g}{unit}"
+    print(f"checking that ngspice accepts both devices at {size} at tt")
+    deck = "\n".join([
+        "* least devices",
+        *sg13g2.model_lines("tt"),
+        f"vdd supply 0 {sg13g2.VDD:g}",
+        f"xn supply supply 0 0 {sg13g2.NMOS} {size}",
+        f"xp 0 0 supply supply {sg13g2.PMOS} {size}",
+        ".control",
+        "op",
+        "print i(vdd)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    output = run_ngspice(tmp_path, deck)
+    current = re.search(r"^i\(vdd\)\s*=\s*(\S+)", output, re.M)
+    assert current, f"no supply current printed:\n{output}"
+    print(f"supply current {float(current[1]):.3e} A")
+    assert float(current[1]) < 0
