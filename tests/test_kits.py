@@ -2,13 +2,13 @@
 
 import functools
 import re
-import subprocess
 import xml.etree.ElementTree as ElementTree
 
 import pytest
 
 from isobit import kits
 from isobit.kits import sky130
+from kitfiles import kit_file, run_ngspice
 
 TECH = "sky130A/libs.tech"
 LAYER_PROPERTIES = f"{TECH}/klayout/tech/sky130A.lyp"
@@ -18,10 +18,6 @@ NUMBER = re.compile(r"(?<![\w.])\d+(?:\.\d+)?")
 SPECIAL = re.compile(r"SRAM|core|standard cell|SONOS|\bMV\b|varactor|resistor|diode", re.I)
 
 
-def kit_file(relative):
-    path = kits.pdk_root() / relative
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 # Read the kit files once
@@ -173,19 +169,6 @@ def test_device_defined(device):
             f"no file loaded by section {section} defines {device}"
 
 
-def run_ngspice(folder, deck):
-    (folder / ".spiceinit").write_text("\n".join(sky130.spiceinit()) + "\n")
-    (folder / "run.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        pytest.fail("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        pytest.fail("ngspice timed out")
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, f"ngspice ended with {done.returncode}:\n{output}"
-    assert "error" not in output.lower(), f"ngspice reported an error:\n{output}"
-    return output
 
 
 def test_least_devices_simulate(tmp_path):
@@ -205,7 +188,7 @@ def test_least_devices_simulate(tmp_path):
         ".end",
         "",
     ])
-    output = run_ngspice(tmp_path, deck)
+    output = run_ngspice(tmp_path, deck, sky130)
     current = re.search(r"^i\(vdd\)\s*=\s*(\S+)", output, re.M)
     assert current, f"no supply current printed:\n{output}"
     print(f"supply current {float(current[1]):.3e} A")

@@ -2,7 +2,6 @@
 
 import functools
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -12,6 +11,7 @@ import pytest
 
 from isobit import kits
 from isobit.kits import sg13g2
+from kitfiles import kit_file, run_ngspice
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
@@ -21,10 +21,6 @@ CORNER_LIBRARY = f"{MODELS}/cornerMOSlv.lib"
 TOLERANCE = 1e-9
 
 
-def kit_file(relative):
-    path = kits.pdk_root() / relative
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 # Read the kit files once
@@ -207,20 +203,6 @@ def test_spiceinit_names_kit_files():
         f"no sourcepath to {MODELS} in {lines}"
 
 
-def run_ngspice(folder, deck):
-    (folder / ".spiceinit").write_text("\n".join(sg13g2.spiceinit()) + "\n")
-    (folder / "run.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=dict(os.environ, HOME=str(folder)),
-                              capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        pytest.fail("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        pytest.fail("ngspice timed out")
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, f"ngspice ended with {done.returncode}:\n{output}"
-    assert "error" not in output.lower(), f"ngspice reported an error:\n{output}"
-    return output
 
 
 def test_least_devices_simulate(tmp_path):
@@ -240,7 +222,7 @@ def test_least_devices_simulate(tmp_path):
         ".end",
         "",
     ])
-    output = run_ngspice(tmp_path, deck)
+    output = run_ngspice(tmp_path, deck, sg13g2)
     current = re.search(r"^i\(vdd\)\s*=\s*(\S+)", output, re.M)
     assert current, f"no supply current printed:\n{output}"
     print(f"supply current {float(current[1]):.3e} A")

@@ -1,12 +1,12 @@
 """Cell netlists"""
 
 import re
-import subprocess
 
 import pytest
 
 from isobit import design, netlist
 from isobit.kits import sky130
+from kitfiles import run_ngspice
 
 PORTS = {
     "dice_cell": ["BL", "BL_", "BL1", "BL1_", "WL", "VDD", "VSS"],
@@ -163,17 +163,7 @@ def test_dice_cell_simulates(written, tmp_path):
         ".end",
         "",
     ])
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (tmp_path / "run.sp").write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        pytest.fail("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        pytest.fail("ngspice timed out")
-    output = done.stdout + done.stderr
-    assert done.returncode == 0, f"ngspice ended with {done.returncode}:\n{output}"
-    assert "error" not in output.lower(), f"ngspice reported an error:\n{output}"
+    output = run_ngspice(tmp_path, deck, sky130)
     for name in ["i(vdd)", *nodes]:
         value = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", output, re.M)
         assert value, f"{name} not printed:\n{output}"
