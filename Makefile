@@ -1,5 +1,5 @@
 PYTHON ?= python3
-KITS = sky130
+KITS = sky130 sg13g2
 CONFIGS = dice8x8_sky130 dice8x8_sg13g2
 DEFAULT_KIT = sky130
 

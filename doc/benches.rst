@@ -16,7 +16,7 @@ prints a zero in its place.
    * - write_margin
      - ``dice_cell``
      - write_margin, mc_write_margin
-     - built on sky130
+     - built on sky130 and sg13g2
    * - pattern
      - ``dice8x8``
      - pattern, read_time
@@ -87,8 +87,6 @@ and the two results must agree within 10 mV.
      - 40 mismatch samples with fixed seeds, every sample judged
      - at least 0.27 V
      - at least 0.18 V
-
-On sg13g2 both rows stand in ``signoff/pending`` until the sg13g2 cells are built.
 
 The column cycle
 ----------------

@@ -29,9 +29,9 @@ Findings
        Neither write_margin nor the strike charge could then be signed off.
      - Each leaf cell draws its own n-well and substrate taps on a mirrored edge, which its
        neighbours share.
-     - sky130: drc and lvs of ``dice_cell`` and ``ref6t`` in ``signoff run`` on
-       ``signoff/dice8x8_sky130.toml``, and ``tests/test_layout.py``. sg13g2: not built yet. The
-       sg13g2 cells of the next issue will carry drc and lvs on ``signoff/dice8x8_sg13g2.toml``.
+     - drc and lvs of ``dice_cell`` and ``ref6t`` in ``signoff run`` on
+       ``signoff/dice8x8_sky130.toml`` and ``signoff/dice8x8_sg13g2.toml``, and
+       ``tests/test_layout.py`` on both kits.
    * - 2
      - Under a layout fault the benches could not reach the nets they strike and probe, and a patch
        to the sources changed no built file.
@@ -160,6 +160,51 @@ Findings
        and one pattern run are timed before their rows are fixed.
      - As for finding 7. The README records the sign-off minutes measured under ``taskset -c 0,1``.
        The strike, pattern and fault budgets wait for their benches, which are not built yet.
+
+Findings of the sg13g2 sign-off runs
+------------------------------------
+
+Taking the two leaf cells to sg13g2 changed the plan in the places below. Each was found while the
+cells were brought through ``signoff run signoff/dice8x8_sg13g2.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Finding
+     - Change to the plan
+     - Test or run
+   * - 14
+     - sg13g2 has no local interconnect. With the node tracks on Metal2 and vertical bitlines on
+       Metal2 as well, the tracks would have to cross BL\_ and BL1 in the middle of the cell, and a
+       cell wired in Metal1 and Metal2 alone came out larger.
+     - The generator speaks of layer roles (contact cut, local layer, track layer, bitline layer)
+       that each kit module maps. On sky130 they are li, met1 and met2. On sg13g2 they are Metal1,
+       Metal2 and Metal3, so the bitlines run vertically on Metal3 there and not on the second
+       metal layer.
+     - drc, lvs and pex of both cells on both configurations, and the role and label checks of
+       ``tests/test_layout.py``.
+   * - 15
+     - The kit's Magic reader merges two Via1 or Via2 cuts that stand at exactly the least spacing
+       into one contact, which shorted WL to VSS in lvs while the KLayout deck passed the layout.
+       sky130's mcon reading behaves the same at 0.19 um.
+     - Vias on different nets are held one grid step further apart than the least spacing.
+     - lvs of both cells on both configurations, and a via spacing check in
+       ``tests/test_layout.py``.
+   * - 16
+     - Two rows of the sg13g2 cell mirrored about their shared edge merge their supply rails into
+       one wide Metal2 line, which then needs the wide-line spacing (Mn.e) to the word line. A lone
+       cell passes, so only a tile shows it.
+     - Every shape that merges across a mirrored edge is spaced by the rule of its merged width.
+     - The mirror checks of ``tests/test_layout.py``, and drc of a mirrored tile of each cell on
+       both kits.
+   * - 17
+     - The architecture holds that the OSDI lines of the sg13g2 start-up file break a sky130 run.
+       On ngspice 45 a sky130 write-margin run with those lines gave the same figure.
+     - No change. Each run still writes its own kit's start-up file into its own folder.
+     - ``tests/test_sim.py`` runs both kits side by side in one pool and checks each folder's
+       start-up file.
 
 Second review of the plan
 -------------------------

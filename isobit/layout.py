@@ -13,8 +13,9 @@ DBU = 0.001
 # A half holds an NMOS chain on contacts 0 to 4 and a PMOS chain on contacts 1
 # to 3, and each feature of its channel (node contacts n1, n3, p1, p3 and the
 # inner gates g1, g2) lists the levels that it reaches. Each level carries one
-# met1 track, joined by mcon to the features of its own net, and a gate of any
-# other net on that level is bridged in li to the node contact of its net.
+# track, joined by vias to the features of its own net, and a gate of any
+# other net on that level is bridged on the local layer to the node contact of
+# its net.
 DICE_HALVES = (
     {"nets": {"bitlines": ("BL", "BL_"), "n1": "X0", "p1": "X1", "n3": "X0_", "p3": "X1_", "g1": "X0_", "g2": "X1"},
      "levels": {"n1": [0], "p1": [1], "n3": [2], "p3": [3], "g1": [2], "g2": [1]}},
@@ -34,27 +35,56 @@ STORAGE = {"dice_cell": DICE_TRACKS, "ref6t": ("Q", "Q_")}
 GATES = ("g1", "g2")
 NODES = ((1, "n1", "p1"), (3, "n3", "p3"))
 
+# Side of each channel feature on which its via sits, away from its neighbours
+VIA_SIDES = {"n1": -1, "p1": -1, "n3": 1, "p3": 1, "g1": 1, "g2": -1}
+
+# Implanted regions of a cell, bottom to top
+REGIONS = ("ptap", "nmos", "pmos", "ntap")
+
 
 class LayoutError(ValueError):
     pass
 
 
 class Rules:
-    """The kit's rules in database units"""
+    """The kit's rules in database units, named through its layer roles"""
 
     def __init__(self, kit):
         self.kit = kit
         self.grid = self.units(kit.GRID)
+        self.prefixes = {role: prefix for role, (_, prefix) in kit.CELL_ROLES.items()}
 
     @staticmethod
     def units(value):
         return round(value / DBU)
 
-    def __call__(self, name):
-        return self.units(self.kit.rule(name))
+    def name(self, pattern):
+        return pattern.format(**self.prefixes)
 
-    def area(self, name):
-        return self.kit.rule(name) / DBU ** 2
+    def __call__(self, pattern):
+        return self.units(self.kit.rule(self.name(pattern)))
+
+    def area(self, pattern):
+        return self.kit.rule(self.name(pattern)) / DBU ** 2
+
+    def reach(self, metal, via, end=False):
+        """Distance from a via's centre to the edge of the metal over it"""
+        size = self(f"{{{via}}}_size")
+        reach = size - size // 2
+        name = self.name(f"{{{metal}}}_{{{via}}}_enclosure" + ("_end" if end else ""))
+
+        # A kit that lists no enclosure for a pair asks only that the metal covers the via
+        if name in self.kit.RULES:
+            reach += self.units(self.kit.rule(name))
+        return reach
+
+    def space(self, role, width):
+        """Space from a line of this width on the role's layer to any other, wider where the kit has a wide rule"""
+        plain = self(f"{{{role}}}_space")
+        threshold = self.name(f"{{{role}}}_wide_width")
+        if threshold in self.kit.RULES and width > self.units(self.kit.rule(threshold)):
+            return max(plain, self(f"{{{role}}}_wide_space"))
+        return plain
 
     def up(self, value):
         return -(-value // self.grid) * self.grid
@@ -64,6 +94,39 @@ class Rules:
 
     def half(self, value):
         return self.up(-(-value // 2))
+
+
+class Metrics:
+    """Widths and reaches that follow from the rules"""
+
+    def __init__(self, r):
+        self.cut = r("{cut}_size")
+        self.hop = r("{hop}_size")
+        self.end = r("{cut}_diff_enclosure_end")
+        self.least = self.cut + 2 * self.end
+
+        # Local strips over contacts, and bars that hold a via
+        self.strip = max(r("{local}_width"), 2 * r.reach("local", "cut"))
+        self.bar = max(self.strip, 2 * r.reach("local", "hop"))
+        self.cut_end = r.reach("local", "cut", end=True)
+        self.hop_end = r.reach("local", "hop", end=True)
+        self.over = r("{local}_{cut}_enclosure_end") - self.end
+        self.local_space = r("{local}_space")
+
+        # Tracks, rails and the pads under the bitline vias
+        self.track = max(r("{track}_width"), 2 * r.reach("track", "hop"))
+        self.track_end = r.reach("track", "hop", end=True)
+        self.track_space = r("{track}_space")
+        self.pad = max(self.track, 2 * r.reach("track", "step"))
+        self.pad_end = max(self.track_end, r.reach("track", "step", end=True))
+        self.bitline = max(r("{bitline}_width"), 2 * r.reach("bitline", "step"))
+
+        # Vertical reach of a gate contact's local pad from its level
+        self.gate_reach = max(self.cut_end, self.bar - self.bar // 2)
+
+        # Magic reads vias at exactly their least spacing as one contact area,
+        # so vias of different nets keep one grid step more than that
+        self.via_pitch = self.hop + r("{hop}_space") + r.grid
 
 
 class Canvas:
@@ -111,6 +174,8 @@ class Columns:
     contacts: tuple    # centres of contacts 0 to 4
     access: tuple      # left edges of the access gates
     inner: tuple       # centres of the inner gates
+    n_bands: tuple     # heights of the NMOS contact bands 0 to 4
+    p_band: int        # height of the PMOS contact bands
 
 
 @dataclass
@@ -118,136 +183,190 @@ class Rows:
     """y positions in a cell, from its bottom edge"""
     height: int
     ptap: tuple
-    wl: tuple          # word-line poly contacts
+    wl: int            # word-line contacts and rail
     nmos: int
     ntop: int
+    bitline: int       # bitline vias
     levels: tuple
     pmos: int
     ptop: int
     ntap: tuple
     nwell: int
-    supply: tuple      # top of the VSS contacts, bottom of the VDD contacts
+    supply: tuple      # top of the VSS contact band, bottom of the VDD contact band
+    implants: tuple    # edges between the implants of REGIONS
 
 
 def sizes(rules, design):
     return {kind: (rules.units(size.w), rules.units(size.l)) for kind, size in design.cell.items()}
 
 
-def li_width(r):
-    return max(r("li_width"), r("licon_size"), r("mcon_size"))
+def band(m, *widths):
+    """Height of diffusion that holds contacts beside gates of these widths"""
+    narrow = min(widths)
+    return narrow if narrow >= m.least else m.least
 
 
-def pad_reach(r):
-    licon = r("licon_size")
-    return licon - licon // 2 + r("li_licon_enclosure_end")
+def implant_keep(r, region, insets):
+    """Least distance from an implant edge to a region, given how far inside the region's edge each feature lies"""
+    _, keeps = r.kit.CELL_IMPLANTS[region]
+    return max(r(keeps[feature]) - inset for feature, inset in insets.items() if feature in keeps)
 
 
-def columns(r, size):
-    licon, li = r("licon_size"), li_width(r)
-    gap = r("licon_gate_space")
-    end = r("licon_diff_enclosure_end")
-    access = size["A"][1]
-    inner = max(size["N"][1], size["P"][1])
-    pad = max(licon + 2 * r("licon_poly_enclosure"), inner)
+def place_columns(r, m, size):
+    gap = r("{cut}_gate_space")
+    space = r("poly_diff_space")
+    (n_w, n_l), (a_w, access), (p_w, p_l) = size["N"], size["A"], size["P"]
+    inner = max(n_l, p_l)
+    n_bands = (band(m, a_w), band(m, a_w, n_w), band(m, n_w), band(m, a_w, n_w), band(m, a_w))
+    p_band = band(m, p_w)
+
+    # Step the diffusion up to a wider contact band clear of the narrower gate
+    def side(height, width):
+        return gap if height <= width else max(gap, space + m.end)
+
+    to_access = side(n_bands[0], a_w)
+    from_access = side(n_bands[1], a_w)
+    to_inner = max(side(n_bands[1], n_w), side(p_band, p_w))
+    between = max(side(n_bands[2], n_w), side(p_band, p_w))
+    pad = max(m.cut + 2 * r("{cut}_poly_enclosure"), inner)
     margin = r.half(r("diff_space"))
 
     # Place the left access gate between the bitline and node contacts
-    left = margin + max(end + licon + gap, r("diff_past_gate"))
-    c0 = left - gap - licon + licon // 2
-    c1 = left + access + gap + licon // 2
+    left = margin + max(m.end + m.cut + to_access, r("diff_past_gate"))
+    c0 = left - to_access - m.cut + m.cut // 2
+    c1 = left + access + from_access + m.cut // 2
 
-    # Keep each inner gate's contacts clear of the li over the node contacts
-    reach = r.up(max(licon - licon // 2 + gap + inner - inner // 2, li + r("li_space")))
-    pitch = r.up(max(pad + r("poly_space"), inner + 2 * gap + licon))
+    # Keep each inner gate's contacts clear of the local strips over the node contacts
+    reach = r.up(max(m.cut - m.cut // 2 + to_inner + inner - inner // 2, m.strip + m.local_space))
+    pitch = 2 * r.half(max(pad + r("poly_space"), inner + 2 * between + m.cut, m.strip + m.local_space))
     g1 = c1 + reach
     g2 = g1 + pitch
-    c2 = r.down((g1 + g2) // 2)
+    c2 = (g1 + g2) // 2
     c3 = g2 + reach
 
     # Mirror the left end onto the right end
-    right_access = c3 + licon - licon // 2 + gap
-    c4 = right_access + access + gap + licon // 2
-    diff_right = c4 + licon - licon // 2 + end
-    return Columns(diff_right + margin, (margin, diff_right), (c0, c1, c2, c3, c4), (left, right_access), (g1, g2))
+    right_access = c3 + m.cut - m.cut // 2 + from_access
+    c4 = right_access + access + to_access + m.cut // 2
+    diff_right = max(c4 + m.cut - m.cut // 2 + m.end, right_access + access + r("diff_past_gate"))
+    return Columns(diff_right + margin, (margin, diff_right), (c0, c1, c2, c3, c4), (left, right_access), (g1, g2),
+                   n_bands, p_band)
 
 
-def contact_centres(r, bottom, top):
-    licon = r("licon_size")
-    end = r("licon_diff_enclosure_end")
-    room = top - bottom - 2 * end
-    if room < licon:
+def contact_centres(r, m, bottom, top):
+    room = top - bottom - 2 * m.end
+    if room < m.cut:
         raise LayoutError(f"a {(top - bottom) * DBU:g} um wide diffusion has no room for a contact")
-    count = (room - licon) // (licon + r("licon_space")) + 1
-    used = count * licon + (count - 1) * r("licon_space")
-    first = bottom + end + r.down((room - used) // 2) + licon // 2
-    return [first + index * (licon + r("licon_space")) for index in range(count)]
+    pitch = m.cut + r("{cut}_space")
+    count = (room - m.cut) // pitch + 1
+    used = count * m.cut + (count - 1) * r("{cut}_space")
+    first = bottom + m.end + r.down((room - used) // 2) + m.cut // 2
+    return [first + index * pitch for index in range(count)]
 
 
-def rows(r, size, level_count):
-    licon, li = r("licon_size"), li_width(r)
-    end = r("licon_diff_enclosure_end")
-    mcon = r("mcon_size")
-    implant = r("implant_diff_enclosure")
-    track = mcon + 2 * r("m1_mcon_enclosure")
-    tap_height = licon + 2 * r("licon_diff_enclosure")
-    li_over = r("li_licon_enclosure_end") - end
+def place_rows(r, m, size, columns, level_count, tracked):
+    cut, bar = m.cut, m.bar
+    side = r("{cut}_diff_enclosure")
+    cpe = r("{cut}_poly_enclosure_end")
+    tap_height = cut + 2 * side
+    margin = r.half(r("diff_space"))
+    (n_w, _), (a_w, _), (p_w, _) = size["N"], size["A"], size["P"]
 
-    # Place the substrate tap under the VSS rail
-    ptap = (r.half(r("diff_space")), r.half(r("diff_space")) + tap_height)
-    vss_top = ptap[0] + tap_height // 2 + mcon - mcon // 2 + r("m1_mcon_enclosure")
+    # Keep diffusion contacts clear of the cover over poly contacts, where the kit has one
+    shield = [r("{cover}_diff_{cut}_space") + r("{cover}_{cut}_enclosure")] if "cover" in r.prefixes else []
 
-    # Place the word-line contacts below the NMOS chain
-    below = max(r("poly_licon_diff_space"), r("li_space") - li_over)
+    # Place the substrate tap under the VSS rail, which a row mirrored about the bottom edge doubles
+    rail = r.reach("track", "hop")
+    ptap = (margin, margin + tap_height)
+    ptap_mid = margin + tap_height // 2
+    vss_top = ptap_mid + rail
+
+    # Place the word-line contacts between the VSS rail and the NMOS chain
+    wl = r.up(max(
+        vss_top + r.space("track", 2 * vss_top) + m.track // 2,
+        ptap[1] + r("poly_{cut}_pdiff_space") + cut // 2,
+        ptap[1] + r("poly_tap_space") + cpe + cut // 2,
+        ptap_mid - bar // 2 + bar + m.local_space + bar // 2,
+        ptap_mid + m.via_pitch,
+        *(ptap[1] - side + extra + cut // 2 for extra in shield)))
+    wl_top = wl - cut // 2 + cut
+    ptap_edge = ptap[1] + implant_keep(r, "ptap", {"diff": 0, "cut": side})
     nmos = r.up(max(
-        ptap[1] + r("poly_licon_pdiff_space") + licon + below,
-        ptap[1] - r("licon_diff_enclosure") + r("npc_diff_licon_space") + r("npc_licon_enclosure") + licon + below,
-        vss_top + r("m1_space") + track // 2 + licon // 2 + below,
-        ptap[1] + 2 * implant))
-    wl = (nmos - below - licon, nmos - below)
-    ntop = nmos + max(size["N"][0], size["A"][0])
+        wl_top + r("poly_{cut}_diff_space"),
+        wl_top + cpe + r("poly_diff_space"),
+        wl - bar // 2 + bar + m.local_space + m.over,
+        ptap_edge + implant_keep(r, "nmos", {"diff": 0, "gate": 0, "cut": m.end})))
+    ntop = nmos + max(n_w, a_w, m.least)
+
+    # Stack the bitline vias on the middle bitline contact, clear of the word line
+    centres = contact_centres(r, m, nmos, nmos + columns.n_bands[0])
+    bitline = r.up(max(
+        centres[len(centres) // 2],
+        wl - m.track // 2 + m.track + m.track_space + m.pad // 2,
+        wl - bar // 2 + bar + m.local_space + m.hop_end))
 
     # Stack the channel levels between the chains
-    clear = max(r("poly_licon_diff_space") + licon // 2,
-                r("poly_diff_space") + licon // 2 + r("licon_poly_enclosure_end"),
-                r("npc_diff_licon_space") + r("npc_licon_enclosure") + licon // 2 - end)
-    step = r.up(max(pad_reach(r) + r("li_space") + li // 2, track + r("m1_space"), mcon + r("mcon_space"),
-                    li + r("li_space")))
-    levels = tuple(r.up(ntop + clear) + index * step for index in range(level_count))
+    clear = max(r("poly_{cut}_diff_space") + cut // 2, r("poly_diff_space") + cut // 2 + cpe,
+                *(extra + cut // 2 - m.end for extra in shield))
+    step = r.up(max(m.gate_reach + m.local_space + m.strip - m.strip // 2, bar + m.local_space,
+                    m.track + m.track_space, m.via_pitch))
 
     # Hold the supply contacts back from gate contacts on the outer levels
-    keep = pad_reach(r) + r("li_space") + r("li_licon_enclosure_end") - end
-    least = licon + 2 * end
-    pmos = r.up(max(levels[-1] + max(clear, r("poly_licon_pdiff_space") + licon // 2),
-                    ntop + r("nwell_ndiff_space") + r("nwell_pdiff_enclosure"),
-                    levels[-1] + keep + least - size["P"][0]))
-    ptop = pmos + size["P"][0]
-    supply = (min(ntop, levels[0] - keep), max(pmos, levels[-1] + keep))
-    if supply[0] - nmos < least:
-        raise LayoutError(f"NMOS of {size['N'][0] * DBU:g} um leaves no room for its VSS contact")
+    keep = max(m.gate_reach + m.local_space + m.over,
+               cut // 2 + cpe + r("{cut}_gate_space") - m.end)
+    first = r.up(max(ntop + clear, nmos + m.least + keep,
+                     *([bitline + m.pad - m.pad // 2 + m.track_space + m.track // 2, bitline + m.via_pitch]
+                       if tracked else [])))
+    levels = tuple(first + index * step for index in range(level_count))
+    supply_low = min(nmos + columns.n_bands[2], levels[0] - keep)
 
-    # Place the well tap under the VDD rail
-    ntap_bottom = r.up(max(ptop + r("diff_space"), ptop + r("poly_endcap") + r("poly_tap_space")))
+    # Place the PMOS chain over the channel and the n-well edge
+    pmos_edge = implant_keep(r, "pmos", {"diff": 0, "gate": 0, "cut": m.end})
+    pmos = r.up(max(levels[-1] + max(clear, r("poly_{cut}_pdiff_space") + cut // 2),
+                    ntop + r("nwell_ndiff_space") + r("nwell_pdiff_enclosure"),
+                    levels[-1] + keep + m.least - max(p_w, m.least),
+                    ntop + implant_keep(r, "nmos", {"diff": 0, "gate": ntop - nmos - max(n_w, a_w), "cut": m.end})
+                    + pmos_edge))
+    ptop = pmos + columns.p_band
+    supply_high = max(pmos, levels[-1] + keep)
+
+    # Place the well tap under the VDD rail, which runs to the top edge and doubles there in a mirrored row
+    gate_top = pmos + p_w
+    pmos_top_edge = ptop + implant_keep(r, "pmos", {"diff": 0, "gate": ptop - gate_top, "cut": m.end})
+    ntap_keep = implant_keep(r, "ntap", {"diff": 0, "cut": side})
+    top_margin = max(margin, r("nwell_ntap_enclosure"))
+    vdd_width = 2 * (tap_height - tap_height // 2 + top_margin + rail)
+    tracks_top = max(wl + m.track - m.track // 2, bitline + m.pad - m.pad // 2,
+                     *([levels[-1] + m.track - m.track // 2] if tracked else []))
+    ntap_bottom = r.up(max(ptop + r("diff_space"), gate_top + r("poly_endcap") + r("poly_tap_space"),
+                           pmos_top_edge + ntap_keep,
+                           tracks_top + r.space("track", vdd_width) + rail - tap_height // 2))
     ntap = (ntap_bottom, ntap_bottom + tap_height)
-    height = ntap[1] + r("nwell_ntap_enclosure")
-    return Rows(height, ptap, wl, nmos, ntop, levels, pmos, ptop, ntap, pmos - r("nwell_pdiff_enclosure"), supply)
+    height = ntap[1] + top_margin
+    implants = (ptap_edge, pmos - pmos_edge, ntap_bottom - ntap_keep)
+    return Rows(height, ptap, wl, nmos, ntop, bitline, levels, pmos, ptop, ntap, pmos - r("nwell_pdiff_enclosure"),
+                (supply_low, supply_high), implants)
 
 
 class Drawing:
     def __init__(self, design, name):
         self.kit = design.kit
-        if not getattr(self.kit, "LOCAL_INTERCONNECT", False):
-            raise LayoutError(f"kit {self.kit.NAME}: the leaf cells are drawn with local interconnect only")
+        for table in ("CELL_ROLES", "CELL_IMPLANTS"):
+            if not hasattr(self.kit, table):
+                raise LayoutError(f"kit {self.kit.NAME} has no {table} for the leaf cells")
         if name not in PLANS:
             raise LayoutError(f"no layout plan for cell {name!r}")
         self.r = Rules(self.kit)
+        self.m = Metrics(self.r)
+        self.roles = {role: layer for role, (layer, _) in self.kit.CELL_ROLES.items()}
         self.size = sizes(self.r, design)
         self.name = name
         self.halves, self.tracks = PLANS[name]
-        self.columns = columns(self.r, self.size)
-        self.rows = rows(self.r, self.size, len(self.tracks))
+        self.columns = place_columns(self.r, self.m, self.size)
+        self.rows = place_rows(self.r, self.m, self.size, self.columns, len(self.tracks), any(self.tracks))
         self.width = self.columns.width * len(self.halves)
         self.canvas = Canvas(self.kit, name)
-        self.mcons = {level: [] for level in range(len(self.tracks))}
+        self.vias = {level: [] for level in range(len(self.tracks))}
+        self.pads = []
 
     def draw(self):
         for index, half in enumerate(self.halves):
@@ -257,6 +376,7 @@ class Drawing:
             self.draw_gates(origin)
             self.draw_bitlines(origin, half["nets"]["bitlines"])
             self.draw_channel(origin, half)
+        self.fill_pads()
         self.draw_tracks()
         self.draw_taps()
         self.draw_bands()
@@ -264,151 +384,163 @@ class Drawing:
         self.canvas.merge()
         return self.canvas.layout
 
+    def box(self, role, *edges):
+        self.canvas.box(self.roles.get(role, role), *edges)
+
+    def square(self, role, x, y):
+        self.canvas.square(self.roles[role], x, y, self.r(f"{{{role}}}_size"))
+
     # Devices
 
+    def chain(self, origin, bottom, ends, gates, regions):
+        """Draw a chain of gates (left edge, length, width) and contact regions (band height) between them"""
+        space = self.r("poly_diff_space")
+        for left, length, width in gates:
+            self.box("diff", origin + left, bottom, origin + left + length, bottom + width)
+
+        # Step each region's diffusion down to a narrower gate at poly_diff_space from it
+        for index, height in enumerate(regions):
+            before = gates[index - 1] if index > 0 else None
+            after = gates[index] if index < len(gates) else None
+            for level in {height} | {gate[2] for gate in (before, after) if gate}:
+                left = ends[0] if before is None else before[0] + before[1] + (space if level > before[2] else 0)
+                right = ends[1] if after is None else after[0] - (space if level > after[2] else 0)
+                self.box("diff", origin + left, bottom, origin + right, bottom + level)
+
     def draw_nmos(self, origin):
-        r, c, row, canvas = self.r, self.columns, self.rows, self.canvas
-        nmos_w, access_w = self.size["N"][0], self.size["A"][0]
-        low = min(nmos_w, access_w)
-        left, right = origin + c.diff[0], origin + c.diff[1]
-        space = r("poly_diff_space")
+        m, c, row = self.m, self.columns, self.rows
+        (n_w, n_l), (a_w, a_l) = self.size["N"], self.size["A"]
+        gates = [(c.access[0], a_l, a_w), (self.gate_left(c.inner[0], n_l), n_l, n_w),
+                 (self.gate_left(c.inner[1], n_l), n_l, n_w), (c.access[1], a_l, a_w)]
+        self.chain(origin, row.nmos, c.diff, gates, c.n_bands)
 
-        # Step the chain's width inside the node contacts, clear of the narrower gates
-        canvas.box("diff", left, row.nmos, right, row.nmos + low)
-        if nmos_w > access_w:
-            canvas.box("diff", origin + c.access[0] + self.size["A"][1] + space, row.nmos,
-                       origin + c.access[1] - space, row.nmos + nmos_w)
-        if access_w > nmos_w:
-            inner = self.size["N"][1]
-            canvas.box("diff", left, row.nmos, self.gate_left(origin + c.inner[0], inner) - space, row.nmos + access_w)
-            canvas.box("diff", self.gate_left(origin + c.inner[1], inner) + inner + space, row.nmos,
-                       right, row.nmos + access_w)
-
-        # Contact each diffusion region
-        bands = (access_w, low, min(nmos_w, row.supply[0] - row.nmos), low, access_w)
+        # Contact each region, the VSS contacts below the channel's gate contacts
+        tops = list(c.n_bands)
+        tops[2] = min(tops[2], row.supply[0] - row.nmos)
         self.n_contacts = {}
-        for index, (x, width) in enumerate(zip(c.contacts, bands)):
-            self.n_contacts[index] = contact_centres(r, row.nmos, row.nmos + width)
+        for index, (x, top) in enumerate(zip(c.contacts, tops)):
+            self.n_contacts[index] = contact_centres(self.r, m, row.nmos, row.nmos + top)
             for y in self.n_contacts[index]:
-                canvas.square("licon", origin + x, y, r("licon_size"))
+                self.square("cut", origin + x, y)
 
         # Drop the VSS contact to the substrate tap
-        self.li_column(origin + c.contacts[2], row.ptap[0] + r("licon_diff_enclosure"),
-                       self.contact_top(self.n_contacts[2][-1]))
+        self.strip(origin + c.contacts[2], row.ptap[0] + self.r("{cut}_diff_enclosure"),
+                   self.contact_top(self.n_contacts[2][-1]))
 
     def draw_pmos(self, origin):
-        r, c, row, canvas = self.r, self.columns, self.rows, self.canvas
-        licon = r("licon_size")
-        end = r("licon_diff_enclosure_end")
-        inner = self.size["P"][1]
-        left = min(c.contacts[1] - licon // 2 - end, self.gate_left(c.inner[0], inner) - r("diff_past_gate"))
-        right = max(c.contacts[3] + licon - licon // 2 + end,
-                    self.gate_left(c.inner[1], inner) + inner + r("diff_past_gate"))
-        canvas.box("diff", origin + left, row.pmos, origin + right, row.ptop)
+        r, m, c, row = self.r, self.m, self.columns, self.rows
+        p_w, p_l = self.size["P"]
+        left = min(c.contacts[1] - m.cut // 2 - m.end, self.gate_left(c.inner[0], p_l) - r("diff_past_gate"))
+        right = max(c.contacts[3] + m.cut - m.cut // 2 + m.end,
+                    self.gate_left(c.inner[1], p_l) + p_l + r("diff_past_gate"))
+        gates = [(self.gate_left(x, p_l), p_l, p_w) for x in c.inner]
+        self.chain(origin, row.pmos, (left, right), gates, (c.p_band,) * 3)
 
         # Contact the node and supply regions
-        self.p_contacts = contact_centres(r, row.pmos, row.ptop)
-        supply = contact_centres(r, row.supply[1], row.ptop)
+        self.p_contacts = contact_centres(r, m, row.pmos, row.ptop)
+        supply = contact_centres(r, m, row.supply[1], row.ptop)
         for index in (1, 2, 3):
             for y in supply if index == 2 else self.p_contacts:
-                canvas.square("licon", origin + c.contacts[index], y, licon)
+                self.square("cut", origin + c.contacts[index], y)
 
         # Raise the VDD contact to the well tap
-        self.li_column(origin + c.contacts[2], self.contact_bottom(supply[0]),
-                       row.ntap[1] - r("licon_diff_enclosure"))
+        self.strip(origin + c.contacts[2], self.contact_bottom(supply[0]),
+                   row.ntap[1] - r("{cut}_diff_enclosure"))
 
     def gate_left(self, centre, length):
         return self.r.down(centre - length // 2)
 
     def draw_gates(self, origin):
-        r, c, row, canvas = self.r, self.columns, self.rows, self.canvas
+        r, c, row = self.r, self.columns, self.rows
         endcap = r("poly_endcap")
         space = r("poly_diff_space")
-        nmos_l, pmos_l = self.size["N"][1], self.size["P"][1]
-        wide = max(nmos_l, pmos_l)
+        n_l, (p_w, p_l) = self.size["N"][1], self.size["P"]
+        wide = max(n_l, p_l)
 
         # Run each inner gate from the NMOS chain through the channel to the PMOS chain
         for centre in c.inner:
             x = origin + centre
-            for length, bottom, top in ((nmos_l, row.nmos - endcap, row.ntop + space),
+            for length, bottom, top in ((n_l, row.nmos - endcap, row.ntop + space),
                                         (wide, row.ntop + space, row.pmos - space),
-                                        (pmos_l, row.pmos - space, row.ptop + endcap)):
-                canvas.box("poly", self.gate_left(x, length), bottom, self.gate_left(x, length) + length, top)
+                                        (p_l, row.pmos - space, row.pmos + p_w + endcap)):
+                self.box("poly", self.gate_left(x, length), bottom, self.gate_left(x, length) + length, top)
 
         # Take each access gate down to its word-line contact
-        access_w, access_l = self.size["A"]
-        licon = r("licon_size")
-        reach = licon - licon // 2 + r("li_licon_enclosure_end")
-        reach = max(reach, r.half(r.up(math.ceil(r.area("li_area") / licon))))
+        a_w, a_l = self.size["A"]
         for left in c.access:
-            x = r.down(origin + left + access_l // 2)
-            y = (row.wl[0] + row.wl[1]) // 2
-            canvas.box("poly", origin + left, row.wl[0] - r("licon_poly_enclosure_end"),
-                       origin + left + access_l, row.nmos + access_w + endcap)
-            self.poly_pad(x, y, origin + left, origin + left + access_l)
-            canvas.box("li", x - reach, row.wl[0], x + reach, row.wl[1])
-            canvas.square("mcon", x, y, r("mcon_size"))
+            x = r.down(origin + left + a_l // 2)
+            self.box("poly", origin + left, row.wl - self.m.cut // 2 - r("{cut}_poly_enclosure_end"),
+                     origin + left + a_l, row.nmos + a_w + endcap)
+            self.poly_pad(x, row.wl, origin + left, origin + left + a_l)
+            reach = max(self.m.cut_end, self.m.hop_end, r.half(r.up(math.ceil(r.area("{local}_area") / self.m.bar))))
+            self.box("local", x - reach, row.wl - self.m.bar // 2, x + reach, row.wl - self.m.bar // 2 + self.m.bar)
+            self.square("hop", x, row.wl)
 
     def poly_pad(self, x, y, line_left, line_right):
-        r = self.r
-        licon = r("licon_size")
-        side = r("licon_poly_enclosure")
-        end = r("licon_poly_enclosure_end")
-        left, bottom = x - licon // 2, y - licon // 2
-        self.canvas.box("poly", min(line_left, left - side), bottom - end, max(line_right, left + licon + side),
-                        bottom + licon + end)
-        self.canvas.square("licon", x, y, licon)
+        r, cut = self.r, self.m.cut
+        side = r("{cut}_poly_enclosure")
+        end = r("{cut}_poly_enclosure_end")
+        left, bottom = x - cut // 2, y - cut // 2
+        self.box("poly", min(line_left, left - side), bottom - end, max(line_right, left + cut + side),
+                 bottom + cut + end)
+        self.square("cut", x, y)
 
     def gate_contact(self, x, y):
-        r, li = self.r, li_width(self.r)
+        m = self.m
         line = max(self.size["N"][1], self.size["P"][1])
         self.poly_pad(x, y, self.gate_left(x, line), self.gate_left(x, line) + line)
-        reach = max(pad_reach(r), r.half(r.up(math.ceil(r.area("li_area") / li))))
-        self.canvas.box("li", x - li // 2, y - reach, x - li // 2 + li, y + reach)
+        self.box("local", x - m.strip // 2, y - m.cut_end, x - m.strip // 2 + m.strip, y + m.cut_end)
 
     # Wiring
 
-    def li_end(self):
-        return self.r("li_licon_enclosure_end")
-
     def contact_bottom(self, centre):
-        return centre - self.r("licon_size") // 2 - self.li_end()
+        return centre - self.m.cut // 2 - self.r("{local}_{cut}_enclosure_end")
 
     def contact_top(self, centre):
-        licon = self.r("licon_size")
-        return centre - licon // 2 + licon + self.li_end()
+        return centre - self.m.cut // 2 + self.m.cut + self.r("{local}_{cut}_enclosure_end")
 
-    def li_column(self, x, bottom, top):
-        li = li_width(self.r)
-        self.canvas.box("li", x - li // 2, bottom, x - li // 2 + li, top)
+    def strip(self, x, bottom, top, width=None):
+        width = width or self.m.strip
+        self.box("local", x - width // 2, bottom, x - width // 2 + width, top)
+
+    def via_bar(self, x, y, side):
+        """A via at a level beside a strip at x, held on the given side of the strip's far edge"""
+        m = self.m
+        edge = x - m.strip // 2 if side > 0 else x - m.strip // 2 + m.strip
+        via = edge + side * m.hop_end
+        self.box("local", min(edge, via + side * m.hop_end), y - m.bar // 2,
+                 max(edge, via + side * m.hop_end), y - m.bar // 2 + m.bar)
+        return via
 
     def level_top(self, level):
-        li = li_width(self.r)
-        return self.rows.levels[level] - li // 2 + li
+        return self.rows.levels[level] - self.m.bar // 2 + self.m.bar
 
     def level_bottom(self, level):
-        return self.rows.levels[level] - li_width(self.r) // 2
+        return self.rows.levels[level] - self.m.bar // 2
 
     def draw_bitlines(self, origin, nets):
-        r, c, row, canvas = self.r, self.columns, self.rows, self.canvas
-        mcon, via = r("mcon_size"), r("via_size")
-        side = max(mcon - mcon // 2 + r("m1_mcon_enclosure"), via - via // 2 + r("m1_via_enclosure"))
-        end = max(mcon - mcon // 2 + r("m1_mcon_enclosure_end"), via - via // 2 + r("m1_via_enclosure_end"),
-                  r.half(r.up(math.ceil(r.area("m1_area") / (2 * side)))))
-        m2_width = max(r("m2_width"), via + 2 * r("m2_via_enclosure"))
-        for index, net in zip((0, 4), nets):
+        r, m, c, row = self.r, self.m, self.columns, self.rows
+        pad_length = max(2 * m.pad_end, r.up(math.ceil(r.area("{track}_area") / m.pad)))
+        local_length = r.up(math.ceil(r.area("{local}_area") / m.bar))
+        for index, net, inward in ((0, nets[0], 1), (4, nets[1], -1)):
             x = origin + c.contacts[index]
             centres = self.n_contacts[index]
-            self.li_column(x, self.contact_bottom(centres[0]), self.contact_top(centres[-1]))
+            y = row.bitline
 
-            # Stack mcon and via on the middle contact
-            y = centres[len(centres) // 2]
-            canvas.square("mcon", x, y, mcon)
-            canvas.square("via1", x, y, via)
-            canvas.box("m1", x - side, y - end, x + side, y + end)
-            left = x - m2_width // 2
-            canvas.box("m2", left, 0, left + m2_width, row.height)
-            self.port("m2", net, left, 0, left + m2_width, row.height)
+            # Run the local strip from the contacts to the vias, long enough for its area
+            bottom = min(self.contact_bottom(centres[0]), y - m.hop_end)
+            top = max(self.contact_top(centres[-1]), y + m.hop_end, bottom + local_length)
+            self.strip(x, bottom, top, m.bar)
+
+            # Stack both vias and lay the pad between them towards the cell's inside
+            self.square("hop", x, y)
+            self.square("step", x, y)
+            near = x - inward * m.pad_end
+            far = near + inward * pad_length
+            self.box("track", min(near, far), y - m.pad // 2, max(near, far), y - m.pad // 2 + m.pad)
+            left = x - m.bitline // 2
+            self.box("bitline", left, 0, left + m.bitline, row.height)
+            self.port("bitline", net, left, 0, left + m.bitline, row.height)
 
     def draw_channel(self, origin, half):
         c, row = self.columns, self.rows
@@ -423,11 +555,11 @@ class Drawing:
             bottom = self.contact_bottom(self.n_contacts[column][0])
             top = self.contact_top(self.p_contacts[-1])
             if nets[n_key] == nets[p_key]:
-                self.li_column(x, bottom, top)
+                self.strip(x, bottom, top)
                 reach[n_key] = reach[p_key] = range(len(self.tracks))
                 continue
-            self.li_column(x, bottom, self.level_top(levels[n_key][0]))
-            self.li_column(x, self.level_bottom(levels[p_key][0]), top)
+            self.strip(x, bottom, self.level_top(levels[n_key][-1]))
+            self.strip(x, self.level_bottom(levels[p_key][0]), top)
             reach[n_key], reach[p_key] = levels[n_key], levels[p_key]
 
         # Contact the inner gates on their levels
@@ -438,10 +570,14 @@ class Drawing:
 
         # Join each level to its track, or bridge a gate to the node of its own net
         for level, track in enumerate(self.tracks):
+            y = row.levels[level]
             here = [key for key in places if level in reach[key]]
-            self.mcons[level] += [origin + places[key] for key in here if nets[key] == track]
             for key in here:
                 if nets[key] == track:
+                    via = self.via_bar(origin + places[key], y, VIA_SIDES[key])
+                    self.vias[level].append(via)
+                    if key in GATES:
+                        self.pads.append((key, level, via))
                     continue
                 kin = [other for other in here if other != key and nets[other] == nets[key]]
                 if not kin:
@@ -449,99 +585,122 @@ class Drawing:
                         raise LayoutError(f"{self.name}: {nets[key]} on level {level} joins nothing")
                     continue
                 if key in GATES:
-                    self.bridge(origin + places[kin[0]], origin + places[key], row.levels[level])
+                    self.bridge(origin + places[kin[0]], origin + places[key], y)
 
     def bridge(self, x_node, x_gate, y):
-        li = li_width(self.r)
-        self.canvas.box("li", min(x_node, x_gate) - li // 2, y - li // 2, max(x_node, x_gate) - li // 2 + li,
-                        y - li // 2 + li)
+        strip = self.m.strip
+        self.box("local", min(x_node, x_gate) - strip // 2, y - strip // 2, max(x_node, x_gate) - strip // 2 + strip,
+                 y - strip // 2 + strip)
+
+    def fill_pads(self):
+        """Lengthen the via bar of each gate contact that joins only its track until it has the least area"""
+        r, m = self.r, self.m
+        least = r.area("{local}_area")
+        local = db.Region(self.canvas.cell.shapes(self.canvas.layer(self.roles["local"]))).merged()
+        for key, level, via in self.pads:
+            side = VIA_SIDES[key]
+            y = self.rows.levels[level]
+            shape = local.interacting(db.Region(db.Box(via - 1, y - 1, via + 1, y + 1)))
+            missing = least - shape.area()
+            if missing <= 0:
+                continue
+            end = via + side * (m.hop_end + r.up(math.ceil(missing / m.bar)))
+            bar = db.Box(min(via, end), y - m.bar // 2, max(via, end), y - m.bar // 2 + m.bar)
+
+            # Refuse a bar that comes too close to any other local shape
+            others = local.not_interacting(shape)
+            if not db.Region(bar).separation_check(others, m.local_space).is_empty():
+                raise LayoutError(f"{self.name}: the contact of gate {key} on level {level} has no room for its area")
+            self.box("local", bar.left, bar.bottom, bar.right, bar.top)
 
     def draw_tracks(self):
-        r, row, canvas = self.r, self.rows, self.canvas
-        mcon = r("mcon_size")
-        side = mcon - mcon // 2 + r("m1_mcon_enclosure")
-        end = mcon - mcon // 2 + r("m1_mcon_enclosure_end")
+        r, m, row = self.r, self.m, self.rows
+        length = r.up(math.ceil(r.area("{track}_area") / m.track))
         for level, track in enumerate(self.tracks):
             if track is None:
                 continue
-            places = sorted(self.mcons[level])
+            places = sorted(self.vias[level])
             if len(places) < 2:
                 raise LayoutError(f"{self.name}: track {track} joins fewer than two contacts")
             y = row.levels[level]
             for x in places:
-                canvas.square("mcon", x, y, mcon)
-            canvas.box("m1", places[0] - end, y - side, places[-1] + end, y + side)
-            canvas.text("m1_label", track, (places[0] + places[-1]) // 2, y)
+                self.square("hop", x, y)
+            left, right = places[0] - m.track_end, places[-1] + m.track_end
+            short = max(length - (right - left), 0)
+            left, right = left - r.half(short), right + r.half(short)
+            self.box("track", left, y - m.track // 2, right, y - m.track // 2 + m.track)
+            self.label("track", track, (places[0] + places[-1]) // 2, y)
 
-        # Label the storage nodes on their li where no track names them
+        # Label the storage nodes on their local strips where no track names them
         named = {track for track in self.tracks if track}
-        y = (row.levels[0] + row.levels[-1]) // 2
+        y = r.down((row.levels[0] + row.levels[-1]) // 2)
         for column, n_key, _ in NODES:
             for index, half in enumerate(self.halves):
                 net = half["nets"][n_key]
                 if net not in named and net in STORAGE[self.name]:
-                    canvas.text("li_label", net, index * self.columns.width + self.columns.contacts[column], y)
+                    self.label("local", net, index * self.columns.width + self.columns.contacts[column], y)
                     named.add(net)
 
     # Taps, implants and wells
 
     def draw_taps(self):
-        r, row, canvas = self.r, self.rows, self.canvas
-        licon, li = r("licon_size"), li_width(r)
-        mcon = r("mcon_size")
-        rail = mcon - mcon // 2 + r("m1_mcon_enclosure")
-        pitch = max(licon + r("licon_space"), mcon + r("mcon_space"))
-        ends = r("licon_tap_enclosure_end")
-        inset = {"VSS": r.half(r("diff_space")), "VDD": max(r.half(r("diff_space")), r("nwell_ntap_enclosure"))}
+        r, m, row = self.r, self.m, self.rows
+        rail = r.reach("track", "hop")
+        pitch = max(m.cut + r("{cut}_space"), m.hop + r("{hop}_space"))
+        ends = r("{cut}_tap_enclosure_end")
+        margin = r.half(r("diff_space"))
+        inset = {"VSS": margin, "VDD": max(margin, r("nwell_ntap_enclosure"))}
         for net, (bottom, top) in (("VSS", row.ptap), ("VDD", row.ntap)):
             left, right = inset[net], self.width - inset[net]
-            canvas.box("tap", left, bottom, right, top)
+            self.box("tap", left, bottom, right, top)
 
             # Contact the tap along its length
-            count = (right - left - 2 * ends - licon) // pitch + 1
-            first = left + ends + r.down((right - left - 2 * ends - licon - (count - 1) * pitch) // 2) + licon // 2
+            count = (right - left - 2 * ends - m.cut) // pitch + 1
+            first = left + ends + r.down((right - left - 2 * ends - m.cut - (count - 1) * pitch) // 2) + m.cut // 2
             y = (bottom + top) // 2
             for index in range(count):
-                canvas.square("licon", first + index * pitch, y, licon)
-                canvas.square("mcon", first + index * pitch, y, mcon)
-            canvas.box("li", first - licon // 2 - self.li_end(), y - li // 2,
-                       first + (count - 1) * pitch - licon // 2 + licon + self.li_end(), y - li // 2 + li)
+                self.square("cut", first + index * pitch, y)
+                self.square("hop", first + index * pitch, y)
+            reach = max(m.cut_end, m.hop_end)
+            self.box("local", first - reach, y - m.bar // 2, first + (count - 1) * pitch + reach,
+                     y - m.bar // 2 + m.bar)
 
             # Run the rail along the cell's edge
             low, high = (0, y + rail) if net == "VSS" else (y - rail, row.height)
-            canvas.box("m1", 0, low, self.width, high)
-            self.port("m1", net, 0, low, self.width, high)
+            self.box("track", 0, low, self.width, high)
+            self.port("track", net, 0, low, self.width, high)
 
     def draw_bands(self):
         r, row, canvas = self.r, self.rows, self.canvas
-        implant = r("implant_diff_enclosure")
-        p_bottom = row.ptap[1] + implant
-        p_top = row.ntap[0] - implant
-        canvas.box("psdm", 0, 0, self.width, p_bottom)
-        canvas.box("nsdm", 0, p_bottom, self.width, row.pmos - implant)
-        canvas.box("psdm", 0, row.pmos - implant, self.width, p_top)
-        canvas.box("nsdm", 0, p_top, self.width, row.height)
+        edges = (0, *row.implants, row.height)
+        for index, region in enumerate(REGIONS):
+            layer = self.kit.CELL_IMPLANTS[region][0]
+            if layer:
+                canvas.box(layer, 0, edges[index], self.width, edges[index + 1])
         canvas.box("nwell", 0, row.nwell, self.width, row.height)
 
-        # Cover every poly contact with npc
-        licon = r("licon_size")
-        cover = r("npc_licon_enclosure")
-        canvas.box("npc", 0, row.wl[0] - cover, self.width, row.wl[1] + cover)
-        canvas.box("npc", 0, row.levels[0] - licon // 2 - cover, self.width,
-                   row.levels[-1] - licon // 2 + licon + cover)
+        # Cover every poly contact where the kit asks for it
+        if "cover" in self.roles:
+            cut = self.m.cut
+            cover = r("{cover}_{cut}_enclosure")
+            self.box("cover", 0, row.wl - cut // 2 - cover, self.width, row.wl - cut // 2 + cut + cover)
+            self.box("cover", 0, row.levels[0] - cut // 2 - cover, self.width,
+                     row.levels[-1] - cut // 2 + cut + cover)
 
-    # Ports
+    # Ports and labels
+
+    def label(self, role, net, x, y):
+        self.canvas.text(f"{self.roles[role]}_label", net, self.r.down(x), self.r.down(y))
 
     def port(self, role, net, left, bottom, right, top):
-        self.canvas.box(f"{role}_pin", left, bottom, right, top)
-        self.canvas.text(f"{role}_label", net, (left + right) // 2, (bottom + top) // 2)
+        self.canvas.box(f"{self.roles[role]}_pin", left, bottom, right, top)
+        self.label(role, net, (left + right) // 2, (bottom + top) // 2)
 
     def draw_word_line(self):
-        mcon = self.r("mcon_size")
-        side = mcon - mcon // 2 + self.r("m1_mcon_enclosure")
-        y = (self.rows.wl[0] + self.rows.wl[1]) // 2
-        self.canvas.box("m1", 0, y - side, self.width, y + side)
-        self.port("m1", "WL", 0, y - side, self.width, y + side)
+        m, row = self.m, self.rows
+        bottom = row.wl - m.track // 2
+        self.box("track", 0, bottom, self.width, bottom + m.track)
+        self.port("track", "WL", 0, bottom, self.width, bottom + m.track)
 
 
 def draw(design, name):

@@ -10,7 +10,6 @@ VDD = 1.2
 L_MIN = 0.13
 W_MIN = 0.15
 GRID = 0.005
-LOCAL_INTERCONNECT = False
 
 # Device sizes are written in metres with a micro suffix
 SIZE_SUFFIX = "u"
@@ -57,15 +56,22 @@ LAYERS = {
     "m2": (10, 0),
     "m2_label": (10, 25),
     "m2_pin": (10, 2),
+    "via2": (29, 0),
+    "m3": (30, 0),
+    "m3_label": (30, 25),
+    "m3_pin": (30, 2),
 }
 
 LAYER_NAMES = {
     "nwell": "NWell.drawing", "diff": "Activ.drawing", "psd": "pSD.drawing", "poly": "GatPoly.drawing",
     "contact": "Cont.drawing", "m1": "Metal1.drawing", "m1_label": "Metal1.text", "m1_pin": "Metal1.pin",
     "via1": "Via1.drawing", "m2": "Metal2.drawing", "m2_label": "Metal2.text", "m2_pin": "Metal2.pin",
+    "via2": "Via2.drawing", "m3": "Metal3.drawing", "m3_label": "Metal3.text", "m3_pin": "Metal3.pin",
 }
 
-# Design rules in um, each with its name in the kit's rule table: (value, source, rule)
+# Design rules in um, each with its name in the kit's rule table: (value, source, rule).
+# The kit asks for the wide space only along a parallel run of more than
+# M1_e_cr or Mn_e_cr; the module leaves the run out, so it holds at any run.
 RULES = {
     "diff_width": (0.15, "table", "Act_a"),
     "diff_space": (0.21, "table", "Act_b"),
@@ -76,11 +82,16 @@ RULES = {
     "poly_endcap": (0.18, "table", "Gat_c"),
     "poly_diff_space": (0.07, "table", "Gat_d"),
     "poly_area": (0.09, "table", "Gat_e"),
+    "poly_tap_space": (0.07, "table", "Gat_d"),
     "contact_size": (0.16, "table", "Cnt_a"),
     "contact_space": (0.18, "table", "Cnt_b"),
     "contact_diff_enclosure": (0.07, "table", "Cnt_c"),
+    "contact_diff_enclosure_end": (0.07, "table", "Cnt_c"),
+    "contact_tap_enclosure_end": (0.07, "table", "Cnt_c"),
     "contact_poly_enclosure": (0.07, "table", "Cnt_d"),
+    "contact_poly_enclosure_end": (0.07, "table", "Cnt_d"),
     "poly_contact_diff_space": (0.14, "table", "Cnt_e"),
+    "poly_contact_pdiff_space": (0.14, "table", "Cnt_e"),
     "contact_gate_space": (0.11, "table", "Cnt_f"),
     "psd_contact_space": (0.09, "table", "Cnt_g1"),
     "psd_contact_enclosure": (0.09, "table", "Cnt_g2"),
@@ -89,6 +100,8 @@ RULES = {
     "m1_contact_enclosure": (0.0, "table", "M1_c"),
     "m1_contact_enclosure_end": (0.05, "table", "M1_c1"),
     "m1_area": (0.09, "table", "M1_d"),
+    "m1_wide_width": (0.30, "table", "M1_e_w"),
+    "m1_wide_space": (0.22, "table", "M1_e"),
     "via_size": (0.19, "table", "V1_a"),
     "via_space": (0.22, "table", "V1_b"),
     "m1_via_enclosure": (0.01, "table", "V1_c"),
@@ -98,6 +111,19 @@ RULES = {
     "m2_via_enclosure": (0.005, "table", "Mn_c"),
     "m2_via_enclosure_end": (0.05, "manual", "Mn.c1"),
     "m2_area": (0.144, "table", "Mn_d"),
+    "m2_wide_width": (0.39, "table", "Mn_e_w"),
+    "m2_wide_space": (0.24, "table", "Mn_e"),
+    "via2_size": (0.19, "table", "Vn_a"),
+    "via2_space": (0.22, "table", "Vn_b"),
+    "m2_via2_enclosure": (0.005, "table", "Vn_c"),
+    "m2_via2_enclosure_end": (0.05, "table", "Vn_c1"),
+    "m3_width": (0.20, "table", "Mn_a"),
+    "m3_space": (0.21, "table", "Mn_b"),
+    "m3_via2_enclosure": (0.005, "table", "Mn_c"),
+    "m3_via2_enclosure_end": (0.05, "manual", "Mn.c1"),
+    "m3_area": (0.144, "table", "Mn_d"),
+    "m3_wide_width": (0.39, "table", "Mn_e_w"),
+    "m3_wide_space": (0.24, "table", "Mn_e"),
     "nwell_width": (0.62, "table", "NW_a"),
     "nwell_space": (0.62, "table", "NW_b"),
     "nwell_pdiff_enclosure": (0.31, "table", "NW_c"),
@@ -114,6 +140,29 @@ RULES = {
     "psd_ngate_space": (0.30, "table", "pSD_j"),
     "psd_area": (0.25, "table", "pSD_k"),
     "tap_distance": (20.0, "table", "LU_b"),
+}
+
+# Leaf cell layers by role, each as (key of LAYERS, prefix of its names in
+# RULES). With no local interconnect, Metal1 carries the contact stubs and
+# bridges, Metal2 the tracks and rails, and Metal3 the bitlines.
+CELL_ROLES = {
+    "cut": ("contact", "contact"),
+    "local": ("m1", "m1"),
+    "hop": ("via1", "via"),
+    "track": ("m2", "m2"),
+    "step": ("via2", "via2"),
+    "bitline": ("m3", "m3"),
+    "tap": ("diff", "diff"),
+}
+
+# Implant of each leaf cell region, and the rules that hold a pSD edge away
+# from the region's diffusion, gates and contacts. NMOS and the n-well tap
+# take no implant layer, because the kit makes N+ wherever pSD is not drawn.
+CELL_IMPLANTS = {
+    "ptap": ("psd", {"diff": "psd_ptap_enclosure", "cut": "psd_contact_enclosure"}),
+    "nmos": (None, {"diff": "psd_ndiff_space", "gate": "psd_ngate_space", "cut": "psd_contact_space"}),
+    "pmos": ("psd", {"diff": "psd_pdiff_enclosure", "gate": "psd_pgate_enclosure", "cut": "psd_contact_enclosure"}),
+    "ntap": (None, {"diff": "psd_ntap_space", "cut": "psd_contact_space"}),
 }
 
 

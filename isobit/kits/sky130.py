@@ -10,7 +10,6 @@ VDD = 1.8
 L_MIN = 0.15
 W_MIN = 0.42
 GRID = 0.005
-LOCAL_INTERCONNECT = True
 
 # Model library sections by process corner
 CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
@@ -95,6 +94,8 @@ RULES = {
     "m1_width": (0.14, "klayout", "m1.1"),
     "m1_space": (0.14, "klayout", "m1.2"),
     "m1_area": (0.083, "magic", "met1.6"),
+    "m1_wide_width": (3.0, "klayout", "m1.3ab"),
+    "m1_wide_space": (0.28, "klayout", "m1.3ab"),
     "via_size": (0.15, "klayout", "via.1a_a"),
     "via_space": (0.17, "klayout", "via.2"),
     "m1_via_enclosure": (0.055, "klayout", "via.4a"),
@@ -104,6 +105,8 @@ RULES = {
     "m2_width": (0.14, "klayout", "m2.1"),
     "m2_space": (0.14, "klayout", "m2.2"),
     "m2_area": (0.0676, "magic", "met2.6"),
+    "m2_wide_width": (3.0, "klayout", "m2.3ab"),
+    "m2_wide_space": (0.28, "klayout", "m2.3ab"),
     "nwell_width": (0.84, "klayout", "nwell.1"),
     "nwell_space": (1.27, "klayout", "nwell.2a"),
     "nwell_pdiff_enclosure": (0.18, "magic", "diff/tap.8"),
@@ -114,6 +117,27 @@ RULES = {
     "implant_space": (0.38, "klayout", "nsdm.1"),
     "poly_tap_space": (0.055, "magic", "poly.5"),
     "poly_licon_pdiff_space": (0.235, "magic", "licon.9 + psdm.5a"),
+}
+
+# Leaf cell layers by role, each as (key of LAYERS, prefix of its names in RULES)
+CELL_ROLES = {
+    "cut": ("licon", "licon"),
+    "local": ("li", "li"),
+    "hop": ("mcon", "mcon"),
+    "track": ("m1", "m1"),
+    "step": ("via1", "via"),
+    "bitline": ("m2", "m2"),
+    "tap": ("tap", "tap"),
+    "cover": ("npc", "npc"),
+}
+
+# Implant of each leaf cell region, and the rules that hold an implant edge
+# away from the region's diffusion, gates and contacts
+CELL_IMPLANTS = {
+    "ptap": ("psdm", {"diff": "implant_diff_enclosure"}),
+    "nmos": ("nsdm", {"diff": "implant_diff_enclosure"}),
+    "pmos": ("psdm", {"diff": "implant_diff_enclosure"}),
+    "ntap": ("nsdm", {"diff": "implant_diff_enclosure"}),
 }
 
 

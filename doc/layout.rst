@@ -1,0 +1,101 @@
+Leaf cell layout
+================
+
+``isobit.layout`` draws ``dice_cell`` and ``ref6t`` with klayout.db from the device sizes in
+``designs/KIT.toml`` and the rules of the kit module. No dimension is written in the generator, so
+a new size gives a new layout with no other step. ``python3 -m isobit build --kit KIT`` writes the
+GDS into ``build/KIT/gds``.
+
+Floorplan
+---------
+
+Each cell is made of halves. A half holds an NMOS chain at the bottom and a PMOS chain above it,
+with two vertical poly gates that run through both chains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Half A of ``dice_cell``
+     - Half B of ``dice_cell``
+   * - NMOS
+     - BL, WL, X0, gate X0\_, VSS, gate X1, X0\_, WL, BL\_
+     - BL1, WL, X1, gate X1\_, VSS, gate X0, X1\_, WL, BL1\_
+   * - PMOS
+     - X1, gate X0\_, VDD, gate X1, X1\_
+     - X0, gate X1\_, VDD, gate X0, X0\_
+
+Every storage node thus joins an NMOS drain in one half to a PMOS drain in the other half and to a
+gate. The four nodes cross between the halves on horizontal tracks in the channel between the
+chains. ``ref6t`` is one half with its drains joined as a plain 6T cell.
+
+The word line has a poly contact under each access gate and runs horizontally on the track layer,
+as do VSS along the bottom edge and VDD along the top edge. The substrate tap lies under VSS and
+the n-well tap under VDD, inside the cell. Rows mirrored about a horizontal edge share the rails and
+taps, and columns mirrored about a vertical edge share the bitlines.
+
+Layer roles
+-----------
+
+The generator draws layer roles, and each kit module maps them onto its layers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - sky130
+     - sg13g2
+   * - contact cut
+     - licon
+     - Cont
+   * - local layer (stubs, bridges, contacts)
+     - li1
+     - Metal1
+   * - track layer (node tracks, WL, VDD, VSS)
+     - met1
+     - Metal2
+   * - bitline layer (BL, BL\_, BL1, BL1\_)
+     - met2
+     - Metal3
+
+Every port is labelled on the label purpose of its metal in the top cell, and so is each storage
+node (X0, X0\_, X1, X1\_ in ``dice_cell``, Q and Q\_ in ``ref6t``), because benches probe those nets
+after extraction.
+
+Cell sizes
+----------
+
+The sizes below are the bounding boxes that ``signoff run`` reports for the sizes committed in
+``designs/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - sky130
+     - ``dice_cell``
+     - 5.160
+     - 4.795
+     - 24.742
+   * - sky130
+     - ``ref6t``
+     - 2.580
+     - 3.955
+     - 10.204
+   * - sg13g2
+     - ``dice_cell``
+     - 5.800
+     - 4.135
+     - 23.983
+   * - sg13g2
+     - ``ref6t``
+     - 2.900
+     - 3.305
+     - 9.585
+
+On sg13g2, 64 DICE cells alone take about 1,535 um2, which is more than the 1,500 um2 of the area
+stretch row before any periphery.
