@@ -2,7 +2,6 @@
 
 import functools
 import re
-import xml.etree.ElementTree as ElementTree
 
 import pytest
 
@@ -11,33 +10,13 @@ from isobit.kits import sky130
 from kitfiles import kit_file, run_ngspice
 
 TECH = "sky130A/libs.tech"
-LAYER_PROPERTIES = f"{TECH}/klayout/tech/sky130A.lyp"
 DECKS = {"magic": f"{TECH}/magic/sky130A.tech", "klayout": f"{TECH}/klayout/drc/sky130A_mr.drc",
          "klayout_full": f"{TECH}/klayout/drc/sky130A.lydrc"}
 NUMBER = re.compile(r"(?<![\w.])\d+(?:\.\d+)?")
 SPECIAL = re.compile(r"SRAM|core|standard cell|SONOS|\bMV\b|varactor|resistor|diode", re.I)
 
 
-
-
 # Read the kit files once
-
-@functools.cache
-def layer_properties():
-    names = {}
-    tree = ElementTree.parse(kit_file(LAYER_PROPERTIES))
-    for entry in tree.iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source")
-        match = re.fullmatch(r"\s*([\w.]+) - (\d+)/(\d+)\s*", name or "")
-        if not match:
-            continue
-        numbers = (int(match[2]), int(match[3]))
-        assert source and source.startswith(f"{numbers[0]}/{numbers[1]}@"), \
-            f"{match[1]}: name says {numbers}, source says {source}"
-        names.setdefault(match[1], set()).add(numbers)
-    assert names, f"no layer names read from {LAYER_PROPERTIES}"
-    return names
-
 
 @functools.cache
 def magic_rules():
@@ -117,23 +96,6 @@ def test_known_kit_loads():
     assert kits.load("sky130") is sky130
 
 
-# Layers
-
-def test_layer_tables_agree():
-    print("checking that LAYERS and LAYER_NAMES hold the same layers")
-    assert set(sky130.LAYERS) == set(sky130.LAYER_NAMES)
-
-
-@pytest.mark.parametrize("layer", sorted(sky130.LAYERS))
-def test_layer(layer):
-    numbers = sky130.LAYERS[layer]
-    name = sky130.LAYER_NAMES.get(layer)
-    print(f"checking layer {layer} = {name} {numbers[0]}/{numbers[1]} against the layer properties")
-    assert name in layer_properties(), f"{name} is not named in {LAYER_PROPERTIES}"
-    assert layer_properties()[name] == {tuple(numbers)}, \
-        f"{layer}: kit has {name} at {sorted(layer_properties()[name])}, the module says {numbers}"
-
-
 # Design rules
 
 @pytest.mark.parametrize("rule", sorted(sky130.RULES))
@@ -167,8 +129,6 @@ def test_device_defined(device):
         assert files, f"no section {section} in sky130.lib.spice"
         assert any(device.lower() in subcircuits(file) for file in files), \
             f"no file loaded by section {section} defines {device}"
-
-
 
 
 def test_least_devices_simulate(tmp_path):

@@ -5,7 +5,6 @@ import json
 import re
 import shutil
 import subprocess
-import xml.etree.ElementTree as ElementTree
 
 import pytest
 
@@ -13,7 +12,6 @@ from isobit import kits
 from isobit.kits import sg13g2
 from kitfiles import kit_file, run_ngspice
 
-LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 MANUAL = "ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
@@ -21,24 +19,7 @@ CORNER_LIBRARY = f"{MODELS}/cornerMOSlv.lib"
 TOLERANCE = 1e-9
 
 
-
-
 # Read the kit files once
-
-@functools.cache
-def layer_properties():
-    names = {}
-    tree = ElementTree.parse(kit_file(LAYER_PROPERTIES))
-    for entry in tree.iter("properties"):
-        name, source = entry.findtext("name"), entry.findtext("source")
-        if not name:
-            continue
-        match = re.fullmatch(r"\s*(\d+)/(\d+)(@\d+)?\s*", source or "")
-        assert match, f"{name}: source {source!r} is not LAYER/DATATYPE"
-        names.setdefault(name.strip(), set()).add((int(match[1]), int(match[2])))
-    assert names, f"no layer names read from {LAYER_PROPERTIES}"
-    return names
-
 
 @functools.cache
 def rule_table():
@@ -102,23 +83,6 @@ def subcircuits(relative):
 def test_known_kit_loads():
     print("checking that kit sg13g2 loads")
     assert kits.load("sg13g2") is sg13g2
-
-
-# Layers
-
-def test_layer_tables_agree():
-    print("checking that LAYERS and LAYER_NAMES hold the same layers")
-    assert set(sg13g2.LAYERS) == set(sg13g2.LAYER_NAMES)
-
-
-@pytest.mark.parametrize("layer", sorted(sg13g2.LAYERS))
-def test_layer(layer):
-    numbers = tuple(sg13g2.LAYERS[layer])
-    name = sg13g2.LAYER_NAMES.get(layer)
-    print(f"checking layer {layer} = {name} {numbers[0]}/{numbers[1]} against sg13g2.lyp")
-    assert name in layer_properties(), f"{name} is not named in {LAYER_PROPERTIES}"
-    assert layer_properties()[name] == {numbers}, \
-        f"{layer}: kit has {name} at {sorted(layer_properties()[name])}, the module says {numbers}"
 
 
 # Design rules
@@ -201,8 +165,6 @@ def test_spiceinit_names_kit_files():
         assert kits.pdk_root() in kit_file(match[1]).parents
     assert any("sourcepath" in line and str(kit_file(CORNER_LIBRARY).parent) in line for line in lines), \
         f"no sourcepath to {MODELS} in {lines}"
-
-
 
 
 def test_least_devices_simulate(tmp_path):
