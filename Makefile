@@ -3,11 +3,18 @@ KITS = sky130 sg13g2
 CONFIGS = dice8x8_sky130 dice8x8_sg13g2
 DEFAULT_KIT = sky130
 
-.PHONY: all build test unit signoff signoff-all clean
+.PHONY: all setup build test unit signoff signoff-all clean
 
 all: build signoff
 
-build:
+# Install the package and its test tools once a checkout
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	mkdir -p build && touch $@
+
+build: setup
 	for kit in $(KITS); do $(PYTHON) -m isobit build --kit $$kit || exit 1; done
 
 signoff: build

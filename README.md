@@ -7,9 +7,8 @@ isobit sizes, netlists, lays out and characterises a single-event-upset hardened
 You need the process kits under `$PDK_ROOT` (sky130A and ihp-sg13g2), ngspice, Magic, Netgen, KLayout with its Python module, and the machine's sign-off command `signoff`. The project cannot be signed off without `signoff`: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ```
-python3 -m pip install -e ".[test]"
-make            # build both kits and sign off the default kit (sky130)
-make test       # unit tests, then signoff run on both configurations
+make            # install, build both kits and sign off the default kit (sky130)
+make test       # install, build, unit tests, then signoff run on both configurations
 ```
 
 `make build` writes every netlist and GDS of both kits into `build/`. `python3 -m isobit sim write_margin --kit sky130 --corner tt` runs a bench on the schematic netlists.
