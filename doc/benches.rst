@@ -51,10 +51,16 @@ The bench measures how far the bitlines must fall to write ``dice_cell``. The wo
 the supply for the whole run, and the cell starts at zero, set by ``.ic`` on its four storage
 nodes.
 
-First a one is written. BL and BL1 stay at the supply while BL\_ and BL1\_ ramp together from the
-supply to ground in 200 ns. The bench records the level of BL\_ at which X0\_ falls through half the
-supply. BL\_ and BL1\_ then return to the supply, and at 220 ns BL and BL1 ramp down in the same way
-to write the zero back, with the level of BL taken where X0 falls through half the supply.
+First a one is written. After a 10 ns hold with every bitline at the supply, BL\_ and BL1\_ ramp
+together from the supply to ground in 200 ns while BL and BL1 stay at the supply. The bench records
+the level of BL\_ at which X0\_ falls through half the supply. BL\_ and BL1\_ then return to the
+supply, and after another 10 ns hold BL and BL1 ramp down in the same way to write the zero back,
+with the level of BL taken where X0 falls through half the supply.
+
+Each crossing is searched only from the start of its own ramp. A cell that the open word line
+disturbs flips during the hold, so its write is left unmeasured and the run fails rather than
+reporting the flip as a write at the full supply. ``tests/test_write_margin.py`` holds a cell with
+an always-on pull-down to this.
 
 .. list-table::
    :header-rows: 1

@@ -25,21 +25,26 @@ def netlists(chosen, tmp_path_factory):
     return netlist.write(chosen, tmp_path_factory.mktemp(f"spice_{chosen.name}"))
 
 
-def closed_word_line(chosen, folder):
-    # Tie every access gate of the design's cell to VSS
-    lines, tied = [], 0
+def altered_cell(chosen, folder, name, devices, gate, what):
+    # Move the gates of some devices of the design's cell onto another net
+    lines, moved = [], 0
     for line in netlist.dice_cell(chosen):
         words = line.split()
-        if words[0].startswith("XA") and words[2] == "WL":
-            words[2] = "VSS"
-            tied += 1
+        if words[0] in devices:
+            words[2] = gate
+            moved += 1
         lines.append(" ".join(words))
-    assert tied == 4, f"found {tied} access devices on WL in dice_cell, expected 4"
-    path = Path(folder) / "dice_cell_wl_low.spice"
-    path.write_text("\n".join([f"* dice_cell on {chosen.name} with every access gate on VSS",
+    assert moved == len(devices), f"found {moved} of the devices {', '.join(devices)} in dice_cell"
+    path = Path(folder) / f"{name}.spice"
+    path.write_text("\n".join([f"* dice_cell on {chosen.name} {what}",
                                f".subckt dice_cell {' '.join(netlist.PORTS['dice_cell'])}", *lines,
                                ".ends dice_cell", ""]))
     return path
+
+
+def closed_word_line(chosen, folder):
+    return altered_cell(chosen, folder, "dice_cell_wl_low", ("XAX0", "XAX0B", "XAX1", "XAX1B"), "VSS",
+                        "with every access gate on VSS")
 
 
 def test_bench_agrees_with_dc_sweep(chosen, netlists, tmp_path):
@@ -84,3 +89,13 @@ def test_generated_closed_word_line_matches_the_fixed_case(tmp_path):
         return [line.split()[:6] for line in lines[1:] if line.strip()]
 
     assert wiring(generated) == wiring(fixed)
+
+
+def test_cell_that_flips_while_held_fails(chosen, tmp_path):
+    # A pull-down of X0_ that is always on flips the cell during the hold before
+    # the first ramp. Without the hold, the bench would read that flip as a write
+    # at the full supply and report a large margin.
+    case = altered_cell(chosen, tmp_path, "dice_cell_stuck", ("XNX0B",), "VDD", "with the X0_ pull-down always on")
+    print(f"running the bench on {chosen.name} with a cell that flips while every bitline is high")
+    with pytest.raises(sim.SimError, match=r"measure\s+write_one"):
+        sim.run_bench(chosen, BENCH, [case], "tt", tmp_path / "run", figures=FIGURES)
