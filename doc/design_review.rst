@@ -206,6 +206,34 @@ cells were brought through ``signoff run signoff/dice8x8_sg13g2.toml``.
      - ``tests/test_sim.py`` runs both kits side by side in one pool and checks each folder's
        start-up file.
 
+Findings of the write-margin study
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Finding
+     - Change
+     - Test or run
+   * - 18
+     - write_margin searched each crossing from the start of the run. A cell that the open word line
+       disturbs flips at once, and the bench read that flip as a write at the full supply, which
+       passes any limit.
+     - Each write now follows a 10 ns hold with every bitline high, and each crossing is searched
+       from its own ramp, so such a cell leaves its write unmeasured and the run fails.
+     - ``tests/test_write_margin.py`` runs the bench on a cell with an always-on pull-down, which
+       must fail, on both kits.
+   * - 19
+     - With the first access widths (A 0.42 um on sky130, 0.20 um on sg13g2), the 40 mismatch
+       samples at the lowest point of the crossing sweep came within 2.7 and 2.5 standard
+       deviations of the limits, although every row passed.
+     - A is 0.55 um on sky130 and 0.30 um on sg13g2. Neither cell grew. The sizer will hold this
+       margin at the worst corner with mismatch.
+     - The crossing study of the write margin (Crossings), and the write_margin and mc_write_margin
+       rows on both configurations.
+
 Second review of the plan
 -------------------------
 

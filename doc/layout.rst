@@ -88,14 +88,14 @@ The sizes below are the bounding boxes that ``signoff run`` reports for the size
      - 10.204
    * - sg13g2
      - ``dice_cell``
-     - 5.800
+     - 5.560
      - 4.135
-     - 23.983
+     - 22.991
    * - sg13g2
      - ``ref6t``
-     - 2.900
+     - 2.780
      - 3.305
-     - 9.585
+     - 9.188
 
-On sg13g2, 64 DICE cells alone take about 1,535 um2, which is more than the 1,500 um2 of the area
-stretch row before any periphery.
+On sg13g2, 64 DICE cells alone take about 1,471 um2, which leaves about 29 um2 of the 1,500 um2
+area stretch row for the periphery.

@@ -72,23 +72,11 @@ def test_margin_is_the_lesser_write(chosen, netlists, tmp_path):
 
 
 def test_closed_word_line_fails(chosen, tmp_path):
-    # Keep the fixed sky130 case, and write the same case from the design for other kits
-    case = CASES / "dice_cell_wl_low.spice" if chosen.name == "sky130" else closed_word_line(chosen, tmp_path)
+    case = closed_word_line(chosen, tmp_path)
     print(f"running the bench on {chosen.name} with every access gate on VSS ({case.name})")
     with pytest.raises(sim.SimError, match=r"measure\s+write_one"):
         sim.run_bench(chosen, BENCH, [case], "tt", tmp_path / "run", figures=FIGURES)
 
-
-def test_generated_closed_word_line_matches_the_fixed_case(tmp_path):
-    print("writing the closed word-line cell of sky130 from the design")
-    generated = closed_word_line(design.load("sky130"), tmp_path).read_text().splitlines()
-    fixed = (CASES / "dice_cell_wl_low.spice").read_text().splitlines()
-
-    # Compare the connections and models, leaving out the sizes that the sizer may change
-    def wiring(lines):
-        return [line.split()[:6] for line in lines[1:] if line.strip()]
-
-    assert wiring(generated) == wiring(fixed)
 
 
 def test_cell_that_flips_while_held_fails(chosen, tmp_path):

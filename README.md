@@ -23,23 +23,23 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 
 | row | kit | worst | where | limit |
 |---|---|---|---|---|
-| write_margin | sky130 | 0.451 V | ss_low_hot | at least 0.27 V |
-| mc_write_margin, 40 samples | sky130 | 0.548 V | tt, sample 31 | at least 0.27 V |
-| write_margin | sg13g2 | 0.231 V | sf_low_cold | at least 0.18 V |
-| mc_write_margin, 40 samples | sg13g2 | 0.338 V | tt, sample 15 | at least 0.18 V |
+| write_margin | sky130 | 0.554 V | ss_low_hot | at least 0.27 V |
+| mc_write_margin, 40 samples | sky130 | 0.640 V | tt, sample 31 | at least 0.27 V |
+| write_margin | sg13g2 | 0.268 V | sf_low_cold | at least 0.18 V |
+| mc_write_margin, 40 samples | sg13g2 | 0.376 V | tt, sample 24 | at least 0.18 V |
 
-Each figure is `write_margin.margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit, in the runs timed below. The rows of the column and the array stand in `signoff/pending` until those blocks are built.
+Each figure is `write_margin.margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit, in the runs timed below. The rows of the column and the array stand in `signoff/pending` until those blocks are built. The write margin at the crossings of supply, temperature and process, with mismatch at the worst of them, is in the crossing study (`doc/crossings.rst`).
 
 ### Run times
 
-Measured with `taskset -c 0,1` on the sign-off runs of the leaf cells `dice_cell` and `ref6t` on both kits, with the write_margin bench.
+Measured with `taskset -c 0,1` on the sign-off runs of the leaf cells `dice_cell` and `ref6t` on both kits, with the write_margin bench and the sizes now in `designs/`.
 
 | run | minutes |
 |---|---|
-| `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 1.53 |
-| `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 0.93 |
-| `signoff run signoff/dice8x8_sky130.toml` alone | 0.35 |
-| `signoff run signoff/dice8x8_sg13g2.toml` alone | 0.59 |
+| `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 1.55 |
+| `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 0.91 |
+| `signoff run signoff/dice8x8_sky130.toml` alone | 0.36 |
+| `signoff run signoff/dice8x8_sg13g2.toml` alone | 0.65 |
 
 ## Layout of the repository
 
@@ -50,5 +50,5 @@ Measured with `taskset -c 0,1` on the sign-off runs of the leaf cells `dice_cell
 | `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | the lock copy and the side-by-side sign-off runs |
-| `doc/` | the project's design review, the bench guide and the leaf cell layout guide |
+| `doc/` | the project's design review, the bench guide, the leaf cell layout guide and the crossing study |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |
