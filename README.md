@@ -28,7 +28,7 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | write_margin | sg13g2 | 0.268 V | sf_low_cold | at least 0.18 V |
 | mc_write_margin, 40 samples | sg13g2 | 0.376 V | tt, sample 24 | at least 0.18 V |
 
-Each figure is `write_margin.margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit, in the runs timed below. The rows of the column and the array stand in `signoff/pending` until those blocks are built. The write margin at the crossings of supply, temperature and process, with mismatch at the worst of them, is in the crossing study (`doc/crossings.rst`).
+Each figure is `write_margin.margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit, in the runs timed below. The rows of the column and the array stand in `signoff/pending` until those blocks are built. The write margin at the crossings of supply, temperature and process, with mismatch at the worst of them, is in the document "Crossing study of the write margin".
 
 ### Run times
 
