@@ -47,9 +47,8 @@ def sim(args):
         tag = job.corner.name + (f" sample {job.seed}" if job.mismatch else "")
         print(f"{args.bench} {tag}: " + ", ".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     for name in names:
-        samples = [(figures, job.seed) for job, figures in zip(jobs, results) if job.mismatch and job.corner.name == name]
-        for figure in jobs[0].figures if samples else ():
-            value, seed = min((figures[figure], seed) for figures, seed in samples)
+        samples = [(job.seed, figures) for job, figures in zip(jobs, results) if job.mismatch and job.corner.name == name]
+        for figure, (value, seed) in simulation.least(samples).items():
             print(f"{args.bench} {name}, least of {len(samples)} samples: {figure} = {value:.6g} (seed {seed})")
     return 0
 

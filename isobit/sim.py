@@ -299,6 +299,18 @@ def run_all(jobs, workers=None, executor=None):
         return list(pool.map(run, jobs))
 
 
+def least(samples):
+    """{figure: (least value, its seed)} over (seed, figures) pairs"""
+    found = {}
+    for seed, figures in samples:
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise SimError(f"figure {name} of seed {seed} is {value}, not a finite number")
+            if name not in found or value < found[name][0]:
+                found[name] = (value, seed)
+    return found
+
+
 def bisect(function, low, high, steps):
     if not isinstance(steps, int) or isinstance(steps, bool) or steps < 0:
         raise ValueError(f"steps must be a whole number from 0, not {steps!r}")

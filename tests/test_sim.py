@@ -238,3 +238,18 @@ def test_bisection_refuses_a_missing_outcome():
         sim.bisect(lambda value: None, 0.0, 1.0, 3)
     with pytest.raises(ValueError, match="steps"):
         sim.bisect(lambda value: True, 0.0, 1.0, 2.5)
+
+
+def test_least_takes_the_lower_value_in_either_order():
+    print("checking that the least of two samples is found whichever comes first")
+    first, second = (1, {"margin_v": 0.41, "write_one": 0.50}), (2, {"margin_v": 0.39, "write_one": 0.52})
+    for samples in ([first, second], [second, first]):
+        found = sim.least(samples)
+        assert found["margin_v"] == (0.39, 2)
+        assert found["write_one"] == (0.50, 1)
+
+
+def test_least_refuses_a_figure_that_is_not_finite():
+    print("checking that a sample with a nan figure is refused")
+    with pytest.raises(sim.SimError, match="not a finite number"):
+        sim.least([(1, {"margin_v": 0.4}), (2, {"margin_v": float("nan")})])
