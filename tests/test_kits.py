@@ -7,9 +7,10 @@ import pytest
 
 from isobit import kits
 from isobit.kits import sky130
-from kitfiles import kit_file, run_ngspice
+from kitfiles import kit_file, library_sections, run_ngspice, subcircuits
 
 TECH = "sky130A/libs.tech"
+LIBRARY = f"{TECH}/combined/sky130.lib.spice"
 DECKS = {"magic": f"{TECH}/magic/sky130A.tech", "klayout": f"{TECH}/klayout/drc/sky130A_mr.drc",
          "klayout_full": f"{TECH}/klayout/drc/sky130A.lydrc"}
 NUMBER = re.compile(r"(?<![\w.])\d+(?:\.\d+)?")
@@ -59,28 +60,6 @@ def stated_value(deck, line, value):
     return value * (1e6 if line.split()[0] == "area" else 1e3)
 
 
-@functools.cache
-def library_sections():
-    sections, current = {}, None
-    for line in kit_file(f"{TECH}/combined/sky130.lib.spice").read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".lib":
-            current = words[1]
-            sections[current] = []
-        elif words and words[0].lower() == ".endl":
-            current = None
-        elif current and len(words) == 2 and words[0].lower() in (".include", ".inc"):
-            sections[current].append(words[1].strip("\"'"))
-    assert sections, "no .lib sections read from sky130.lib.spice"
-    return sections
-
-
-@functools.cache
-def subcircuits(relative):
-    text = kit_file(f"{TECH}/combined/{relative}").read_text(errors="replace")
-    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
-
-
 # Kit lookup
 
 def test_unknown_kit_names_the_known_kits():
@@ -117,7 +96,7 @@ def test_corner_sections():
     for process, section in sky130.CORNERS.items():
         for name in (section, section + sky130.MISMATCH_SUFFIX):
             print(f"checking that corner {process} has section {name} in sky130.lib.spice")
-            assert name in library_sections(), f"no section {name} in sky130.lib.spice"
+            assert name in library_sections(LIBRARY), f"no section {name} in sky130.lib.spice"
 
 
 @pytest.mark.parametrize("device", [sky130.NMOS, sky130.PMOS])
@@ -125,9 +104,9 @@ def test_device_defined(device):
     sections = {section + suffix for section in sky130.CORNERS.values() for suffix in ("", sky130.MISMATCH_SUFFIX)}
     for section in sorted(sections):
         print(f"checking that section {section} defines {device}")
-        files = library_sections().get(section)
+        files = library_sections(LIBRARY).get(section)
         assert files, f"no section {section} in sky130.lib.spice"
-        assert any(device.lower() in subcircuits(file) for file in files), \
+        assert any(device.lower() in subcircuits(f"{TECH}/combined/{file}") for file in files), \
             f"no file loaded by section {section} defines {device}"
 
 

@@ -10,7 +10,7 @@ import pytest
 
 from isobit import kits
 from isobit.kits import sg13g2
-from kitfiles import kit_file, run_ngspice
+from kitfiles import kit_file, library_sections, run_ngspice, subcircuits
 
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 MANUAL = "ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf"
@@ -52,30 +52,6 @@ def manual_values(text, rule_id):
         except ValueError:
             raise ValueError(f"{rule_id}: the manual line ends in {words[-1]!r}, not a value:\n{line}") from None
     return values
-
-
-@functools.cache
-def library_sections():
-    sections, current = {}, None
-    for line in kit_file(CORNER_LIBRARY).read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".lib":
-            current = words[1]
-            sections[current] = []
-        elif words and words[0].lower() == ".endl":
-            assert current, f"{CORNER_LIBRARY}: {line.strip()} closes no section"
-            current = None
-        elif current and len(words) == 2 and words[0].lower() in (".include", ".inc"):
-            sections[current].append(words[1].strip("\"'"))
-    assert sections, f"no .LIB sections read from {CORNER_LIBRARY}"
-    assert current is None, f"{CORNER_LIBRARY}: section {current} is not closed"
-    return sections
-
-
-@functools.cache
-def subcircuits(relative):
-    text = kit_file(f"{MODELS}/{relative}").read_text(errors="replace")
-    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
 # Kit lookup
@@ -141,7 +117,7 @@ def test_corner_sections():
     for process, section in sg13g2.CORNERS.items():
         for mismatch, name in ((False, section), (True, section + sg13g2.MISMATCH_SUFFIX)):
             print(f"checking that corner {process} has section {name} in cornerMOSlv.lib")
-            assert name in library_sections(), f"no section {name} in cornerMOSlv.lib"
+            assert name in library_sections(CORNER_LIBRARY), f"no section {name} in cornerMOSlv.lib"
             assert f".lib {kit_file(CORNER_LIBRARY)} {name}" in sg13g2.model_lines(process, mismatch=mismatch)
 
 
@@ -150,9 +126,9 @@ def test_device_defined(device):
     sections = {section + suffix for section in sg13g2.CORNERS.values() for suffix in ("", sg13g2.MISMATCH_SUFFIX)}
     for section in sorted(sections):
         print(f"checking that section {section} defines {device}")
-        files = library_sections().get(section)
+        files = library_sections(CORNER_LIBRARY).get(section)
         assert files, f"section {section} of cornerMOSlv.lib loads no file"
-        assert any(device.lower() in subcircuits(file) for file in files), \
+        assert any(device.lower() in subcircuits(f"{MODELS}/{file}") for file in files), \
             f"no file loaded by section {section} defines {device}"
 
 
