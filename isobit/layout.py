@@ -72,11 +72,9 @@ class Rules:
         size = self(f"{{{via}}}_size")
         reach = size - size // 2
         name = self.name(f"{{{metal}}}_{{{via}}}_enclosure" + ("_end" if end else ""))
-
-        # A kit that lists no enclosure for a pair asks only that the metal covers the via
-        if name in self.kit.RULES:
-            reach += self.units(self.kit.rule(name))
-        return reach
+        if name not in self.kit.RULES:
+            raise LayoutError(f"the kit states no rule {name}; a cover with no margin is written as 0")
+        return reach + self.units(self.kit.rule(name))
 
     def space(self, role, width):
         """Space from a line of this width on the role's layer to any other, wider where the kit has a wide rule"""

@@ -43,7 +43,9 @@ def statements(deck, rule_id):
         return [line for line in magic_rules() if f"({rule_id})" in line]
     if deck in ("klayout", "klayout_full"):
         return [line for line in klayout_rules(deck) if f'output("{rule_id}"' in line]
-    pytest.fail(f"unknown deck {deck!r}, expected magic or klayout")
+    if deck == "klayout_cover":
+        return [line for line in klayout_rules("klayout_full") if f'output("{rule_id}"' in line]
+    pytest.fail(f"unknown deck {deck!r}, expected magic, klayout, klayout_full or klayout_cover")
 
 
 def plain(lines):
@@ -83,6 +85,12 @@ def test_rule(rule):
     print(f"checking rule {rule} = {value:g} um as {rule_id} of the {deck} deck")
     lines = statements(deck, rule_id)
     assert lines, f"{rule}: no rule {rule_id} in the {deck} deck"
+
+    # A cover rule flags what lies outside the upper layer, so it allows no margin but zero
+    if deck == "klayout_cover":
+        assert value == 0, f"{rule}: {rule_id} asks only for cover, so its margin is 0, not {value:g}"
+        assert any(".not(" in line for line in lines), f"{rule}: {rule_id} is no cover rule:\n" + "\n".join(lines)
+        return
     for line in plain(lines):
         wanted = stated_value(deck, line, value)
         if any(abs(number - wanted) < 1e-6 * max(1.0, wanted) for number in numbers(line, rule_id)):

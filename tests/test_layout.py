@@ -1,6 +1,7 @@
 """Leaf cell layouts"""
 
 import collections
+import types
 
 import klayout.db as db
 import pytest
@@ -345,11 +346,18 @@ def test_kit_without_layer_roles_is_refused(default):
         layout.draw(design.Design(kit, default.cell), "dice_cell")
 
 
-def test_missing_enclosure_means_cover_only():
-    print("checking that a via with no listed enclosure is only covered, and a listed one is enclosed")
+def test_enclosures_come_from_the_kit():
+    print("checking that a via's enclosure comes from the kit, and that a missing one is refused")
     kits = {name: design.load(name).kit for name in KITS}
     sky130 = layout.Rules(kits["sky130"])
-    assert "li_mcon_enclosure" not in kits["sky130"].RULES
+    assert kits["sky130"].rule("li_mcon_enclosure") == 0
     assert sky130.reach("local", "hop") == sky130("{hop}_size") - sky130("{hop}_size") // 2
     sg13g2 = layout.Rules(kits["sg13g2"])
     assert sg13g2.reach("local", "hop") == sg13g2("{hop}_size") // 2 + sg13g2("m1_via_enclosure")
+
+    # Take one enclosure out of a copy of the kit's rules
+    stripped = types.SimpleNamespace(**{name: getattr(kits["sky130"], name) for name in ("GRID", "CELL_ROLES")})
+    stripped.RULES = {name: rule for name, rule in kits["sky130"].RULES.items() if name != "li_mcon_enclosure"}
+    stripped.rule = lambda name: stripped.RULES[name][0]
+    with pytest.raises(layout.LayoutError, match="li_mcon_enclosure"):
+        layout.Rules(stripped).reach("local", "hop")
