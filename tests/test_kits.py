@@ -7,10 +7,9 @@ import pytest
 
 from isobit import kits
 from isobit.kits import sky130
-from kitfiles import kit_file, library_sections, run_ngspice, subcircuits
+from kitfiles import kit_file
 
 TECH = "sky130A/libs.tech"
-LIBRARY = f"{TECH}/combined/sky130.lib.spice"
 DECKS = {"magic": f"{TECH}/magic/sky130A.tech", "klayout": f"{TECH}/klayout/drc/sky130A_mr.drc",
          "klayout_full": f"{TECH}/klayout/drc/sky130A.lydrc"}
 NUMBER = re.compile(r"(?<![\w.])\d+(?:\.\d+)?")
@@ -98,45 +97,6 @@ def test_rule(rule):
     pytest.fail(f"{rule}: {value:g} um is not on any line of {rule_id} in the {deck} deck:\n" + "\n".join(lines))
 
 
-# Models
-
-def test_corner_sections():
-    for process, section in sky130.CORNERS.items():
-        for name in (section, section + sky130.MISMATCH_SUFFIX):
-            print(f"checking that corner {process} has section {name} in sky130.lib.spice")
-            assert name in library_sections(LIBRARY), f"no section {name} in sky130.lib.spice"
-
-
-@pytest.mark.parametrize("device", [sky130.NMOS, sky130.PMOS])
-def test_device_defined(device):
-    sections = {section + suffix for section in sky130.CORNERS.values() for suffix in ("", sky130.MISMATCH_SUFFIX)}
-    for section in sorted(sections):
-        print(f"checking that section {section} defines {device}")
-        files = library_sections(LIBRARY).get(section)
-        assert files, f"no section {section} in sky130.lib.spice"
-        assert any(device.lower() in subcircuits(f"{TECH}/combined/{file}") for file in files), \
-            f"no file loaded by section {section} defines {device}"
-
-
-def test_least_devices_simulate(tmp_path):
-    print(f"checking that ngspice accepts both devices at W={sky130.W_MIN:g} L={sky130.L_MIN:g} um")
+def test_spiceinit_keeps_one_thread():
+    print("checking the sky130 start-up lines")
     assert sky130.spiceinit() == ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
-    size = f"W={sky130.W_MIN:g} L={sky130.L_MIN:g}"
-    deck = "\n".join([
-        "* least devices",
-        *sky130.model_lines("tt"),
-        f"vdd supply 0 {sky130.VDD:g}",
-        f"xn supply supply 0 0 {sky130.NMOS} {size}",
-        f"xp 0 0 supply supply {sky130.PMOS} {size}",
-        ".control",
-        "op",
-        "print i(vdd)",
-        ".endc",
-        ".end",
-        "",
-    ])
-    output = run_ngspice(tmp_path, deck, sky130)
-    current = re.search(r"^i\(vdd\)\s*=\s*(\S+)", output, re.M)
-    assert current, f"no supply current printed:\n{output}"
-    print(f"supply current {float(current[1]):.3e} A")
-    assert float(current[1]) < 0

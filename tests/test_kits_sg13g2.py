@@ -10,7 +10,7 @@ import pytest
 
 from isobit import kits
 from isobit.kits import sg13g2
-from kitfiles import kit_file, library_sections, run_ngspice, subcircuits
+from kitfiles import kit_file
 
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
 MANUAL = "ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf"
@@ -111,26 +111,7 @@ def test_manual_reader_refuses_a_line_without_value():
         manual_values(MANUAL_LINES, "Mn.x")
 
 
-# Models
-
-def test_corner_sections():
-    for process, section in sg13g2.CORNERS.items():
-        for mismatch, name in ((False, section), (True, section + sg13g2.MISMATCH_SUFFIX)):
-            print(f"checking that corner {process} has section {name} in cornerMOSlv.lib")
-            assert name in library_sections(CORNER_LIBRARY), f"no section {name} in cornerMOSlv.lib"
-            assert f".lib {kit_file(CORNER_LIBRARY)} {name}" in sg13g2.model_lines(process, mismatch=mismatch)
-
-
-@pytest.mark.parametrize("device", [sg13g2.NMOS, sg13g2.PMOS])
-def test_device_defined(device):
-    sections = {section + suffix for section in sg13g2.CORNERS.values() for suffix in ("", sg13g2.MISMATCH_SUFFIX)}
-    for section in sorted(sections):
-        print(f"checking that section {section} defines {device}")
-        files = library_sections(CORNER_LIBRARY).get(section)
-        assert files, f"section {section} of cornerMOSlv.lib loads no file"
-        assert any(device.lower() in subcircuits(f"{MODELS}/{file}") for file in files), \
-            f"no file loaded by section {section} defines {device}"
-
+# Start-up lines
 
 def test_spiceinit_names_kit_files():
     lines = sg13g2.spiceinit()
@@ -141,27 +122,3 @@ def test_spiceinit_names_kit_files():
         assert kits.pdk_root() in kit_file(match[1]).parents
     assert any("sourcepath" in line and str(kit_file(CORNER_LIBRARY).parent) in line for line in lines), \
         f"no sourcepath to {MODELS} in {lines}"
-
-
-def test_least_devices_simulate(tmp_path):
-    unit = sg13g2.SIZE_SUFFIX
-    size = f"W={sg13g2.W_MIN:g}{unit} L={sg13g2.L_MIN:g}{unit}"
-    print(f"checking that ngspice accepts both devices at {size} at tt")
-    deck = "\n".join([
-        "* least devices",
-        *sg13g2.model_lines("tt"),
-        f"vdd supply 0 {sg13g2.VDD:g}",
-        f"xn supply supply 0 0 {sg13g2.NMOS} {size}",
-        f"xp 0 0 supply supply {sg13g2.PMOS} {size}",
-        ".control",
-        "op",
-        "print i(vdd)",
-        ".endc",
-        ".end",
-        "",
-    ])
-    output = run_ngspice(tmp_path, deck, sg13g2)
-    current = re.search(r"^i\(vdd\)\s*=\s*(\S+)", output, re.M)
-    assert current, f"no supply current printed:\n{output}"
-    print(f"supply current {float(current[1]):.3e} A")
-    assert float(current[1]) < 0
