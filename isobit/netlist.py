@@ -2,6 +2,11 @@
 
 from pathlib import Path
 
+
+class NetlistError(ValueError):
+    pass
+
+
 PORTS = {
     "dice_cell": ["BL", "BL_", "BL1", "BL1_", "WL", "VDD", "VSS"],
     "ref6t": ["BL", "BL_", "WL", "VDD", "VSS"],
@@ -19,6 +24,11 @@ DICE_RING = [
 LATCH_PAIR = [("Q", "Q_", "BL"), ("Q_", "Q", "BL_")]
 
 CELLS = tuple(PORTS)
+
+# The read-margin view of dice_cell: each storage node's gate connections come out as a port of their own
+SPLIT = "dice_cell_split"
+STORAGE = ("X0", "X0_", "X1", "X1_")
+SPLIT_PORTS = PORTS["dice_cell"] + list(STORAGE) + [f"G{node[1:]}" for node in STORAGE]
 
 
 def device(kit, name, drain, gate, source, body, model, size):
@@ -56,6 +66,59 @@ def subcircuit(design, cell):
     return "\n".join([f".subckt {cell} {' '.join(PORTS[cell])}", *body, f".ends {cell}", ""])
 
 
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def split_gates(text, kit, where="netlist"):
+    """The dice_cell of a schematic or extracted netlist as dice_cell_split"""
+    lines = logical_lines(text)
+    heads = [index for index, line in enumerate(lines)
+             if [word.lower() for word in line.split()[:2]] == [".subckt", "dice_cell"]]
+    if len(heads) != 1:
+        raise NetlistError(f"{where}: {len(heads)} definitions of dice_cell, not one")
+    ends = [index for index in range(heads[0] + 1, len(lines)) if lines[index].lower().split()[:1] == [".ends"]]
+    if not ends:
+        raise NetlistError(f"{where}: dice_cell has no .ends")
+    ports = lines[heads[0]].split()[2:]
+    if [port.upper() for port in ports] != PORTS["dice_cell"]:
+        raise NetlistError(f"{where}: dice_cell has ports {' '.join(ports)}, not {' '.join(PORTS['dice_cell'])}")
+
+    # Move every gate on a storage node onto that node's gate port
+    gates = {node.lower(): f"G{node[1:]}" for node in STORAGE}
+    moved = {node: {"pmos": 0, "nmos": 0} for node in gates}
+    body = []
+    for line in lines[heads[0] + 1:ends[0]]:
+        words = line.split()
+        if words and words[0][0].upper() in "XM":
+            if len(words) < 6:
+                raise NetlistError(f"{where}: short device line {line.strip()!r} in dice_cell")
+            node = words[2].lower()
+            if node in gates:
+                kind = {kit.PMOS.lower(): "pmos", kit.NMOS.lower(): "nmos"}.get(words[5].lower())
+                if kind is None:
+                    raise NetlistError(f"{where}: {words[0]} in dice_cell is a {words[5]}, not a device of {kit.NAME}")
+                moved[node][kind] += 1
+                words[2] = gates[node]
+            line = " ".join(words)
+        elif words and words[0][0].upper() not in "C*" and not words[0].startswith("."):
+            raise NetlistError(f"{where}: dice_cell holds {words[0]}, which the read-margin view cannot split")
+        body.append(line)
+
+    # Each node drives one pull-up and one pull-down of the ring at least
+    for node, kinds in moved.items():
+        if not kinds["pmos"] or not kinds["nmos"]:
+            raise NetlistError(f"{where}: node {node} drives {kinds['pmos']} PMOS and {kinds['nmos']} NMOS gates "
+                               "in dice_cell, so its gate connections cannot be split")
+    return "\n".join([f".subckt {SPLIT} {' '.join(SPLIT_PORTS)}", *body, f".ends {SPLIT}", ""])
+
+
 def write(design, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -64,4 +127,9 @@ def write(design, folder):
         path = folder / f"{cell}.spice"
         path.write_text(f"* {cell} on {design.name}, written by isobit.netlist\n" + subcircuit(design, cell))
         written.append(path)
-    return written
+
+    # Write the read-margin view beside the cells, from the same text as the schematic of dice_cell
+    path = folder / f"{SPLIT}.spice"
+    text = split_gates(subcircuit(design, "dice_cell"), design.kit, "schematic of dice_cell")
+    path.write_text(f"* {SPLIT} on {design.name}, written by isobit.netlist\n" + text)
+    return written + [path]

@@ -66,6 +66,10 @@ def limits_path(kit_name):
     return ROOT / "signoff" / f"{BLOCK}_{kit_name}.limits.toml"
 
 
+def config_path(kit_name):
+    return ROOT / "signoff" / f"{BLOCK}_{kit_name}.toml"
+
+
 def load_kit(kit_name):
     try:
         return kits.load(kit_name)
@@ -73,15 +77,19 @@ def load_kit(kit_name):
         raise SimError(str(error)) from None
 
 
+def read_toml(file, what):
+    if not file.is_file():
+        raise SimError(f"no {what}: {file} is missing")
+    try:
+        return tomllib.loads(file.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SimError(f"{file}: {error}") from None
+
+
 def read_limits(kit_name, file=None):
     load_kit(kit_name)
     file = Path(file) if file else limits_path(kit_name)
-    if not file.is_file():
-        raise SimError(f"no locked limits for kit {kit_name}: {file} is missing")
-    try:
-        return tomllib.loads(file.read_text()), file
-    except tomllib.TOMLDecodeError as error:
-        raise SimError(f"{file}: {error}") from None
+    return read_toml(file, f"locked limits for kit {kit_name}"), file
 
 
 def corners(kit_name, file=None):
@@ -106,15 +114,18 @@ def corner_named(kit_name, name, file=None):
     return table[name]
 
 
-def spec_figures(kit_name, bench, file=None):
+def spec_figures(kit_name, bench, file=None, config=None):
     table, file = read_limits(kit_name, file)
+    config = Path(config) if config else config_path(kit_name)
+    rows = table.get("spec", []) + read_toml(config, f"configuration for kit {kit_name}").get("spec", [])
     names = []
-    for row in table.get("spec", []):
+    for row in rows:
         owner, _, figure = str(row.get("figure", "")).partition(".")
         if owner == bench and figure and figure not in names:
             names.append(figure)
     if not names:
-        raise SimError(f"{file}: no [[spec]] row judges a figure of bench {bench}, so name the figures to read")
+        raise SimError(f"neither {file} nor {config} has a [[spec]] row that judges a figure of bench {bench}, "
+                       "so name the figures to read")
     return tuple(names)
 
 
@@ -264,17 +275,22 @@ def check_log(text, returncode, log):
 
 def run(job):
     kit = load_kit(job.kit)
-    if not job.figures:
-        raise SimError(f"the run of {job.deck} asks for no figure")
     if not isinstance(job.seed, int) or isinstance(job.seed, bool) or job.seed < 1:
         raise SimError(f"seed {job.seed!r} is not a whole number from 1")
+    if not job.figures:
+        raise SimError(f"the run of {job.deck} asks for no figure")
+    lines = header(job, kit) + body(job.deck) + [".end"]
+    return run_deck(kit, lines, fresh_folder(job.folder), job.figures)
+
+
+def run_deck(kit, lines, folder, figures):
+    """Run a whole deck in a folder of its own and read the figures that it prints"""
     program = shutil.which("ngspice")
     if program is None:
         raise SimError("ngspice is not on PATH")
 
     # Write the deck and its own .spiceinit
-    lines = header(job, kit) + body(job.deck) + [".end"]
-    folder = fresh_folder(job.folder)
+    folder = Path(folder)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("\n".join(spiceinit(kit)) + "\n")
 
@@ -288,7 +304,7 @@ def run(job):
     # Judge the log
     text = log.read_text(errors="replace")
     check_log(text, result.returncode, log)
-    return read_figures(text, job.figures, log)
+    return read_figures(text, figures, log)
 
 
 def run_all(jobs, workers=None, executor=None):
