@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from isobit import design, kits, netlist
+from isobit import sim as sim_module
+from isobit import size as sizer
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -53,6 +55,18 @@ def sim(args):
     return 0
 
 
+def size(args):
+    try:
+        chosen = sizer.size(args.kit, args.runs, args.workers, args.step, args.width_steps, args.length_steps)
+    except (sizer.SizeError, sim_module.SimError, netlist.NetlistError) as error:
+        print(f"isobit: {error}", file=sys.stderr)
+        return 1
+    if chosen is None:
+        print(f"isobit: no candidate met every criterion within {args.runs} runs", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="isobit")
     parser.add_argument("--build", default=str(ROOT / "build"), help="build folder")
@@ -67,6 +81,16 @@ def main(argv=None):
     one.add_argument("--samples", type=int, default=0, help="mismatch samples at each corner, seeds 1 to N")
     one.add_argument("--workers", type=int, default=None, help="parallel runs (default: one for each core)")
     one.set_defaults(run=sim)
+    one = commands.add_parser("size", help="size the cell and rewrite designs/KIT.toml")
+    one.add_argument("--kit", default="sky130", choices=kits.NAMES)
+    one.add_argument("--runs", type=int, default=sizer.RUNS, help=f"bound on ngspice runs (default {sizer.RUNS})")
+    one.add_argument("--workers", type=int, default=None, help="parallel runs (default: nproc)")
+    one.add_argument("--step", type=float, default=sizer.STEP, help=f"size step in um (default {sizer.STEP:g})")
+    one.add_argument("--width-steps", type=int, default=sizer.WIDTH_STEPS,
+                     help=f"width steps above the least (default {sizer.WIDTH_STEPS})")
+    one.add_argument("--length-steps", type=int, default=sizer.LENGTH_STEPS,
+                     help=f"length steps above the least (default {sizer.LENGTH_STEPS})")
+    one.set_defaults(run=size)
     args = parser.parse_args(argv)
     try:
         return args.run(args)

@@ -17,6 +17,11 @@ SIZE_SUFFIX = "u"
 # Model library sections by process corner
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 MISMATCH_SUFFIX = "_mismatch"
+
+# Lowest points of the crossing studies that the table does not hold, which the sizer adds to its corners
+CROSSINGS = (
+    {"name": "fs_low_hot", "process": "fs", "vdd": 1.08, "temp": 125},
+)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 

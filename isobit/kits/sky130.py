@@ -15,6 +15,12 @@ GRID = 0.005
 CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 MISMATCH_SUFFIX = "_mm"
 
+# Lowest points of the crossing studies that the table does not hold, which the sizer adds to its corners
+CROSSINGS = (
+    {"name": "fs_low_hot", "process": "fs", "vdd": 1.62, "temp": 125},
+    {"name": "sf_low_hot", "process": "sf", "vdd": 1.62, "temp": 125},
+)
+
 
 def model_library():
     return pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
