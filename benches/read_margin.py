@@ -35,7 +35,7 @@ def main(argv=None):
         split.write_text(netlist.split_gates(cells.read_text(), kit, str(cells)))
         lines = ["* read margin of dice_cell", f".include {header}", f".include {split}", *sim.body(DECK), ".end"]
         figures = sim.run_deck(kit, lines, folder, FIGURES)
-    except (kits.KitError, netlist.NetlistError, sim.SimError) as error:
+    except (sim.SimError, ValueError, OSError) as error:
         print(f"read_margin: {error}", file=sys.stderr)
         return 1
     for name in FIGURES:

@@ -15,10 +15,10 @@ VBL1B BL1_ 0 {vdd}
 * Push every gate connection against the held state, then take the push away
 * sense = 1 holds a zero (X0 and X1 low) and lifts the gates of the low nodes;
 * sense = -1 holds a one. A cell that survives returns to its state.
-VG0 G0 X0 PWL(0 0 1n 0 2n {sense*push} 6n {sense*push} 7n 0)
-VG0B G0_ X0_ PWL(0 0 1n 0 2n {-sense*push} 6n {-sense*push} 7n 0)
-VG1 G1 X1 PWL(0 0 1n 0 2n {sense*push} 6n {sense*push} 7n 0)
-VG1B G1_ X1_ PWL(0 0 1n 0 2n {-sense*push} 6n {-sense*push} 7n 0)
+VG0 G0 X0 PWL(0 0 1n 0 2n {sense*push} 52n {sense*push} 53n 0)
+VG0B G0_ X0_ PWL(0 0 1n 0 2n {-sense*push} 52n {-sense*push} 53n 0)
+VG1 G1 X1 PWL(0 0 1n 0 2n {sense*push} 52n {sense*push} 53n 0)
+VG1B G1_ X1_ PWL(0 0 1n 0 2n {-sense*push} 52n {-sense*push} 53n 0)
 
 .ic v(x0)={vdd*(1-sense)/2} v(x1)={vdd*(1-sense)/2} v(x0_)={vdd*(1+sense)/2} v(x1_)={vdd*(1+sense)/2}
 .option method=gear
@@ -44,7 +44,7 @@ foreach sense 1 -1
     end
     alterparam push = $push
     reset
-    tran 50p 9n
+    tran 0.2n 55n
     let last = length(time) - 1
     let supply = v(vdd)[0]
     let held = $sense * (v(x0_)[last] - v(x0)[last]) gt supply / 2 and $sense * (v(x1_)[last] - v(x1)[last]) gt supply / 2

@@ -17,6 +17,10 @@ prints a zero in its place.
      - ``dice_cell``
      - write_margin, mc_write_margin
      - built on sky130 and sg13g2
+   * - read_margin
+     - ``dice_cell``
+     - read_margin, mc_read_margin (stretch rows of the project)
+     - built on sky130 and sg13g2
    * - pattern
      - ``dice8x8``
      - pattern, read_time
@@ -93,6 +97,72 @@ and the two results must agree within 10 mV.
      - 40 mismatch samples with fixed seeds, every sample judged
      - at least 0.27 V
      - at least 0.18 V
+
+read_margin
+-----------
+
+The bench measures the static noise margin of ``dice_cell`` in read. The word line and all four
+bitlines are held at the supply, as in a read with the bitlines precharged. A DC source is placed in
+series with the gate connections of each storage node, and all four push against the held state:
+the gates driven by a node at zero see it raised by the push, and those driven by a node at one see
+it lowered. The bench finds the largest push that the cell survives.
+
+A raised word line cannot serve as the read figure. With matched devices and every bitline at the
+supply, the ring maps onto itself when the stored value is inverted, so a static read only pulls the
+four nodes together and no word-line level decides a flip.
+
+The storage nodes of a drawn cell drive their gates through its own wiring, so the bench cannot
+reach those connections in a plain deck. ``benches/read_margin.py`` therefore runs it. signoff
+calls the script as a command bench for each corner and sample, and the script rewrites the
+``dice_cell`` of the extracted netlist as ``dice_cell_split``, whose gates on X0, X0\_, X1 and X1\_
+come out on the ports G0, G0\_, G1 and G1\_. Every parasitic capacitance stays on the storage node.
+``isobit.netlist`` writes the same view of the schematic with the same function, for ``isobit sim``
+and the sizer.
+
+Each step of the search is a transient of 55 ns. The cell starts in its held state, set by ``.ic``
+and solved at the operating point. The push ramps in over 1 ns, holds for 50 ns and ramps out
+again, and the cell has survived when both node pairs end more than half the supply apart in the
+held sense. The hold is long because a cell just past its margin leaves its state slowly. With a
+hold of 4 ns, as in commit 5844fee, a cell whose X0 access device was off read 55 mV (sky130) and
+152 mV (sg13g2) above the DC sweep below, in ``test_bisection_agrees_on_a_slow_flip`` of
+``tests/test_read_margin.py``. The search first checks that the cell holds with no push and flips under a push
+of half the supply, and then bisects between the two in 12 steps, a resolution of 0.22 mV on sky130
+and 0.15 mV on sg13g2. It runs once with the cell holding zero and once holding one. If either end check fails, the deck prints a
+message and no figure, so the run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``read_margin_zero``
+     - largest push that a cell holding zero survives
+   * - ``read_margin_one``
+     - largest push that a cell holding one survives
+   * - ``read_margin_v``
+     - the smaller of the two, which the rows judge
+
+``tests/test_read_margin.py`` repeats the measurement at tt on the schematic as a DC sweep of one
+cell for each stored value (``tests/cases/read_margin_dc_zero.sp`` and ``read_margin_dc_one.sp``),
+which follows the held state until it disappears, and the two must agree within 5 mV. The same
+comparison runs on a cell with a wider X0 pull-down, which holds a zero harder than a one, and on
+the cell with its X0 access device off.
+
+The rows are stretch rows of the project, so they are printed and gate nothing. The sizer holds the
+same figure to its own criterion (see the sizing report).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Bound on both kits
+   * - read_margin
+     - every corner
+     - at least 0 V
+   * - mc_read_margin
+     - 40 mismatch samples with fixed seeds, every sample judged
+     - at least 0 V
 
 The column cycle
 ----------------
