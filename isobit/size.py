@@ -21,7 +21,7 @@ CONFIRMATION = 300
 STEP = 0.05
 WIDTH_STEPS = 12
 LENGTH_STEPS = 3
-RUNS = 1600
+RUNS = 1800
 
 # Mismatch seeds: the search uses those of the sign-off rows, the confirmation fresh ones
 SEARCH_SEEDS = tuple(range(1, SAMPLES + 1))
@@ -42,6 +42,10 @@ HELPS = {
 
 
 class SizeError(RuntimeError):
+    pass
+
+
+class Bound(Exception):
     pass
 
 
@@ -97,11 +101,17 @@ def upper_factor(count, confidence=CONFIDENCE):
     return math.sqrt(freedom / quantile)
 
 
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
 def deviations_above(nominal, floor, values):
     """(sample deviation, nominal's distance above the floor in upper-bound deviations)"""
+    if not finite(nominal) or not finite(floor):
+        raise SizeError(f"nominal {nominal!r} or floor {floor!r} is not a finite number")
     values = list(values)
     for value in values:
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not finite(value):
             raise SizeError(f"sample value {value!r} is not a finite number")
     deviation = statistics.stdev(values) if len(values) > 1 else math.nan
     bound = deviation * upper_factor(len(values))
@@ -135,7 +145,7 @@ def points(kit_name, limits=None):
     for entry in getattr(kit, "CROSSINGS", ()):
         corner = sim.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
         if corner.name in table:
-            raise SizeError(f"kit {kit_name}: crossing point {corner.name} has the name of a corner of the table")
+            raise SizeError(f"kit {kit_name}: crossing point {corner.name} has the name of another point")
         table[corner.name] = corner
     return table
 
@@ -144,6 +154,9 @@ def points(kit_name, limits=None):
 
 def grid(kit, step=STEP, width_steps=WIDTH_STEPS, length_steps=LENGTH_STEPS):
     """Every (w, l) in nm from the kit's least sizes, in steps on its grid"""
+    for name, count in (("width", width_steps), ("length", length_steps)):
+        if not isinstance(count, int) or isinstance(count, bool) or count < 0:
+            raise SizeError(f"the {name} steps must be a whole number from 0, not {count!r}")
     units = round(step / kit.GRID)
     if units < 1 or abs(units * kit.GRID - step) > 1e-9:
         raise SizeError(f"step {step:g} um is no multiple of the {kit.GRID:g} um grid of {kit.NAME}")
@@ -191,6 +204,16 @@ def dominated(candidate, failures, criterion):
 
 # Runs
 
+def figure_of(result, criterion):
+    """The criterion's figure of a run, or the reason that it has none"""
+    if isinstance(result, str):
+        return None, result
+    value = result.get(criterion.figure) if isinstance(result, dict) else None
+    if not finite(value):
+        return None, f"the run gave {criterion.figure} = {value!r}, not a finite number"
+    return value, ""
+
+
 def attempt(job):
     """Figures of one run, or the reason it gave none"""
     try:
@@ -205,6 +228,8 @@ class Runner:
     def __init__(self, kit_name, folder, workers=None):
         self.kit = kits.load(kit_name)
         self.folder = Path(folder)
+        if workers is not None and (not isinstance(workers, int) or isinstance(workers, bool) or workers < 1):
+            raise SizeError(f"the workers must be a whole number from 1, not {workers!r}")
         self.workers = workers or len(os.sched_getaffinity(0))
         self.pool = concurrent.futures.ProcessPoolExecutor(max_workers=self.workers)
         self.netlists = {}
@@ -232,7 +257,7 @@ class Runner:
 
 class Search:
     def __init__(self, criteria, points, run, bound=RUNS, report=print):
-        if not isinstance(bound, int) or bound < 1:
+        if not isinstance(bound, int) or isinstance(bound, bool) or bound < 1:
             raise SizeError(f"the bound on runs must be a whole number from 1, not {bound!r}")
         self.criteria = criteria
         self.points = points
@@ -250,7 +275,7 @@ class Search:
     def batch(self, requests):
         if self.runs + len(requests) > self.bound:
             self.stopped = f"the bound of {self.bound} runs was reached after {self.runs}"
-            raise StopIteration
+            raise Bound
         self.runs += len(requests)
         return self.run_batch(requests)
 
@@ -260,9 +285,9 @@ class Search:
         results = self.batch([(record.candidate, criterion, self.points[point], seed) for seed in seeds])
         values = []
         for seed, result in zip(seeds, results):
-            if isinstance(result, str):
-                return None, f"{criterion.name} margin unmeasured at {point} sample {seed}: {result}"
-            value = result[criterion.figure]
+            value, reason = figure_of(result, criterion)
+            if value is None:
+                return None, f"{criterion.name} margin unmeasured at {point} sample {seed}: {reason}"
             if not criterion.meets(value):
                 return None, f"{criterion.name} margin {value:.4g} V of sample {seed} at {point} misses {criterion.floor:g} V"
             values.append(value)
@@ -283,11 +308,12 @@ class Search:
             results = self.batch([(candidate, criterion, self.points[name], None) for name in names])
             values = {}
             for name, result in zip(names, results):
-                if isinstance(result, str):
-                    record.verdict = f"{criterion.name} margin unmeasured at {name}: {result}"
+                value, reason = figure_of(result, criterion)
+                if value is None:
+                    record.verdict = f"{criterion.name} margin unmeasured at {name}: {reason}"
                     record.failed = criterion.name
                     return True
-                values[name] = result[criterion.figure]
+                values[name] = value
             record.nominal[criterion.name] = values
             record.worst[criterion.name] = min(values.items(), key=lambda item: (item[1], item[0]))
             point, value = record.worst[criterion.name]
@@ -298,7 +324,7 @@ class Search:
                 return True
             least = self.least_deviation.get(criterion.name)
             if least is not None:
-                estimate = (value - criterion.floor) / (least * upper_factor(SAMPLES))
+                estimate = (value - criterion.floor) / (least * upper_factor(len(SEARCH_SEEDS)))
                 if estimate < ESTIMATE_SHARE * SIGMAS:
                     record.verdict = (f"{criterion.name} margin {value:.4g} V at {point} is {estimate:.2f} deviations "
                                       f"of {least * 1000:.1f} mV above {criterion.floor:g} V, under "
@@ -323,7 +349,7 @@ class Search:
                 record.failed = criterion.name
                 return True
         record.feasible = True
-        record.verdict = f"meets every criterion on {SAMPLES} samples"
+        record.verdict = f"meets every criterion on {len(SEARCH_SEEDS)} samples"
         return True
 
     def confirm(self, record):
@@ -337,11 +363,13 @@ class Search:
             if figures[1] < SIGMAS:
                 point = record.worst[criterion.name][0]
                 record.verdict = (f"failed its confirmation: {criterion.name} margin at {point} is {figures[1]:.2f} "
-                                  f"deviations of {CONFIRMATION} samples above {criterion.floor:g} V, under {SIGMAS:g}")
+                                  f"deviations of {len(CONFIRMATION_SEEDS)} samples above {criterion.floor:g} V, "
+                                  f"under {SIGMAS:g}")
                 record.failed = criterion.name
                 return False
         record.chosen = True
-        record.verdict = f"chosen: meets every criterion on {SAMPLES} samples and on {CONFIRMATION} more"
+        record.verdict = (f"chosen: meets every criterion on {len(SEARCH_SEEDS)} samples and on "
+                          f"{len(CONFIRMATION_SEEDS)} more")
         return True
 
     def progress(self, record):
@@ -352,10 +380,12 @@ class Search:
     def walk(self, found):
         """The record of the least-area candidate that meets every criterion and its confirmation, or None"""
         order = sorted(found, key=lambda candidate: (candidate.area, candidate.sizes))
+        record = None
         try:
             for candidate in order:
                 record = Record(len(self.records) + 1, candidate)
                 if not self.judge(record):
+                    record = None
                     continue
                 self.records.append(record)
                 if record.feasible:
@@ -366,7 +396,15 @@ class Search:
                         return record
                     self.best = None
                 self.progress(record)
-        except StopIteration:
+                record = None
+        except Bound:
+            # Keep the record that the bound cut short, with its runs
+            if record is not None:
+                if record not in self.records:
+                    self.records.append(record)
+                record.feasible = False
+                record.verdict = f"cut short by the bound ({record.verdict})"
+            self.best = None
             self.report(f"stopped: {self.stopped}")
         return None
 
@@ -405,13 +443,20 @@ def write_design(kit_name, record, command, file=None):
             tables = tomllib.loads(file.read_text())
         except tomllib.TOMLDecodeError as error:
             raise SizeError(f"{file}: {error}") from None
-        others = sorted(set(tables) - {"cell"})
+        others = sorted(set(tables) - {"cell"}) + sorted(f"cell.{key}" for key in
+                                                         set(tables.get("cell", {})) - set(DEVICES))
         if others:
-            raise SizeError(f"{file} holds {', '.join(others)} besides [cell], which the cell sizer would drop")
-    file.write_text(design_text(kit_name, record, command))
+            raise SizeError(f"{file} holds {', '.join(others)} besides the cell sizes, which the cell sizer would drop")
 
-    # Read it back through the design reader, so a size off the grid fails here
-    design.load(kit_name, file)
+    # Read the new file back through the design reader before it replaces the old one
+    draft = file.with_name(file.name + ".new")
+    draft.write_text(design_text(kit_name, record, command))
+    try:
+        design.load(kit_name, draft)
+    except design.DesignError as error:
+        draft.unlink()
+        raise SizeError(f"the sizes chosen do not read back: {error}") from None
+    os.replace(draft, file)
     return file
 
 
@@ -451,8 +496,10 @@ def report_text(kit_name, search, chosen, command, revision, kit):
                   f"The {binding(chosen, search.criteria)} criterion binds.", ""]
         lines += [".. list-table:: Confirmation at the worst points", "   :header-rows: 1", "",
                   "   * - Criterion", "     - Point", "     - Nominal (V)",
-                  f"     - Deviation of {SAMPLES} (mV)", f"     - Deviations above, {SAMPLES} samples",
-                  f"     - Deviation of {CONFIRMATION} (mV)", f"     - Deviations above, {CONFIRMATION} samples"]
+                  f"     - Deviation of {len(SEARCH_SEEDS)} (mV)",
+                  f"     - Deviations above, {len(SEARCH_SEEDS)} samples",
+                  f"     - Deviation of {len(CONFIRMATION_SEEDS)} (mV)",
+                  f"     - Deviations above, {len(CONFIRMATION_SEEDS)} samples"]
         for criterion in search.criteria:
             point, value = chosen.worst[criterion.name]
             deviation, distance = chosen.confirmed[criterion.name]
@@ -466,7 +513,7 @@ def report_text(kit_name, search, chosen, command, revision, kit):
         counts[criterion] = counts.get(criterion, 0) + 1
     if counts:
         lines += ["Besides the candidates below, " + " and ".join(
-            f"{count} were skipped because a smaller-area candidate with the same lengths and widths at least "
+            f"{count} were skipped because an earlier candidate with the same lengths and widths at least "
             f"as good for the {criterion} margin had failed it" for criterion, count in sorted(counts.items()))
             + ".", ""]
     lines += [".. list-table:: Candidates run, in order of area", "   :header-rows: 1", ""]
