@@ -2,14 +2,18 @@ Design review
 =============
 
 The plan of ``dice8x8`` went through a design review before any design work, made by reading and
-hand calculation. Each finding below changed the plan, and no requirement or limit was eased to
-meet it. The last column names the test or sign-off run that checks the fix. Where the part that
-carries that test is not built yet, the row says so. Until it is built, its specification rows stand
-in ``signoff/pending``, one row for each item. When you build such a part, name its test or run
-in the row.
+hand calculation, and was reviewed again as it grew. Each finding changed the plan, and no
+requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 22,
+which the issues and ``signoff/pending`` cite. The last column of each table names the test or
+sign-off run that checks the fix. Where the part that carries that test is not built yet, the row
+says so. Until it is built, its specification rows stand in ``signoff/pending``, one row for each
+item. When you build such a part, name its test or run in the row.
 
-Findings
---------
+First review of the plan
+------------------------
+
+Findings 1 to 11 come from the first reading of the plan. Findings 12 and 13 come from a further
+reading of the change that finding 11 made to the write driver.
 
 .. list-table::
    :header-rows: 1
@@ -161,8 +165,159 @@ Findings
      - As for finding 7. The README records the sign-off minutes measured under ``taskset -c 0,1``.
        The strike, pattern and fault budgets wait for their benches, which are not built yet.
 
-Findings of the sg13g2 sign-off runs
-------------------------------------
+Second review of the plan
+-------------------------
+
+A second reading of the plan found the four cases below, findings 14 to 17. ``signoff/pending`` and
+the issues cite them as second review case 1 to 4, which the Case column gives. They come from
+reading the plan alone, and nothing was simulated for them. Each gives a rule that the plan now
+takes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 5 38 31 22
+
+   * - No.
+     - Case
+     - Finding
+     - Rule
+     - State
+   * - 14
+     - 1
+     - The strike bench uses one strike time. The pulse starts at 3.4 ns and is over by 3.6 ns,
+       which leaves 0.2 ns to recover before SAE rises at 3.8 ns. A strike on X0\_ at 3.65 ns, with
+       the cell at zero and the old Q at one, lasts until 3.85 ns. It stops BL\_ falling and leaves
+       SA0 a reduced split with no time to recover. If SA0 misreads, the C-element keeps the old
+       one, which is wrong. The study adds only times that separate a tied column from a clean one,
+       so a time at which both columns misread never enters the bench.
+     - The strike time is swept on the clean extracted column from RS rising to SP falling at every
+       corner. The worst time for each node and polarity is added to the bench whether or not a tied
+       column differs.
+     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
+       reason of the strike row in ``signoff/pending`` names this case.
+   * - 15
+     - 2
+     - No row reads with sense amplifier mismatch. pattern and strike run matched devices, so a
+       struck read at ss_low_hot that leaves a split of, for example, 15 mV passes, while a real
+       amplifier with an offset of tens of mV misreads. One wrong amplifier of the 16 leaves its
+       C-element holding old data. The sizer applies its read bound on schematics at one corner
+       only.
+     - A struck read also fails when the split at SAE in the right sense is below four standard
+       deviations of the sense amplifier offset. The offset is measured over mismatch samples on the
+       extracted column at each corner.
+     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
+       reason of the strike row in ``signoff/pending`` names this case.
+   * - 16
+     - 3
+     - A checkerboard holds only two words. An array in which RS[i] drives word line i mod 2, or in
+       which word lines 0 and 2 are joined, passes the pattern. LVS cannot catch this, because the
+       schematic and the layout come from one description.
+     - Besides the checkerboard and its inverse, the pattern bench writes every row and then reads
+       every row, with words that make every row and every column different (row r holds r+1 ones,
+       in D[0] to D[r]). This runs at least once at tt on the schematic array.
+     - Not built yet. The rule is in the pattern section of the bench guide (Benches), and the
+       reason of the pattern row in ``signoff/pending`` names this case.
+   * - 17
+     - 4
+     - strike_read watches Q only until the next precharge, at most 0.8 ns after SP falls. Without
+       its keeper, Q moves by about 0.2 mV in that time and is lost some microseconds later.
+     - After each latch upset SP stays low, and the run goes on through a full write cycle and then
+       at least 10 us of idle time with long time steps. The case fails if Q crosses half the supply
+       at any time.
+     - Not built yet. The rule is in the strike_read section of the bench guide (Benches), and
+       the reason of the strike_read row in ``signoff/pending`` names this case.
+
+Third review of the plan
+------------------------
+
+The sizer, the layout package and the reference block of step 9 came into the plan after the first
+sign-off of the leaf cells. A third review covered the sizer, the changed benches and the reference
+block. Each of its five findings below was checked against the measured cells before the plan was
+fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 26 24 24
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 18
+     - The read figure of the sizer, the word-line level at which a static read upsets the cell,
+       cannot be measured.
+     - high
+     - With matched devices and all four bitlines at the supply, the ring maps onto itself when the
+       stored value is inverted. A raised word line only pulls the four storage nodes together, so
+       no level flips the cell. The search then ends without a figure and every candidate fails, or
+       the figure saturates and never binds.
+     - The read figure ``read_margin_v`` is the static noise margin in read. With the word line and
+       all four bitlines at the supply, DC sources in series with the gate connections of the
+       storage nodes push against the held state. A bisection in [0, VDD/2] finds the largest push
+       that the cell survives, for both stored values, and the smaller is kept.
+     - The read_margin bench (``benches/read_margin.sp``) on the extracted ``dice_cell`` at every
+       corner, run by ``signoff run`` as the project's own stretch row read_margin on both
+       configurations. ``tests/test_read_margin.py`` compares it at tt on the schematic with a
+       second simulation by DC sweep, and the sizer's read criterion in ``isobit.size`` is judged on
+       the same figure.
+   * - 19
+     - The bounds of the write driver and the read path pass on the schematic bitline and fail after
+       extraction.
+     - high
+     - A single stack sized to bring a 4 fF schematic bitline to the write level by 3.95 ns needs
+       about 1.9 ns on the 10 fF of the extracted line, and so gets there only after the word line
+       closes at 4.0 ns. The read split and the strike's disturbance of the bitline scale with one
+       over its capacitance and the amplifier offset does not, so a split of twice four standard
+       deviations of the offset on the schematic falls to 0.8 times that after extraction.
+     - The bounds are judged with the drawn bitline resistance and capacitance, and the chosen
+       sizes are confirmed on the extracted column at every corner before they are written.
+     - Not built yet. The sizer of the write driver and the read path (step 8 of the plan) will
+       carry it, together with strike_write and strike on the extracted column at every corner.
+   * - 20
+     - The bound for a write by one latch copy was set at ss_low_hot alone.
+     - medium
+     - The cell is hardest to write at sf_low_cold on sg13g2 (0.268 V) and at fs, 1.62 V and 125 C
+       on sky130 (0.460 V). With one BL\_ copy struck, a stack sized just to the bound at
+       ss_low_hot leaves X0\_ above its trip point at 4.0 ns at those points.
+     - The write by one copy holds at every corner of the table and at the kit's lowest write point
+       of the crossing study.
+     - Not built yet. The sizer of the write driver and the read path (step 8 of the plan), with
+       its runs at the crossings, will carry it, together with strike_write on the extracted column
+       at every corner.
+   * - 21
+     - The new benches push one kit's sign-off run past its budget.
+     - high
+     - The earlier budget lines already came to about 35 minutes a kit. The offset over 40 samples
+       at five corners on the extracted column, the swept strike times, the larger tie re-run, the
+       distinct-word pass and the reference block add about 25 minutes more.
+     - The offset is measured on the signed-off ``sense`` leaf, outside the fault re-runs, and
+       compared once inside the column. Each new run has its own budget line, and the reference
+       block has its own configuration at tt and two extremes.
+     - Not built yet. The read half of the column will carry it, through the offset run on the
+       signed-off ``sense`` leaf, and its minutes will be recorded in the README as for finding 7.
+   * - 22
+     - Six standard deviations from 40 samples can pass by chance.
+     - medium
+     - In the review's check on sg13g2 at sf_low_cold, 300 samples gave (0.271 - 0.18) / 0.0148 =
+       6.1 standard deviations, close to the rule. A deviation from 40 samples scatters by about 11
+       percent, so a smaller candidate at a true 5.3 standard deviations passes with one seed in
+       six, and a search for least area keeps such draws.
+     - The rule is judged with the one-sided 95 percent upper bound of the deviation, 1.23 times
+       the figure from 40 samples, and the chosen candidate is confirmed with 300 samples at its
+       worst point.
+     - ``tests/test_size.py``, and the sizer's confirmation run of 300 samples, recorded in the
+       sizing report.
+
+Findings of the project's own runs
+----------------------------------
+
+The findings below came from the project's own sign-off runs and studies, not from the design
+review, so they are labelled P1 to P6 to keep them apart from the review's numbers.
+
+sg13g2 sign-off runs
+~~~~~~~~~~~~~~~~~~~~
 
 Taking the two leaf cells to sg13g2 changed the plan in the places below. Each was found while the
 cells were brought through ``signoff run signoff/dice8x8_sg13g2.toml``.
@@ -175,7 +330,7 @@ cells were brought through ``signoff run signoff/dice8x8_sg13g2.toml``.
      - Finding
      - Change to the plan
      - Test or run
-   * - 14
+   * - P1
      - sg13g2 has no local interconnect. With the node tracks on Metal2 and vertical bitlines on
        Metal2 as well, the tracks would have to cross BL\_ and BL1 in the middle of the cell, and a
        cell wired in Metal1 and Metal2 alone came out larger.
@@ -185,29 +340,29 @@ cells were brought through ``signoff run signoff/dice8x8_sg13g2.toml``.
        metal layer.
      - drc, lvs and pex of both cells on both configurations, and the role and label checks of
        ``tests/test_layout.py``.
-   * - 15
+   * - P2
      - The kit's Magic reader merges two Via1 or Via2 cuts that stand at exactly the least spacing
        into one contact, which shorted WL to VSS in lvs while the KLayout deck passed the layout.
        sky130's mcon reading behaves the same at 0.19 um.
      - Vias on different nets are held one grid step further apart than the least spacing.
      - lvs of both cells on both configurations, and a via spacing check in
        ``tests/test_layout.py``.
-   * - 16
+   * - P3
      - Two rows of the sg13g2 cell mirrored about their shared edge merge their supply rails into
        one wide Metal2 line, which then needs the wide-line spacing (Mn.e) to the word line. A lone
        cell passes, so only a tile shows it.
      - Every shape that merges across a mirrored edge is spaced by the rule of its merged width.
      - The mirror checks of ``tests/test_layout.py``, and drc of a mirrored tile of each cell on
        both kits.
-   * - 17
+   * - P4
      - The architecture holds that the OSDI lines of the sg13g2 start-up file break a sky130 run.
        On ngspice 45 a sky130 write-margin run with those lines gave the same figure.
      - No change. Each run still writes its own kit's start-up file into its own folder.
      - ``tests/test_sim.py`` runs both kits side by side in one pool and checks each folder's
        start-up file.
 
-Findings of the write-margin study
-----------------------------------
+Write-margin study
+~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +372,7 @@ Findings of the write-margin study
      - Finding
      - Change
      - Test or run
-   * - 18
+   * - P5
      - write_margin searched each crossing from the start of the run. A cell that the open word line
        disturbs flips at once, and the bench read that flip as a write at the full supply, which
        passes any limit.
@@ -225,69 +380,14 @@ Findings of the write-margin study
        from its own ramp, so such a cell leaves its write unmeasured and the run fails.
      - ``tests/test_write_margin.py`` runs the bench on a cell with an always-on pull-down, which
        must fail, on both kits.
-   * - 19
+   * - P6
      - With the first access widths (A 0.42 um on sky130, 0.20 um on sg13g2), the 40 mismatch
        samples at the lowest point of the crossing sweep came within 2.7 and 2.5 standard
        deviations of the limits, although every row passed.
      - A is 0.55 um on sky130 and 0.30 um on sg13g2. Neither cell grew. The sizer will hold this
-       margin at the worst corner with mismatch.
+       margin at the worst point with mismatch, by the rule of finding 22.
      - The crossing study of the write margin (Crossings), and the write_margin and mc_write_margin
        rows on both configurations.
-
-Second review of the plan
--------------------------
-
-A second reading of the plan found the four cases below. They come from reading the plan alone,
-and nothing was simulated for them. Each gives a rule that the plan now takes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 40 34 22
-
-   * - No.
-     - Case
-     - Rule
-     - State
-   * - 1
-     - The strike bench uses one strike time. The pulse starts at 3.4 ns and is over by 3.6 ns,
-       which leaves 0.2 ns to recover before SAE rises at 3.8 ns. A strike on X0\_ at 3.65 ns, with
-       the cell at zero and the old Q at one, lasts until 3.85 ns. It stops BL\_ falling and leaves
-       SA0 a reduced split with no time to recover. If SA0 misreads, the C-element keeps the old
-       one, which is wrong. The study adds only times that separate a tied column from a clean one,
-       so a time at which both columns misread never enters the bench.
-     - The strike time is swept on the clean extracted column from RS rising to SP falling at every
-       corner. The worst time for each node and polarity is added to the bench whether or not a tied
-       column differs.
-     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
-       reason of the strike row in ``signoff/pending`` names this case.
-   * - 2
-     - No row reads with sense amplifier mismatch. pattern and strike run matched devices, so a
-       struck read at ss_low_hot that leaves a split of, for example, 15 mV passes, while a real
-       amplifier with an offset of tens of mV misreads. One wrong amplifier of the 16 leaves its
-       C-element holding old data. The sizer applies its read bound on schematics at one corner
-       only.
-     - A struck read also fails when the split at SAE in the right sense is below four standard
-       deviations of the sense amplifier offset. The offset is measured over mismatch samples on the
-       extracted column at each corner.
-     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
-       reason of the strike row in ``signoff/pending`` names this case.
-   * - 3
-     - A checkerboard holds only two words. An array in which RS[i] drives word line i mod 2, or in
-       which word lines 0 and 2 are joined, passes the pattern. LVS cannot catch this, because the
-       schematic and the layout come from one description.
-     - Besides the checkerboard and its inverse, the pattern bench writes every row and then reads
-       every row, with words that make every row and every column different (row r holds r+1 ones,
-       in D[0] to D[r]). This runs at least once at tt on the schematic array.
-     - Not built yet. The rule is in the pattern section of the bench guide (Benches), and the
-       reason of the pattern row in ``signoff/pending`` names this case.
-   * - 4
-     - strike_read watches Q only until the next precharge, at most 0.8 ns after SP falls. Without
-       its keeper, Q moves by about 0.2 mV in that time and is lost some microseconds later.
-     - After each latch upset SP stays low, and the run goes on through a full write cycle and then
-       at least 10 us of idle time with long time steps. The case fails if Q crosses half the supply
-       at any time.
-     - Not built yet. The rule is in the strike_read section of the bench guide (Benches), and
-       the reason of the strike_read row in ``signoff/pending`` names this case.
 
 Strike study
 ------------
