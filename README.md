@@ -13,6 +13,8 @@ make test       # install, build, unit tests, then signoff run on both configura
 
 `make build` writes every netlist and GDS of both kits into `build/`. `python3 -m isobit sim write_margin --kit sky130 --corner tt` runs a bench on the schematic netlists.
 
+`isobit size --kit KIT` sizes the cell. It searches the widths and lengths of the pull-up, pull-down and access devices for the least drawn area that meets the write margin and read stability criteria at every corner, rewrites `designs/KIT.toml` and writes its report into `doc/sizing/KIT.rst`. The sizing guide, `doc/sizing.rst`, gives the criteria, the search and the results. Rebuild with `make build` after a new sizing.
+
 ## Sign-off
 
 Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/dice8x8_sg13g2.toml`. Each includes the locked limits file of its name, copied from the project's shared lock by `scripts/copy_lock`, and lists the six cells of the block. A cell whose layout is not drawn yet has `layout = ""`, and the rows that wait for it stand in `signoff/pending`, one row for each item with its reason. `signoff lock` compares the copies with the lock.
@@ -45,10 +47,10 @@ Measured with `taskset -c 0,1` on the sign-off runs of the leaf cells `dice_cell
 
 | path | contents |
 |---|---|
-| `isobit/` | the Python package: kits, design, netlist, layout, sim, cli |
-| `designs/KIT.toml` | device sizes of each kit |
+| `isobit/` | the Python package: kits, design, netlist, layout, sim, size, cli |
+| `designs/KIT.toml` | device sizes of each kit, written by `isobit size` |
 | `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | the lock copy and the side-by-side sign-off runs |
-| `doc/` | the project's design review, the bench guide, the leaf cell layout guide and the crossing study |
+| `doc/` | the project's design review, the bench guide, the leaf cell layout guide, the crossing study and the sizing guide with its reports |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` |
