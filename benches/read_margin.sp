@@ -22,6 +22,9 @@ VG1B G1_ X1_ PWL(0 0 1n 0 2n {-sense*push} 52n {-sense*push} 53n 0)
 
 .ic v(x0)={vdd*(1-sense)/2} v(x1)={vdd*(1-sense)/2} v(x0_)={vdd*(1+sense)/2} v(x1_)={vdd*(1+sense)/2}
 .option method=gear
+* Tighten reltol: at the default, 2 of 300 sg13g2 mismatch samples at fs_high_hot
+* stopped on a collapsed time step near their flip, and a stopped step voids the run.
+.option reltol=1e-4
 
 .control
 set steps = 12

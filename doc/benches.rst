@@ -127,7 +127,7 @@ hold of 4 ns, as in commit 5844fee, a cell whose X0 access device was off read 5
 152 mV (sg13g2) above the DC sweep below, in ``test_bisection_agrees_on_a_slow_flip`` of
 ``tests/test_read_margin.py``. The search first checks that the cell holds with no push and flips under a push
 of half the supply, and then bisects between the two in 12 steps, a resolution of 0.22 mV on sky130
-and 0.15 mV on sg13g2. It runs once with the cell holding zero and once holding one. If either end check fails, the deck prints a
+and 0.15 mV on sg13g2. It runs once with the cell holding zero and once holding one. The deck sets ``reltol=1e-4``, because at the default two of 300 sg13g2 mismatch samples at fs_high_hot stopped on a collapsed time step near their flip, in the first sg13g2 run of ``isobit size``, and a stopped step voids the run. If either end check fails, the deck prints a
 message and no figure, so the run fails.
 
 .. list-table::
