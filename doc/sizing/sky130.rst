@@ -1,9 +1,9 @@
-.. Written by `isobit size --kit sky130 --runs 1800` on commit d3c8969; rerun it to renew this file.
+.. Written by `isobit size --kit sky130 --runs 1800` on commit cdfbe5c; rerun it to renew this file.
 
 sky130
 ------
 
-The search ran `isobit size --kit sky130 --runs 1800` on commit d3c8969: 1668 runs of a bound of 1800, over 7 points (tt, ss_low_hot, ff_high_cold, sf_low_cold, fs_high_hot, fs_low_hot, sf_low_hot), with write margin at least 0.27 V, read margin above 0 V.
+The search ran `isobit size --kit sky130 --runs 1800` on commit cdfbe5c: 1668 runs of a bound of 1800, over 7 points (tt, ss_low_hot, ff_high_cold, sf_low_cold, fs_high_hot, fs_low_hot, sf_low_hot), with write margin at least 0.27 V, read margin above 0 V.
 
 Candidate 28 was chosen: P 0.42/0.15, N 0.47/0.15, A 0.52/0.15 um. The drawn area of ``dice_cell`` is 23.091 um2 and of ``ref6t`` 9.378 um2. The write criterion binds.
 
