@@ -307,8 +307,8 @@ fixed.
      - The rule is judged with the one-sided 95 percent upper bound of the deviation, 1.23 times
        the figure from 40 samples, and the chosen candidate is confirmed with 300 samples at its
        worst point.
-     - ``tests/test_size.py``, and the sizer's confirmation run of 300 samples, recorded in the
-       sizing report.
+     - ``tests/test_size.py``, and the sizer's confirmation runs of 300 samples on both kits,
+       recorded in the sizing guide (Sizing of the cell).
 
 Findings of the project's own runs
 ----------------------------------
@@ -384,10 +384,12 @@ Write-margin study
      - With the first access widths (A 0.42 um on sky130, 0.20 um on sg13g2), the 40 mismatch
        samples at the lowest point of the crossing sweep came within 2.7 and 2.5 standard
        deviations of the limits, although every row passed.
-     - A is 0.55 um on sky130 and 0.30 um on sg13g2. Neither cell grew. The sizer will hold this
-       margin at the worst point with mismatch, by the rule of finding 22.
-     - The crossing study of the write margin (Crossings), and the write_margin and mc_write_margin
-       rows on both configurations.
+     - A was widened to 0.55 um on sky130 and 0.30 um on sg13g2, and neither cell grew. The sizer
+       now holds the write margin six deviations above the limit at the worst point with mismatch,
+       by the rule of finding 22, and its sizes have replaced these.
+     - ``isobit size`` on both kits, whose reports are in the sizing guide (Sizing of the cell), the
+       crossing study of the write margin (Crossings), and the write_margin and mc_write_margin rows
+       on both configurations.
 
 Strike study
 ------------
