@@ -19,6 +19,7 @@ MISMATCH_SUFFIX = "_mm"
 CROSSINGS = (
     {"name": "fs_low_hot", "process": "fs", "vdd": 1.62, "temp": 125},
     {"name": "sf_low_hot", "process": "sf", "vdd": 1.62, "temp": 125},
+    {"name": "sf_high_hot", "process": "sf", "vdd": 1.98, "temp": 125},
 )
 
 
