@@ -59,10 +59,11 @@ generator, and the search takes them in order of the area of that outline, the s
 where areas are equal. Every candidate that is run is drawn, and its drawn area must equal the
 outline's.
 
-For each candidate the nominal write margins run first at every point, then the nominal read
-margins, then the 40 samples of each criterion. A candidate stops at its first failure, so a table
-row leaves out the figures that were not run. Two rules save runs without changing which candidate
-passes:
+For each candidate the nominal figures of both criteria run first at the points where the last
+candidate run at every point had its least figures. Only if those pass do the other points run, and
+then the 40 samples of each criterion. A candidate stops at its first failure, so a table row leaves
+out the figures that were not run, and its verdict says how many points were run. Two rules save
+runs without changing which candidate passes:
 
 * A candidate is skipped when an earlier one has failed a nominal figure and the candidate has the
   same lengths and widths no better for that criterion. A wider access device helps the write and

@@ -269,6 +269,7 @@ class Search:
         self.skipped = []         # (candidate, criterion, the failed candidate that rules it out)
         self.failures = {criterion.name: [] for criterion in criteria}
         self.least_deviation = {}
+        self.worst_points = {}    # criterion: point of the least nominal of the last candidate run at every point
         self.best = None
         self.stopped = ""
 
@@ -294,33 +295,21 @@ class Search:
         deviation, distance = deviations_above(nominal, criterion.floor, values)
         return (deviation, distance), ""
 
-    def judge(self, record):
-        candidate = record.candidate
+    def rule_out(self, record):
+        """Fail the record on the nominal figures run so far, if they already decide it"""
         for criterion in self.criteria:
-            known = dominated(candidate, self.failures[criterion.name], criterion.name)
-            if known is not None:
-                self.skipped.append((candidate, criterion.name, known))
-                return False
-
-        # Run each criterion's nominal figures at every point, and rule out what the least deviation seen cannot pass
-        for criterion in self.criteria:
-            names = list(self.points)
-            results = self.batch([(candidate, criterion, self.points[name], None) for name in names])
-            values = {}
-            for name, result in zip(names, results):
-                value, reason = figure_of(result, criterion)
-                if value is None:
-                    record.verdict = f"{criterion.name} margin unmeasured at {name}: {reason}"
-                    record.failed = criterion.name
-                    return True
-                values[name] = value
-            record.nominal[criterion.name] = values
+            values = record.nominal[criterion.name]
             record.worst[criterion.name] = min(values.items(), key=lambda item: (item[1], item[0]))
+            if len(values) == len(self.points):
+                self.worst_points[criterion.name] = record.worst[criterion.name][0]
+        for criterion in self.criteria:
+            values = record.nominal[criterion.name]
             point, value = record.worst[criterion.name]
+            share = "" if len(values) == len(self.points) else f" ({len(values)} of {len(self.points)} points run)"
             if not criterion.meets(value):
-                record.verdict = f"{criterion.name} margin {value:.4g} V at {point} misses {criterion.floor:g} V"
+                record.verdict = f"{criterion.name} margin {value:.4g} V at {point} misses {criterion.floor:g} V{share}"
                 record.failed = criterion.name
-                self.failures[criterion.name].append(candidate)
+                self.failures[criterion.name].append(record.candidate)
                 return True
             least = self.least_deviation.get(criterion.name)
             if least is not None:
@@ -328,9 +317,43 @@ class Search:
                 if estimate < ESTIMATE_SHARE * SIGMAS:
                     record.verdict = (f"{criterion.name} margin {value:.4g} V at {point} is {estimate:.2f} deviations "
                                       f"of {least * 1000:.1f} mV above {criterion.floor:g} V, under "
-                                      f"{ESTIMATE_SHARE:g} of {SIGMAS:g}, so it was not sampled")
+                                      f"{ESTIMATE_SHARE:g} of {SIGMAS:g}, so it was not sampled{share}")
                     record.failed = criterion.name
                     return True
+        return False
+
+    def judge(self, record):
+        candidate = record.candidate
+        for criterion in self.criteria:
+            failed = dominated(candidate, self.failures[criterion.name], criterion.name)
+            if failed is not None:
+                self.skipped.append((candidate, criterion.name, failed))
+                return False
+
+        # Run the nominal figures at the points that were worst last time, then at the rest
+        known = dict(self.worst_points)
+        for stage in ("worst", "rest"):
+            requests = []
+            for criterion in self.criteria:
+                first = known.get(criterion.name)
+                if first is None:
+                    names = list(self.points) if stage == "worst" else []
+                elif stage == "worst":
+                    names = [first]
+                else:
+                    names = [name for name in self.points if name != first]
+                requests += [(candidate, criterion, self.points[name], None) for name in names]
+            if not requests:
+                continue
+            for (_, criterion, point, _), result in zip(requests, self.batch(requests)):
+                value, reason = figure_of(result, criterion)
+                if value is None:
+                    record.verdict = f"{criterion.name} margin unmeasured at {point.name}: {reason}"
+                    record.failed = criterion.name
+                    return True
+                record.nominal.setdefault(criterion.name, {})[point.name] = value
+            if self.rule_out(record):
+                return True
 
         # Sample each criterion at its worst point
         for criterion in self.criteria:

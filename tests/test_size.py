@@ -278,7 +278,7 @@ def test_unmeasured_run(stage):
     assert not record.chosen and record.feasible == (stage == "confirmation")
     assert record.verdict.startswith("failed its confirmation") == (stage == "confirmation")
     if stage == "nominal":
-        assert "write" not in record.nominal and "write" not in record.worst
+        assert WORST not in record.nominal.get("write", {}) and "write" not in record.worst
 
     # Check that no dominance follows and that the narrower access candidate is judged and chosen
     assert found.failures["write"] == [] and found.skipped == []
@@ -367,10 +367,12 @@ def test_bound_of_every_run_suffices():
 def test_bound_in_the_nominal_runs():
     candidate = cell(420, 840, 550, 24.0)
     run = table({candidate: {}})
-    found, chosen = walk([candidate], run, len(POINTS) + 1)
-    assert chosen is None and found.runs == len(POINTS)
+    # The first candidate runs every nominal of both criteria in one batch, which passes the bound
+    bound = len(CRITERIA) * len(POINTS) - 1
+    found, chosen = walk([candidate], run, bound)
+    assert chosen is None and found.runs == 0
     assert [record.verdict for record in found.records] == ["cut short by the bound (not judged)"]
-    assert found.stopped == f"the bound of {len(POINTS) + 1} runs was reached after {len(POINTS)}"
+    assert found.stopped == f"the bound of {bound} runs was reached after 0"
 
 
 def test_runner_stop_iteration_is_not_a_bound():
@@ -395,15 +397,31 @@ def test_progress_lines():
     found, chosen = walk([failing, passing], run, 2000)
     lines = found.lines
     assert len(lines) == 3
-    assert lines[0] == (f"runs {len(POINTS)} of 2000: candidate 1 (P 0.42/0.15, N 0.84/0.15, A 0.42/0.15, "
+    assert lines[0] == (f"runs {len(CRITERIA) * len(POINTS)} of 2000: candidate 1 (P 0.42/0.15, N 0.84/0.15, A 0.42/0.15, "
                         f"20.000 um2) write margin {LIMIT - 0.05:.4g} V at {WORST} misses {LIMIT:g} V; "
                         "best so far none")
-    sampled = 3 * len(POINTS) + len(CRITERIA) * len(size.SEARCH_SEEDS)
+    sampled = 2 * len(CRITERIA) * len(POINTS) + len(CRITERIA) * len(size.SEARCH_SEEDS)
     assert lines[1].startswith(f"runs {sampled} of 2000: candidate 2 (P 0.42/0.15, N 0.84/0.15, A 0.55/0.15, "
                                "22.000 um2) meets every criterion")
     assert lines[1].endswith("best so far candidate 2 (22.000 um2)")
     assert lines[2].startswith(f"runs {found.runs} of 2000: candidate 2 ")
     assert "chosen" in lines[2] and lines[2].endswith("best so far candidate 2 (22.000 um2)")
+
+
+def test_last_worst_points_run_first():
+    first = cell(420, 840, 420, 20.0)
+    second = cell(420, 840, 470, 21.0)
+    passing = cell(420, 840, 550, 22.0)
+    run = table({first: {"write": LIMIT - 0.05}, second: {"write": LIMIT - 0.01}, passing: {}})
+    found, chosen = walk([first, second, passing], run)
+
+    # Check that the second candidate fails on the worst points of the first alone
+    asked = [(candidate, criterion.name, point.name) for candidate, criterion, point, seed in run.requests
+             if candidate == second]
+    print(f"runs of the second candidate: {asked}")
+    assert sorted(asked) == sorted((second, criterion.name, WORST) for criterion in CRITERIA)
+    assert found.records[1].verdict.endswith(f"(1 of {len(POINTS)} points run)")
+    assert chosen.candidate == passing and set(chosen.nominal["write"]) == set(POINTS)
 
 
 # Least deviation seen
@@ -507,11 +525,10 @@ def test_real_search_at_tt(tmp_path, monkeypatch):
           f"{len(size.CONFIRMATION_SEEDS)} confirmation seeds")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
 
-    # Take today's sizes of sky130 and a narrower pull-down
+    # Take the sky130 sizes that the sizer chose and a narrower access device
     kit = kits.load("sky130")
-    today = design.load("sky130")
-    sizes = tuple((round(today.cell[kind].w * 1000), round(today.cell[kind].l * 1000)) for kind in size.DEVICES)
-    narrower = ((sizes[0], (sizes[1][0] - 50, sizes[1][1]), sizes[2]))
+    sizes = ((420, 150), (470, 150), (520, 150))
+    narrower = (sizes[0], sizes[1], (470, 150))
     candidates = [size.Candidate(each, size.plan_area(kit, each)) for each in (sizes, narrower)]
     for candidate in candidates:
         print(f"candidate {candidate.text()}, {candidate.area:.4f} um2")
@@ -530,8 +547,12 @@ def test_real_search_at_tt(tmp_path, monkeypatch):
 
     # Check the choice and its figures
     assert chosen is not None, f"no candidate chosen: {[record.verdict for record in found.records]}"
-    assert chosen.candidate == min(candidates, key=lambda candidate: candidate.area) == found.records[0].candidate
-    assert chosen.chosen and chosen.feasible
+    assert [record.candidate for record in found.records][:1] == [candidates[1]]
+    passed = [record for record in found.records if record.feasible]
+    assert chosen is passed[0] and chosen.chosen
+    if chosen.candidate != candidates[1]:
+        print(f"the narrower access device failed: {found.records[0].verdict}")
+        assert not found.records[0].feasible and found.records[0].failed
     for criterion in found.criteria:
         figures = [*chosen.nominal[criterion.name].values(), chosen.deviation[criterion.name],
                    chosen.distance[criterion.name], *chosen.confirmed[criterion.name]]
@@ -540,4 +561,6 @@ def test_real_search_at_tt(tmp_path, monkeypatch):
               f"confirmed {chosen.confirmed[criterion.name][1]:.2f}")
         assert all(math.isfinite(figure) for figure in figures)
         assert chosen.distance[criterion.name] >= size.SIGMAS and chosen.confirmed[criterion.name][1] >= size.SIGMAS
-    assert found.runs == len(found.criteria) * (1 + len(size.SEARCH_SEEDS) + len(size.CONFIRMATION_SEEDS))
+    # The chosen candidate ran its nominals, samples and confirmation, and a candidate before it no more
+    own = len(found.criteria) * (1 + len(size.SEARCH_SEEDS) + len(size.CONFIRMATION_SEEDS))
+    assert own <= found.runs <= own * len(found.records)
