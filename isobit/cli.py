@@ -62,7 +62,7 @@ def size(args):
         print(f"isobit: {error}", file=sys.stderr)
         return 1
     if chosen is None:
-        print(f"isobit: no candidate met every criterion within {args.runs} runs", file=sys.stderr)
+        print("isobit: no candidate met every criterion within the bound on runs", file=sys.stderr)
         return 1
     return 0
 
@@ -83,7 +83,8 @@ def main(argv=None):
     one.set_defaults(run=sim)
     one = commands.add_parser("size", help="size the cell and rewrite designs/KIT.toml")
     one.add_argument("--kit", default="sky130", choices=kits.NAMES)
-    one.add_argument("--runs", type=int, default=sizer.RUNS, help=f"bound on ngspice runs (default {sizer.RUNS})")
+    one.add_argument("--runs", type=int, default=None,
+                     help="bound on ngspice runs (default: the kit's, which fits 20 minutes on 2 cores)")
     one.add_argument("--workers", type=int, default=None, help="parallel runs (default: nproc)")
     one.add_argument("--step", type=float, default=sizer.STEP, help=f"size step in um (default {sizer.STEP:g})")
     one.add_argument("--width-steps", type=int, default=sizer.WIDTH_STEPS,

@@ -21,7 +21,6 @@ CONFIRMATION = 300
 STEP = 0.05
 WIDTH_STEPS = 12
 LENGTH_STEPS = 3
-RUNS = 1800
 
 # Mismatch seeds: the search uses those of the sign-off rows, the confirmation fresh ones
 SEARCH_SEEDS = tuple(range(1, SAMPLES + 1))
@@ -256,7 +255,7 @@ class Runner:
 
 
 class Search:
-    def __init__(self, criteria, points, run, bound=RUNS, report=print):
+    def __init__(self, criteria, points, run, bound, report=print):
         if not isinstance(bound, int) or isinstance(bound, bool) or bound < 1:
             raise SizeError(f"the bound on runs must be a whole number from 1, not {bound!r}")
         self.criteria = criteria
@@ -546,10 +545,11 @@ def report_text(kit_name, search, chosen, command, revision, kit):
     return "\n".join(lines) + "\n"
 
 
-def size(kit_name, bound=RUNS, workers=None, step=STEP, width_steps=WIDTH_STEPS, length_steps=LENGTH_STEPS,
+def size(kit_name, bound=None, workers=None, step=STEP, width_steps=WIDTH_STEPS, length_steps=LENGTH_STEPS,
          design_file=None, report_file=None, limits=None, report=print, run=None):
     """Search, write the design file and the report, and return the chosen record or None"""
     kit = kits.load(kit_name)
+    bound = kit.SIZER_RUNS if bound is None else bound
     command = f"isobit size --kit {kit_name} --runs {bound}"
     judged = criteria(kit_name, limits)
     places = points(kit_name, limits)

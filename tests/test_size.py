@@ -75,14 +75,14 @@ def table(margins, sample=None):
     return Fake(figure)
 
 
-def search(run, bound=size.RUNS):
+def search(run, bound=2000):
     lines = []
     found = size.Search(CRITERIA, POINTS, run, bound, lines.append)
     found.lines = lines
     return found
 
 
-def walk(candidates, run, bound=size.RUNS):
+def walk(candidates, run, bound=2000):
     found = search(run, bound)
     chosen = found.walk(candidates)
     for line in found.lines:
@@ -564,3 +564,10 @@ def test_real_search_at_tt(tmp_path, monkeypatch):
     # The chosen candidate ran its nominals, samples and confirmation, and a candidate before it no more
     own = len(found.criteria) * (1 + len(size.SEARCH_SEEDS) + len(size.CONFIRMATION_SEEDS))
     assert own <= found.runs <= own * len(found.records)
+
+
+def test_kits_give_a_default_bound():
+    for name in kits.NAMES:
+        runs = kits.load(name).SIZER_RUNS
+        print(f"{name}: default bound of {runs} runs")
+        assert isinstance(runs, int) and runs > 2 * (size.SAMPLES + size.CONFIRMATION)

@@ -18,6 +18,10 @@ SIZE_SUFFIX = "u"
 CORNERS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 MISMATCH_SUFFIX = "_mismatch"
 
+# Default bound of isobit size on ngspice runs, which fits 20 minutes on 2 cores at
+# the 0.75 s that a run of this kit takes there
+SIZER_RUNS = 1500
+
 # Lowest points of the crossing studies that the table does not hold, which the sizer adds to its corners
 CROSSINGS = (
     {"name": "fs_low_hot", "process": "fs", "vdd": 1.08, "temp": 125},
