@@ -22,6 +22,7 @@ SIZER_RUNS = 2400
 # Lowest points of the crossing studies that the table does not hold, which the sizer adds to its corners
 CROSSINGS = (
     {"name": "fs_low_hot", "process": "fs", "vdd": 1.62, "temp": 125},
+    {"name": "fs_low_cold", "process": "fs", "vdd": 1.62, "temp": -40},
     {"name": "sf_low_hot", "process": "sf", "vdd": 1.62, "temp": 125},
     {"name": "sf_high_hot", "process": "sf", "vdd": 1.98, "temp": 125},
 )
