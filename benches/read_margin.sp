@@ -15,16 +15,17 @@ VBL1B BL1_ 0 {vdd}
 * Push every gate connection against the held state, then take the push away
 * sense = 1 holds a zero (X0 and X1 low) and lifts the gates of the low nodes;
 * sense = -1 holds a one. A cell that survives returns to its state.
-VG0 G0 X0 PWL(0 0 1n 0 2n {sense*push} 52n {sense*push} 53n 0)
-VG0B G0_ X0_ PWL(0 0 1n 0 2n {-sense*push} 52n {-sense*push} 53n 0)
-VG1 G1 X1 PWL(0 0 1n 0 2n {sense*push} 52n {sense*push} 53n 0)
-VG1B G1_ X1_ PWL(0 0 1n 0 2n {-sense*push} 52n {-sense*push} 53n 0)
+VG0 G0 X0 PWL(0 0 1n 0 2n {sense*push} 202n {sense*push} 203n 0)
+VG0B G0_ X0_ PWL(0 0 1n 0 2n {-sense*push} 202n {-sense*push} 203n 0)
+VG1 G1 X1 PWL(0 0 1n 0 2n {sense*push} 202n {sense*push} 203n 0)
+VG1B G1_ X1_ PWL(0 0 1n 0 2n {-sense*push} 202n {-sense*push} 203n 0)
 
 .ic v(x0)={vdd*(1-sense)/2} v(x1)={vdd*(1-sense)/2} v(x0_)={vdd*(1+sense)/2} v(x1_)={vdd*(1+sense)/2}
 .option method=gear
-* Tighten reltol: at the default, 2 of 300 sg13g2 mismatch samples at fs_high_hot
-* stopped on a collapsed time step near their flip, and a stopped step voids the run.
-.option reltol=1e-4
+* Tighten reltol and shunt every node with 1 Tohm: without them, a few sg13g2
+* mismatch samples at fs_high_hot stopped on a collapsed time step near their
+* flip, and a stopped step voids the run.
+.option reltol=1e-4 rshunt=1e12
 
 .control
 set steps = 12
@@ -47,7 +48,7 @@ foreach sense 1 -1
     end
     alterparam push = $push
     reset
-    tran 0.2n 55n
+    tran 1n 205n
     let last = length(time) - 1
     let supply = v(vdd)[0]
     let held = $sense * (v(x0_)[last] - v(x0)[last]) gt supply / 2 and $sense * (v(x1_)[last] - v(x1)[last]) gt supply / 2

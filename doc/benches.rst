@@ -119,16 +119,21 @@ come out on the ports G0, G0\_, G1 and G1\_. Every parasitic capacitance stays o
 ``isobit.netlist`` writes the same view of the schematic with the same function, for ``isobit sim``
 and the sizer.
 
-Each step of the search is a transient of 55 ns. The cell starts in its held state, set by ``.ic``
-and solved at the operating point. The push ramps in over 1 ns, holds for 50 ns and ramps out
+Each step of the search is a transient of 205 ns. The cell starts in its held state, set by ``.ic``
+and solved at the operating point. The push ramps in over 1 ns, holds for 200 ns and ramps out
 again, and the cell has survived when both node pairs end more than half the supply apart in the
-held sense. The hold is long because a cell just past its margin leaves its state slowly. With a
-hold of 4 ns, as in commit 5844fee, a cell whose X0 access device was off read 55 mV (sky130) and
-152 mV (sg13g2) above the DC sweep below, in ``test_bisection_agrees_on_a_slow_flip`` of
-``tests/test_read_margin.py``. The search first checks that the cell holds with no push and flips under a push
-of half the supply, and then bisects between the two in 12 steps, a resolution of 0.22 mV on sky130
-and 0.15 mV on sg13g2. It runs once with the cell holding zero and once holding one. The deck sets ``reltol=1e-4``, because at the default two of 300 sg13g2 mismatch samples at fs_high_hot stopped on a collapsed time step near their flip, in the first sg13g2 run of ``isobit size``, and a stopped step voids the run. If either end check fails, the deck prints a
-message and no figure, so the run fails.
+held sense. The hold is long because a cell just past its margin leaves its state slowly. A cell
+whose X0 access device was off read 55 mV (sky130) and 152 mV (sg13g2) above the DC sweep below with
+a hold of 4 ns, as in commit 5844fee, and the sky130 cell of the sized design still read 31 mV high
+with a hold of 50 ns, in ``test_bisection_agrees_on_a_slow_flip`` of ``tests/test_read_margin.py``.
+The search first checks that the cell holds with no push and flips under a push of half the supply,
+and then bisects between the two in 12 steps, a resolution of 0.22 mV on sky130 and 0.15 mV on
+sg13g2. It runs once with the cell holding zero and once holding one. The deck sets ``reltol=1e-4``
+and ``rshunt=1e12``, because without them a few sg13g2 mismatch samples at fs_high_hot stopped on a
+collapsed time step near their flip, and a stopped step voids the run. With ``reltol`` alone, two of
+300 samples of the extracted cell still stopped, seeds 120 and 299 of ``signoff sim
+signoff/dice8x8_sg13g2.toml read_margin --corner fs_high_hot --samples 300``. If either end check
+fails, the deck prints a message and no figure, so the run fails.
 
 .. list-table::
    :header-rows: 1
@@ -145,8 +150,8 @@ message and no figure, so the run fails.
 ``tests/test_read_margin.py`` repeats the measurement at tt on the schematic as a DC sweep of one
 cell for each stored value (``tests/cases/read_margin_dc_zero.sp`` and ``read_margin_dc_one.sp``),
 which follows the held state until it disappears, and the two must agree within 5 mV. The same
-comparison runs on a cell with a wider X0 pull-down, which holds a zero harder than a one, and on
-the cell with its X0 access device off.
+comparison runs on a cell with wider access devices on X0\_ and X1\_, which hold a one less well
+than a zero, and on the cell with its X0 access device off.
 
 The rows are stretch rows of the project, so they are printed and gate nothing. The sizer holds the
 same figure to its own criterion (see the sizing report).

@@ -26,6 +26,10 @@ LENGTH_STEPS = 3
 SEARCH_SEEDS = tuple(range(1, SAMPLES + 1))
 CONFIRMATION_SEEDS = tuple(range(SAMPLES + 1, SAMPLES + CONFIRMATION + 1))
 
+# The search stops sampling a candidate after this many samples when even the
+# lower confidence bound of their deviation leaves it under six deviations
+SCREEN = 10
+
 # A candidate is not sampled while its nominal margin lies below this share of
 # six deviations, taking the least deviation sampled so far for the criterion.
 # The chosen candidate is always sampled and confirmed in full.
@@ -88,16 +92,26 @@ class Record:
     chosen: bool = False
 
 
-def upper_factor(count, confidence=CONFIDENCE):
-    """Ratio of the one-sided upper confidence bound of a deviation to the sample deviation"""
-    if not isinstance(count, int) or count < 2:
+def bound_factor(count, share):
+    """Ratio to the sample deviation of the deviation that the truth exceeds with this probability"""
+    if not isinstance(count, int) or isinstance(count, bool) or count < 2:
         raise SizeError(f"a deviation needs two samples or more, not {count!r}")
 
-    # Take the lower quantile of chi-square by the Wilson-Hilferty cube
+    # Take the quantile of chi-square by the Wilson-Hilferty cube
     freedom = count - 1
-    z = statistics.NormalDist().inv_cdf(1 - confidence)
+    z = statistics.NormalDist().inv_cdf(share)
     quantile = freedom * (1 - 2 / (9 * freedom) + z * math.sqrt(2 / (9 * freedom))) ** 3
     return math.sqrt(freedom / quantile)
+
+
+def upper_factor(count, confidence=CONFIDENCE):
+    """Ratio of the one-sided upper confidence bound of a deviation to the sample deviation"""
+    return bound_factor(count, 1 - confidence)
+
+
+def lower_factor(count, confidence=CONFIDENCE):
+    """Ratio of the one-sided lower confidence bound of a deviation to the sample deviation"""
+    return bound_factor(count, confidence)
 
 
 def finite(value):
@@ -279,18 +293,29 @@ class Search:
         self.runs += len(requests)
         return self.run_batch(requests)
 
-    def sampled(self, record, criterion, seeds):
+    def sampled(self, record, criterion, seeds, screen=0):
         """Sample deviation and distance at the criterion's worst point, or the reason for none"""
         point, nominal = record.worst[criterion.name]
-        results = self.batch([(record.candidate, criterion, self.points[point], seed) for seed in seeds])
         values = []
-        for seed, result in zip(seeds, results):
-            value, reason = figure_of(result, criterion)
-            if value is None:
-                return None, f"{criterion.name} margin unmeasured at {point} sample {seed}: {reason}"
-            if not criterion.meets(value):
-                return None, f"{criterion.name} margin {value:.4g} V of sample {seed} at {point} misses {criterion.floor:g} V"
-            values.append(value)
+        for part in ((seeds[:screen], seeds[screen:]) if screen else (seeds,)):
+            results = self.batch([(record.candidate, criterion, self.points[point], seed) for seed in part])
+            for seed, result in zip(part, results):
+                value, reason = figure_of(result, criterion)
+                if value is None:
+                    return None, f"{criterion.name} margin unmeasured at {point} sample {seed}: {reason}"
+                if not criterion.meets(value):
+                    return None, (f"{criterion.name} margin {value:.4g} V of sample {seed} at {point} misses "
+                                  f"{criterion.floor:g} V")
+                values.append(value)
+
+            # Stop when even the lower bound of the first samples' deviation fails the rule
+            if screen and len(values) == screen < len(seeds):
+                least = statistics.stdev(values) * lower_factor(screen)
+                best = (nominal - criterion.floor) / (least * upper_factor(len(seeds)))
+                if best < SIGMAS:
+                    return None, (f"{criterion.name} margin {nominal:.4g} V at {point} is {best:.2f} deviations above "
+                                  f"{criterion.floor:g} V at the lower bound of the deviation of {screen} samples, "
+                                  f"under {SIGMAS:g}, so the other {len(seeds) - screen} were not run")
         deviation, distance = deviations_above(nominal, criterion.floor, values)
         return (deviation, distance), ""
 
@@ -357,7 +382,7 @@ class Search:
         # Sample each criterion at its worst point
         for criterion in self.criteria:
             point, value = record.worst[criterion.name]
-            figures, reason = self.sampled(record, criterion, SEARCH_SEEDS)
+            figures, reason = self.sampled(record, criterion, SEARCH_SEEDS, SCREEN)
             if figures is None:
                 record.verdict = reason
                 record.failed = criterion.name

@@ -23,8 +23,8 @@ SIGNOFF = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 AGREEMENT = 0.005
 GARBLED = "\x00\x7f@@ #%!\n+ ] not a netlist\n"
 
-# Mismatch seeds at tt: the first holds zero weaker, the second holds one weaker
-SEEDS = {"sky130": (5, 3), "sg13g2": (3, 6)}
+# Mismatch seeds at tt, among which some hold zero weaker and some one weaker
+SEEDS = tuple(range(1, 9))
 
 
 @pytest.fixture(scope="module", params=["sky130", "sg13g2"])
@@ -103,20 +103,20 @@ def split_file(chosen, folder, cell):
     return path
 
 
-def widened_cell(chosen, folder, name, factor):
-    # Scale the width of one device of the design's cell
+def widened_cell(chosen, folder, names, factor):
+    # Scale the width of some devices of the design's cell
     suffix = getattr(chosen.kit, "SIZE_SUFFIX", "")
     lines, found = [], 0
     for line in netlist.dice_cell(chosen):
         words = line.split()
-        if words[0] == name:
+        if words[0] in names:
             words = [f"W={float(word[2:].removesuffix(suffix)) * factor:g}{suffix}" if word.startswith("W=") else word
                      for word in words]
             found += 1
         lines.append(" ".join(words))
-    assert found == 1, f"found {found} devices {name} in dice_cell"
-    path = Path(folder) / f"dice_cell_{name.lower()}_wide.spice"
-    path.write_text("\n".join([f"* dice_cell on {chosen.name} with {name} {factor:g} times as wide",
+    assert found == len(names), f"found {found} of the devices {', '.join(names)} in dice_cell"
+    path = Path(folder) / "dice_cell_wide.spice"
+    path.write_text("\n".join([f"* dice_cell on {chosen.name} with {', '.join(names)} {factor:g} times as wide",
                                f".subckt dice_cell {' '.join(netlist.PORTS['dice_cell'])}", *lines,
                                ".ends dice_cell", ""]))
     return path
@@ -151,9 +151,9 @@ def test_bisection_agrees_with_dc_sweep(chosen, netlists, tmp_path):
 
 
 def test_bisection_keeps_the_sense(chosen, tmp_path):
-    # A wider X0 pull-down holds a zero harder than a one, so a swapped sense shows
-    view = split_file(chosen, tmp_path, widened_cell(chosen, tmp_path, "XNX0", 1.5))
-    print(f"running the bench and one-cell DC sweeps on {chosen.name} with XNX0 1.5 times as wide")
+    # Wider access devices of X0_ and X1_ disturb a stored one more than a zero, so a swapped sense shows
+    view = split_file(chosen, tmp_path, widened_cell(chosen, tmp_path, ("XAX0B", "XAX1B"), 1.5))
+    print(f"running the bench and one-cell DC sweeps on {chosen.name} with XAX0B and XAX1B 1.5 times as wide")
     bisection, zero, one = run_dc_sweeps(chosen, view, tmp_path)
     print(f"{chosen.name} read_margin_zero: bisection {bisection['read_margin_zero']:.4f} V, "
           f"DC sweep {zero['read_margin_zero']:.4f} V")
@@ -176,15 +176,15 @@ def test_bisection_agrees_on_a_slow_flip(chosen, tmp_path):
 
 
 def test_margin_is_the_lesser_read(chosen, netlists, tmp_path):
-    seeds = SEEDS[chosen.name]
     jobs = [sim.bench_job(chosen, BENCH, netlists, "tt", tmp_path / f"seed{seed}", seed=seed, mismatch=True,
-                          figures=FIGURES) for seed in seeds]
+                          figures=FIGURES) for seed in SEEDS]
     results = sim.run_all(jobs, workers=2)
-    for seed, figures in zip(seeds, results):
+    for seed, figures in zip(SEEDS, results):
         print(f"{chosen.name} seed {seed}: " + ", ".join(f"{name} = {figures[name]:.4f}" for name in FIGURES))
-    first, second = results
-    assert first["read_margin_zero"] < first["read_margin_one"]
-    assert second["read_margin_one"] < second["read_margin_zero"]
+
+    # Check the smaller in both orders, which the fixed seeds must both give
+    assert any(figures["read_margin_zero"] < figures["read_margin_one"] for figures in results)
+    assert any(figures["read_margin_one"] < figures["read_margin_zero"] for figures in results)
     for figures in results:
         assert figures["read_margin_v"] == pytest.approx(
             min(figures["read_margin_zero"], figures["read_margin_one"]), abs=1e-6)

@@ -214,7 +214,7 @@ def test_candidate_just_past_a_criterion(name):
 
     # Check that a nominal at the floor of a non-strict criterion went on to its samples
     if name == "write_at_limit":
-        assert record.failed == "write" and "write" in record.deviation
+        assert record.failed == "write"
         assert any(seed is not None for _, _, _, seed in run.requests)
 
 
@@ -341,7 +341,7 @@ def full_runs():
     return len(CRITERIA) * (len(POINTS) + samples)
 
 
-@pytest.mark.parametrize("short, stop", [(1, 384), (301, 84), (601, 44)],
+@pytest.mark.parametrize("short, stop", [(1, 384), (301, 84), (601, 54)],
                          ids=["read_confirmation", "write_confirmation", "read_samples"])
 def test_bound_stops_the_search(short, stop):
     candidate = cell(420, 840, 550, 24.0)
@@ -422,6 +422,21 @@ def test_last_worst_points_run_first():
     assert sorted(asked) == sorted((second, criterion.name, WORST) for criterion in CRITERIA)
     assert found.records[1].verdict.endswith(f"(1 of {len(POINTS)} points run)")
     assert chosen.candidate == passing and set(chosen.nominal["write"]) == set(POINTS)
+
+
+@pytest.mark.parametrize("spread, runs", [(0.040, 10), (0.010, 40)], ids=["wide", "narrow"])
+def test_screen_of_ten_samples(spread, runs):
+    # With a write margin 0.15 V above the limit, a spread of 40 mV is under six deviations even at
+    # the lower bound of ten samples' deviation, and one of 10 mV passes
+    candidate = cell(420, 840, 550, 24.0)
+    run = table({candidate: {}}, lambda candidate, criterion, seed, worst: worst + alternate(seed, spread))
+    found, chosen = walk([candidate], run)
+    write = [seed for _, criterion, _, seed in run.requests if criterion.name == "write" and seed in size.SEARCH_SEEDS]
+    print(f"spread {spread * 1000:g} mV: {len(write)} write samples, verdict {found.records[0].verdict}")
+    assert len(write) == runs
+    assert (chosen is None) == (runs == size.SCREEN)
+    if chosen is None:
+        assert f"lower bound of the deviation of {size.SCREEN} samples" in found.records[0].verdict
 
 
 # Least deviation seen
