@@ -1,6 +1,5 @@
 * read margin of dice_cell
 * The run header sets vdd for the corner. A .param vdd here would override it.
-.param push=0
 .param sense=1
 
 Xdut BL BL_ BL1 BL1_ WL VDD VSS X0 X0_ X1 X1_ G0 G0_ G1 G1_ dice_cell_split
@@ -15,10 +14,10 @@ VBL1B BL1_ 0 {vdd}
 * Push every gate connection against the held state, then take the push away
 * sense = 1 holds a zero (X0 and X1 low) and lifts the gates of the low nodes;
 * sense = -1 holds a one. A cell that survives returns to its state.
-VG0 G0 X0 PWL(0 0 1n 0 2n {sense*push} 202n {sense*push} 203n 0)
-VG0B G0_ X0_ PWL(0 0 1n 0 2n {-sense*push} 202n {-sense*push} 203n 0)
-VG1 G1 X1 PWL(0 0 1n 0 2n {sense*push} 202n {sense*push} 203n 0)
-VG1B G1_ X1_ PWL(0 0 1n 0 2n {-sense*push} 202n {-sense*push} 203n 0)
+VG0 G0 X0 PWL(0 0 1n 0 2n 0 202n 0 203n 0)
+VG0B G0_ X0_ PWL(0 0 1n 0 2n 0 202n 0 203n 0)
+VG1 G1 X1 PWL(0 0 1n 0 2n 0 202n 0 203n 0)
+VG1B G1_ X1_ PWL(0 0 1n 0 2n 0 202n 0 203n 0)
 
 .ic v(x0)={vdd*(1-sense)/2} v(x1)={vdd*(1-sense)/2} v(x0_)={vdd*(1+sense)/2} v(x1_)={vdd*(1+sense)/2}
 .option method=gear
@@ -34,6 +33,9 @@ let runs = $steps + 2
 set runs = "$&runs"
 foreach sense 1 -1
   alterparam sense = $sense
+  reset
+
+  * Set the push of each step with alter, which keeps the circuit loaded
 
   * Run with no push and with half the supply, then bisect between them
   set run = 0
@@ -46,8 +48,12 @@ foreach sense 1 -1
       let push = ($low + $high) / 2
       set push = "$&push"
     end
-    alterparam push = $push
-    reset
+    let rise = $sense * $push
+    let fall = -$sense * $push
+    alter @vg0[pwl] = [ 0 0 1n 0 2n $&rise 202n $&rise 203n 0 ]
+    alter @vg1[pwl] = [ 0 0 1n 0 2n $&rise 202n $&rise 203n 0 ]
+    alter @vg0b[pwl] = [ 0 0 1n 0 2n $&fall 202n $&fall 203n 0 ]
+    alter @vg1b[pwl] = [ 0 0 1n 0 2n $&fall 202n $&fall 203n 0 ]
     tran 1n 205n
     let last = length(time) - 1
     let supply = v(vdd)[0]

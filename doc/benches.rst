@@ -124,16 +124,21 @@ and solved at the operating point. The push ramps in over 1 ns, holds for 200 ns
 again, and the cell has survived when both node pairs end more than half the supply apart in the
 held sense. The hold is long because a cell just past its margin leaves its state slowly. A cell
 whose X0 access device was off read 55 mV (sky130) and 152 mV (sg13g2) above the DC sweep below with
-a hold of 4 ns, as in commit 5844fee, and the sky130 cell of the sized design still read 31 mV high
-with a hold of 50 ns, in ``test_bisection_agrees_on_a_slow_flip`` of ``tests/test_read_margin.py``.
-The search first checks that the cell holds with no push and flips under a push of half the supply,
-and then bisects between the two in 12 steps, a resolution of 0.22 mV on sky130 and 0.15 mV on
-sg13g2. It runs once with the cell holding zero and once holding one. The deck sets ``reltol=1e-4``
-and ``rshunt=1e12``, because without them a few sg13g2 mismatch samples at fs_high_hot stopped on a
-collapsed time step near their flip, and a stopped step voids the run. With ``reltol`` alone, two of
-300 samples of the extracted cell still stopped, seeds 120 and 299 of ``signoff sim
-signoff/dice8x8_sg13g2.toml read_margin --corner fs_high_hot --samples 300``. If either end check
-fails, the deck prints a message and no figure, so the run fails.
+a hold of 4 ns, as in commit 5844fee, and a sky130 cell of P 0.42/0.2, N 0.52/0.15 and A 0.52/0.15
+um still read 31 mV high with a hold of 50 ns, in ``test_bisection_agrees_on_a_slow_flip`` of
+``tests/test_read_margin.py``. The search first checks that the cell holds with no push and flips
+under a push of half the supply, and then bisects between the two in 12 steps, a resolution of 0.22
+mV on sky130 and 0.15 mV on sg13g2. It runs once with the cell holding zero and once holding one,
+and sets the push of each step on the sources with ``alter``, so the circuit is loaded once for each
+stored value. If either end check fails, the deck prints a message and no figure, so the run fails.
+
+A few mismatch samples of the sg13g2 PSP models collapse the time step on one step of the search,
+and a collapsed step voids the run. The deck therefore sets ``reltol=1e-4`` and ``rshunt=1e12``, and
+``isobit.sim`` runs a deck whose step still collapses once more with ``.option method=trap``,
+keeping the first log as ``collapsed.log`` in the run folder. Both ``isobit sim`` and the command
+that signoff runs go through it. In ``signoff sim signoff/dice8x8_sg13g2.toml read_margin --corner
+fs_high_hot --samples 300`` on the sized cell, sample 132 took the second run and every sample gave
+a figure. ``tests/test_read_margin.py`` keeps that sample as a case.
 
 .. list-table::
    :header-rows: 1

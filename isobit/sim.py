@@ -35,6 +35,10 @@ INCLUDE = re.compile(r"^\s*\.inc(lude)?\s+(\S+)\s*$", re.IGNORECASE)
 NESTING = 8
 RUN_FILES = ("run.sp", "run.log", ".spiceinit")
 
+# Log text of a collapsed time step, and the option of the one rerun that it earns
+COLLAPSE = "Timestep too small"
+RETRY = ".option method=trap"
+
 
 class SimError(RuntimeError):
     pass
@@ -285,6 +289,22 @@ def run(job):
 
 def run_deck(kit, lines, folder, figures):
     """Run a whole deck in a folder of its own and read the figures that it prints"""
+    try:
+        return run_once(kit, lines, folder, figures)
+    except SimError as error:
+        if COLLAPSE not in str(error):
+            raise
+
+    # Run once more with the trapezoidal method, keeping the log of the collapsed run.
+    # A few mismatch samples of the PSP models collapse gear's time step on one
+    # bisection step, and the other method steps differently there.
+    folder = Path(folder)
+    (folder / "run.log").replace(folder / "collapsed.log")
+    body = lines[:-1] if lines and END.match(lines[-1]) else list(lines)
+    return run_once(kit, body + [RETRY, ".end"], folder, figures)
+
+
+def run_once(kit, lines, folder, figures):
     program = shutil.which("ngspice")
     if program is None:
         raise SimError("ngspice is not on PATH")

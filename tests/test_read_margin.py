@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from isobit import design, netlist, sim
+from isobit import design, kits, netlist, sim
 from test_netlist import RING, channel
 from test_write_margin import altered_cell
 
@@ -379,3 +379,37 @@ def test_script_explains_other_faults(sky130_signoff, tmp_path, fault):
     else:
         sky130_signoff["SIGNOFF_DIR"] = str(tmp_path / "absent")
     refused(run_script("sky130", sky130_signoff), "")
+
+
+# Collapsed time steps
+
+def test_collapsed_sample_is_run_again(tmp_path):
+    # Sample 132 of the extracted sg13g2 cell at fs_high_hot collapses gear's time step on one step
+    chosen = design.load("sg13g2")
+    header = tmp_path / "header.spice"
+    text = (FIXTURES / "read_margin_sg13g2_sample_132_header.spice").read_text()
+    header.write_text(text.replace("/opt/pdk", str(kits.pdk_root())))
+    cells = tmp_path / "cells.spice"
+    cells.write_text((FIXTURES / "read_margin_sg13g2_sample_132_cells.spice").read_text())
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells))
+    done = run_script("sg13g2", environment)
+
+    # Check that the first run collapsed and the second measured
+    collapsed = tmp_path / "collapsed.log"
+    assert collapsed.is_file() and sim.COLLAPSE in collapsed.read_text(), "the gear run no longer collapses"
+    assert done.returncode == 0, done.stderr
+    assert sim.RETRY in (tmp_path / "run.sp").read_text().splitlines()
+    figures = printed_figures(done.stdout)
+    print(f"figures after the second run: {figures}")
+    assert 0 < figures["read_margin_v"] < chosen.kit.VDD / 2
+
+
+def test_deck_that_always_collapses_fails(chosen, netlists, tmp_path):
+    deck = tmp_path / "collapse.sp"
+    deck.write_text("* a deck that reports a collapsed step\nV1 A 0 {vdd}\nR1 A 0 1k\n.control\nop\n"
+                    "echo Timestep too small\necho read_margin_v = 0.1\n.endc\n.end\n")
+    with pytest.raises(sim.SimError, match="Timestep too small"):
+        sim.run_bench(chosen, deck, netlists, "tt", tmp_path / "run", figures=("read_margin_v",))
+    assert (tmp_path / "run" / "collapsed.log").is_file()
+    assert sim.RETRY in (tmp_path / "run" / "run.sp").read_text().splitlines()
