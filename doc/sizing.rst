@@ -74,10 +74,11 @@ runs without changing which candidate passes:
   says so. The candidate that is chosen is always sampled and confirmed in full.
 
 The search is bounded by a count of ngspice runs (``--runs``) and stops without a result when the
-next batch would pass it. The default is set in each kit module, 2400 runs on sky130 and 1500 on
-sg13g2, so that a search fits 20 minutes on 2 cores. Runs go to a process pool of one worker for each core
-that the process may use, each in its own folder under ``build/KIT/size`` with one thread and a
-fixed seed. The sizer prints the runs done, each candidate's verdict and the best candidate so far.
+next batch would pass it. The default is set in each kit module, 2900 runs on sky130 and 1500 on
+sg13g2, so that a search fits 20 minutes on 2 cores. Runs go to a process pool of one worker for
+each core that the process may use, each in its own folder under ``build/KIT/size`` with one thread
+and a fixed seed. The sizer prints the runs done, each candidate's verdict and the best candidate so
+far.
 
 Results
 -------

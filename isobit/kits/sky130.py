@@ -16,8 +16,8 @@ CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 MISMATCH_SUFFIX = "_mm"
 
 # Default bound of isobit size on ngspice runs, which fits 20 minutes on 2 cores at
-# the 0.41 s that a run of this kit takes there
-SIZER_RUNS = 2400
+# the 0.4 s that a run of this kit takes there
+SIZER_RUNS = 2900
 
 # Lowest points of the crossing studies that the table does not hold, which the sizer adds to its corners
 CROSSINGS = (
