@@ -1,9 +1,9 @@
-.. Written by `isobit size --kit sg13g2 --runs 1500` on commit 82a345b; rerun it to renew this file.
+.. Written by `isobit size --kit sg13g2 --runs 1500` on commit 4505b74; rerun it to renew this file.
 
 sg13g2
 ------
 
-The search ran `isobit size --kit sg13g2 --runs 1500` on commit 82a345b: 744 runs of a bound of 1500, over 6 points (tt, ss_low_hot, ff_high_cold, sf_low_cold, fs_high_hot, fs_low_hot), with write margin at least 0.18 V, read margin above 0 V.
+The search ran `isobit size --kit sg13g2 --runs 1500` on commit 4505b74: 744 runs of a bound of 1500, over 6 points (tt, ss_low_hot, ff_high_cold, sf_low_cold, fs_high_hot, fs_low_hot), with write margin at least 0.18 V, read margin above 0 V.
 
 Candidate 2 was chosen: P 0.15/0.13, N 0.15/0.13, A 0.35/0.13 um. The drawn area of ``dice_cell`` is 22.991 um2 and of ``ref6t`` 9.188 um2. The write criterion binds.
 
