@@ -314,7 +314,7 @@ Findings of the project's own runs
 ----------------------------------
 
 The findings below came from the project's own sign-off runs and studies, not from the design
-review, so they are labelled P1 to P6 to keep them apart from the review's numbers.
+review, so they are labelled P1 to P8 to keep them apart from the review's numbers.
 
 sg13g2 sign-off runs
 ~~~~~~~~~~~~~~~~~~~~
@@ -388,8 +388,38 @@ Write-margin study
        now holds the write margin six deviations above the limit at the worst point with mismatch,
        by the rule of finding 22, and its sizes have replaced these.
      - ``isobit size`` on both kits, whose reports are in the sizing guide (Sizing of the cell), the
-       crossing study of the write margin (Crossings), and the write_margin and mc_write_margin rows
+       crossing study of the cell (Crossings), and the write_margin and mc_write_margin rows
        on both configurations.
+
+Sizing runs
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Finding
+     - Change
+     - Test or run
+   * - P7
+     - The lowest points of the crossing study move with the sizes. With the first sizes that the
+       sizer chose on sky130, the lowest read margin moved from sf, 1.62 V and 125 C to sf, 1.98 V
+       and 125 C, and with the next the lowest write margin moved from 125 C to -40 C at fs and
+       1.62 V. A cell sized without those points is held to less than the rule there.
+     - After each sizing the crossing study is run again, each new lowest point is added to
+       ``CROSSINGS`` of the kit module, and the cell is sized again, until every lowest point is
+       among the sizer's points. The sky130 cell grew from 23.091 to 23.349 um2.
+     - The crossing study of the cell (Crossings) and the sizing reports (Sizing of the cell).
+   * - P8
+     - A few mismatch samples of the sg13g2 PSP models collapse ngspice's time step on one step of
+       the read-margin search, and a collapsed step voids the run. In the first sg13g2 sizing this
+       dropped a candidate that met every criterion, on its confirmation.
+     - The read_margin deck sets ``reltol=1e-4`` and ``rshunt=1e12``, and ``isobit.sim`` runs a
+       deck whose step still collapses once more with the trapezoidal method, keeping the first log.
+     - ``test_collapsed_sample_is_run_again`` and ``test_deck_that_always_collapses_fails`` in
+       ``tests/test_read_margin.py``, and 300 samples of the extracted sg13g2 cell at fs_high_hot
+       with every sample measured (Crossings).
 
 Strike study
 ------------

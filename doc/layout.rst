@@ -32,7 +32,8 @@ chains. ``ref6t`` is one half with its drains joined as a plain 6T cell.
 The word line has a poly contact under each access gate and runs horizontally on the track layer,
 as do VSS along the bottom edge and VDD along the top edge. The substrate tap lies under VSS and
 the n-well tap under VDD, inside the cell. Rows mirrored about a horizontal edge share the rails and
-taps, and columns mirrored about a vertical edge share the bitlines.
+taps. Columns mirrored about a vertical edge share no bitline, because each cell keeps its four
+bitline shapes inside its own width, so a mirrored pair of cells has eight separate bitlines.
 
 Layer roles
 -----------
@@ -65,8 +66,9 @@ after extraction.
 Cell sizes
 ----------
 
-The sizes below are the bounding boxes that ``signoff run`` reports for the sizes committed in
-``designs/``.
+The sizes below are the bounding boxes that ``signoff run`` reports for the device sizes that
+``isobit size`` wrote into ``designs/`` (sky130 P 0.42/0.15, N 0.52/0.15, A 0.57/0.15 um; sg13g2
+P 0.15/0.13, N 0.15/0.13, A 0.35/0.13 um).
 
 .. list-table::
    :header-rows: 1
@@ -79,13 +81,13 @@ The sizes below are the bounding boxes that ``signoff run`` reports for the size
    * - sky130
      - ``dice_cell``
      - 5.160
-     - 4.795
-     - 24.742
+     - 4.525
+     - 23.349
    * - sky130
      - ``ref6t``
      - 2.580
-     - 3.955
-     - 10.204
+     - 3.685
+     - 9.507
    * - sg13g2
      - ``dice_cell``
      - 5.560
