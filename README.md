@@ -23,25 +23,31 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 
 ### Results
 
-| row | kit | worst | where | limit |
+| row | kit | worst | where | bound |
 |---|---|---|---|---|
-| write_margin | sky130 | 0.554 V | ss_low_hot | at least 0.27 V |
-| mc_write_margin, 40 samples | sky130 | 0.640 V | tt, sample 31 | at least 0.27 V |
-| write_margin | sg13g2 | 0.268 V | sf_low_cold | at least 0.18 V |
-| mc_write_margin, 40 samples | sg13g2 | 0.376 V | tt, sample 24 | at least 0.18 V |
+| write_margin | sky130 | 0.602 V | ss_low_hot | at least 0.27 V |
+| mc_write_margin, 40 samples | sky130 | 0.727 V | tt, sample 1 | at least 0.27 V |
+| read_margin (stretch) | sky130 | 0.205 V | sf_low_cold | at least 0 V |
+| mc_read_margin, 40 samples (stretch) | sky130 | 0.200 V | tt, sample 17 | at least 0 V |
+| write_margin | sg13g2 | 0.294 V | sf_low_cold | at least 0.18 V |
+| mc_write_margin, 40 samples | sg13g2 | 0.409 V | tt, sample 24 | at least 0.18 V |
+| read_margin (stretch) | sg13g2 | 0.092 V | fs_high_hot | at least 0 V |
+| mc_read_margin, 40 samples (stretch) | sg13g2 | 0.138 V | tt, sample 14 | at least 0 V |
 
-Each figure is `write_margin.margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit, in the runs timed below. The rows of the column and the array stand in `signoff/pending` until those blocks are built. The write margin at the crossings of supply, temperature and process, with mismatch at the worst of them, is in the document "Crossing study of the write margin".
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111, in the runs timed below. The read rows are stretch rows of the project. The rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
-Measured with `taskset -c 0,1` on the sign-off runs of the leaf cells `dice_cell` and `ref6t` on both kits, with the write_margin bench and the sizes now in `designs/`.
+Measured with `taskset -c 0,1` at commit beea111, on the sign-off runs of the leaf cells `dice_cell` and `ref6t` on both kits with the write_margin and read_margin benches, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
-| `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 1.55 |
-| `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 0.91 |
-| `signoff run signoff/dice8x8_sky130.toml` alone | 0.36 |
-| `signoff run signoff/dice8x8_sg13g2.toml` alone | 0.65 |
+| `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 2.85 |
+| `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 1.71 |
+| `signoff run signoff/dice8x8_sky130.toml` alone | 0.62 |
+| `signoff run signoff/dice8x8_sg13g2.toml` alone | 1.06 |
+| `isobit size --kit sky130` (2702 runs of its default bound of 2900) | 14.5 |
+| `isobit size --kit sg13g2` (744 runs of its default bound of 1500) | 6.5 |
 
 ## Layout of the repository
 
