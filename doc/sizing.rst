@@ -62,8 +62,9 @@ outline's.
 For each candidate the nominal figures of both criteria run first at the points where the last
 candidate run at every point had its least figures. Only if those pass do the other points run, and
 then the 40 samples of each criterion. A candidate stops at its first failure, so a table row leaves
-out the figures that were not run, and its verdict says how many points were run. Two rules save
-runs without changing which candidate passes:
+out the figures that were not run, and its verdict says how many points were run. Three rules save
+runs. None of them can let a candidate pass that fails a criterion, but each can pass over one that
+the full runs would accept, so the choice is the least area among the candidates judged:
 
 * A candidate is skipped when an earlier one has failed a nominal figure and the candidate has the
   same lengths and widths no better for that criterion. A wider access device helps the write and
@@ -71,7 +72,12 @@ runs without changing which candidate passes:
   because a longer access or pull-down device is stronger at some lengths on both kits.
 * A candidate is not sampled while its worst nominal figure lies less than 0.75 times six
   deviations above the floor, taking the least deviation sampled so far for that criterion. Its row
-  says so. The candidate that is chosen is always sampled and confirmed in full.
+  says so.
+* The samples run in two batches, the first 10 and then the other 30. After the first batch the
+  candidate is dropped when even the one-sided 95 percent lower bound of their deviation (0.730
+  times the sample figure) leaves the nominal under six upper-bound deviations of 40 samples.
+
+The candidate that is chosen is always sampled and confirmed in full.
 
 The search is bounded by a count of ngspice runs (``--runs``) and stops without a result when the
 next batch would pass it. The default is set in each kit module, 2900 runs on sky130 and 1500 on
