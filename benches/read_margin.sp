@@ -35,8 +35,6 @@ foreach sense 1 -1
   alterparam sense = $sense
   reset
 
-  * Set the push of each step with alter, which keeps the circuit loaded
-
   * Run with no push and with half the supply, then bisect between them
   set run = 0
   set low = 0
@@ -48,6 +46,7 @@ foreach sense 1 -1
       let push = ($low + $high) / 2
       set push = "$&push"
     end
+    * Set the push with alter, which keeps the circuit loaded
     let rise = $sense * $push
     let fall = -$sense * $push
     alter @vg0[pwl] = [ 0 0 1n 0 2n $&rise 202n $&rise 203n 0 ]

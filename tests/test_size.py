@@ -540,7 +540,7 @@ def test_real_search_at_tt(tmp_path, monkeypatch):
           f"{len(size.CONFIRMATION_SEEDS)} confirmation seeds")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
 
-    # Take the sky130 sizes that the sizer chose and a narrower access device
+    # Take two sky130 candidates that differ in the access width alone
     kit = kits.load("sky130")
     sizes = ((420, 150), (470, 150), (520, 150))
     narrower = (sizes[0], sizes[1], (470, 150))
