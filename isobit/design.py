@@ -19,14 +19,28 @@ class Size:
     l: float
 
 
+# Devices of the periphery, by table of the design file
+PERIPHERY = {
+    "wlatch": ("pass_n", "pass_p", "forward_n", "forward_p", "feedback_n", "feedback_p", "clock_n", "clock_p"),
+    "stack": ("data", "enable"),
+    "precharge": ("pull_up",),
+}
+
+
 @dataclasses.dataclass(frozen=True)
 class Design:
     kit: object
     cell: dict  # P, N and A: Size
+    periphery: dict = dataclasses.field(default_factory=dict)  # table: {device: Size}
 
     @property
     def name(self):
         return self.kit.NAME
+
+    def block(self, table):
+        if table not in self.periphery:
+            raise DesignError(f"the sizes of {self.name} have no [{table}] table")
+        return self.periphery[table]
 
 
 def path(kit_name):
@@ -42,17 +56,34 @@ def load(kit_name, file=None):
         table = tomllib.loads(file.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{file}: {error}") from None
-    cell = {}
-    for kind in ("P", "N", "A"):
-        entry = table.get("cell", {}).get(kind)
+    cell = read_table(kit, file, table, "cell", ("P", "N", "A"))
+
+    # The periphery tables are optional until a block that uses them is built
+    periphery = {}
+    for name, devices in PERIPHERY.items():
+        if name in table:
+            periphery[name] = read_table(kit, file, table, name, devices)
+    unknown = sorted(set(table) - {"cell", *PERIPHERY})
+    if unknown:
+        raise DesignError(f"{file}: unknown table {', '.join(unknown)}")
+    return Design(kit, cell, periphery)
+
+
+def read_table(kit, file, tables, name, devices):
+    sizes = {}
+    for kind in devices:
+        entry = tables.get(name, {}).get(kind)
         if not isinstance(entry, dict) or not {"w", "l"} <= entry.keys():
-            raise DesignError(f"{file}: [cell] needs {kind} = {{ w = ..., l = ... }}")
+            raise DesignError(f"{file}: [{name}] needs {kind} = {{ w = ..., l = ... }}")
         if not all(type(entry[key]) in (int, float) for key in ("w", "l")):
             raise DesignError(f"{file}: {kind} needs w and l as numbers in um")
         size = Size(float(entry["w"]), float(entry["l"]))
         check_size(kit, size, f"{file}: {kind}")
-        cell[kind] = size
-    return Design(kit, cell)
+        sizes[kind] = size
+    extra = sorted(set(tables.get(name, {})) - set(devices))
+    if extra:
+        raise DesignError(f"{file}: [{name}] has no device {', '.join(extra)}")
+    return sizes
 
 
 def check_size(kit, size, where):

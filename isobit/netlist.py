@@ -7,9 +7,13 @@ class NetlistError(ValueError):
     pass
 
 
+ROWS = 8
+BITLINES = ["BL", "BL_", "BL1", "BL1_"]
 PORTS = {
-    "dice_cell": ["BL", "BL_", "BL1", "BL1_", "WL", "VDD", "VSS"],
+    "dice_cell": [*BITLINES, "WL", "VDD", "VSS"],
     "ref6t": ["BL", "BL_", "WL", "VDD", "VSS"],
+    "wlatch": ["D", "GCLK", "Q", "Q_", "VDD", "VSS"],
+    "dice_col": [*(f"WL{row}" for row in range(ROWS)), "PRE_N", "GCLK", "WE", "D", *BITLINES, "VDD", "VSS"],
 }
 
 # Storage nodes of the DICE ring: (node, pull-up gate, pull-down gate, bitline)
@@ -24,6 +28,7 @@ DICE_RING = [
 LATCH_PAIR = [("Q", "Q_", "BL"), ("Q_", "Q", "BL_")]
 
 CELLS = tuple(PORTS)
+BIT_CELLS = ("dice_cell", "ref6t")
 
 # The read-margin view of dice_cell: each storage node's gate connections come out as a port of their own
 SPLIT = "dice_cell_split"
@@ -58,7 +63,52 @@ def ref6t(design):
     return lines
 
 
-BODIES = {"dice_cell": dice_cell, "ref6t": ref6t}
+# Write latch devices: (name, drain, gate, source, size key), the PMOS last
+WLATCH = [
+    ("TN", "Q", "GCLK", "D", "pass_n"), ("FN", "Q_", "Q", "VSS", "forward_n"), ("KN", "Q", "Q_", "VSS", "feedback_n"),
+    ("CN", "GCLK_", "GCLK", "VSS", "clock_n"),
+    ("TP", "Q", "GCLK_", "D", "pass_p"), ("FP", "Q_", "Q", "VDD", "forward_p"), ("KP", "Q", "Q_", "VDD", "feedback_p"),
+    ("CP", "GCLK_", "GCLK", "VDD", "clock_p"),
+]
+
+# Write latch copies of the column: bitline of each, and the latch node that drives its stack.
+# Every copy samples D, so the copies of BL and BL1, which pull low to write a zero, take the complement node.
+COPIES = [("BL", "_"), ("BL", "_"), ("BL_", ""), ("BL_", ""), ("BL1", "_"), ("BL1", "_"), ("BL1_", ""), ("BL1_", "")]
+
+
+def latch_nets(copy):
+    return f"W{copy}", f"W{copy}_"
+
+
+def wlatch(design):
+    kit, size = design.kit, design.block("wlatch")
+    lines = []
+    for name, drain, gate, source, key in WLATCH:
+        pmos = key.endswith("_p")
+        supply = "VDD" if pmos else "VSS"
+        lines.append(device(kit, name, drain, gate, source, supply, kit.PMOS if pmos else kit.NMOS, size[key]))
+    return lines
+
+
+def dice_col(design):
+    kit, stack, precharge = design.kit, design.block("stack"), design.block("precharge")
+    lines = [f"Xcell{row} {' '.join(BITLINES)} WL{row} VDD VSS dice_cell" for row in range(ROWS)]
+
+    # Precharge
+    for bitline in BITLINES:
+        lines.append(device(kit, f"PRE{bitline}", bitline, "PRE_N", "VDD", "VDD", kit.PMOS, precharge["pull_up"]))
+
+    # Write latch copies, each with its own pull-down stack onto its own bitline
+    for copy, (bitline, node) in enumerate(COPIES):
+        true, complement = latch_nets(copy)
+        lines.append(f"Xlatch{copy} D GCLK {true} {complement} VDD VSS wlatch")
+        gate = complement if node else true
+        lines.append(device(kit, f"EN{copy}", bitline, "WE", f"S{copy}", "VSS", kit.NMOS, stack["enable"]))
+        lines.append(device(kit, f"DN{copy}", f"S{copy}", gate, "VSS", "VSS", kit.NMOS, stack["data"]))
+    return lines
+
+
+BODIES = {"dice_cell": dice_cell, "ref6t": ref6t, "wlatch": wlatch, "dice_col": dice_col}
 
 
 def subcircuit(design, cell):
@@ -119,11 +169,11 @@ def split_gates(text, kit, where="netlist"):
     return "\n".join([f".subckt {SPLIT} {' '.join(SPLIT_PORTS)}", *body, f".ends {SPLIT}", ""])
 
 
-def write(design, folder):
+def write(design, folder, cells=CELLS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS:
+    for cell in cells:
         path = folder / f"{cell}.spice"
         path.write_text(f"* {cell} on {design.name}, written by isobit.netlist\n" + subcircuit(design, cell))
         written.append(path)

@@ -260,7 +260,7 @@ class Runner:
             tag = "_".join(f"{w}x{l}" for w, l in candidate.sizes)
             chosen = self.cell(candidate)
             if candidate not in self.netlists:
-                self.netlists[candidate] = netlist.write(chosen, self.folder / tag / "spice")
+                self.netlists[candidate] = netlist.write(chosen, self.folder / tag / "spice", netlist.BIT_CELLS)
             name = point.name + (f"_sample_{seed}" if seed else "")
             jobs.append(sim.bench_job(chosen, ROOT / "benches" / f"{criterion.bench}.sp", self.netlists[candidate],
                                       point, self.folder / tag / criterion.bench / name, seed or 1, bool(seed),
@@ -473,36 +473,58 @@ def commit():
     return head + (" with uncommitted changes" if changed else "")
 
 
-def design_text(kit_name, record, command):
-    lines = [f"# Written by `{command}`, which rewrites this file",
+def design_text(kit_name, record, command, kept=""):
+    lines = [f"# Written by `{command}`, which rewrites its [cell] table and keeps the others",
              f"# Device sizes of dice8x8 on {kit_name}, in um",
              "[cell]"]
     for kind in DEVICES:
         size = record.candidate.size(kind)
         lines.append(f"{kind} = {{ w = {size.w:.3f}, l = {size.l:.3f} }}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + (f"\n{kept.strip()}\n" if kept.strip() else "")
+
+
+def kept_tables(text):
+    """The text of every table of a design file after [cell], which the sizer does not size"""
+    kept, keep = [], False
+    for line in text.splitlines():
+        if line.strip().startswith("["):
+            keep = line.strip() != "[cell]"
+        if keep:
+            kept.append(line)
+    return "\n".join(kept)
 
 
 def write_design(kit_name, record, command, file=None):
     file = Path(file) if file else design.path(kit_name)
+    kept = ""
     if file.is_file():
+        text = file.read_text()
         try:
-            tables = tomllib.loads(file.read_text())
+            tables = tomllib.loads(text)
         except tomllib.TOMLDecodeError as error:
             raise SizeError(f"{file}: {error}") from None
-        others = sorted(set(tables) - {"cell"}) + sorted(f"cell.{key}" for key in
-                                                         set(tables.get("cell", {})) - set(DEVICES))
+        others = sorted(set(tables) - {"cell", *design.PERIPHERY}) + sorted(
+            f"cell.{key}" for key in set(tables.get("cell", {})) - set(DEVICES))
         if others:
-            raise SizeError(f"{file} holds {', '.join(others)} besides the cell sizes, which the cell sizer would drop")
+            raise SizeError(f"{file} holds {', '.join(others)} besides the sizes of the block, which the sizer would drop")
+        kept = kept_tables(text)
 
     # Read the new file back through the design reader before it replaces the old one
     draft = file.with_name(file.name + ".new")
-    draft.write_text(design_text(kit_name, record, command))
+    draft.write_text(design_text(kit_name, record, command, kept))
     try:
-        design.load(kit_name, draft)
+        written = design.load(kit_name, draft)
     except design.DesignError as error:
         draft.unlink()
         raise SizeError(f"the sizes chosen do not read back: {error}") from None
+    try:
+        before = design.load(kit_name, file).periphery if file.is_file() else {}
+    except design.DesignError as error:
+        draft.unlink()
+        raise SizeError(f"the old sizes do not read: {error}") from None
+    if written.periphery != before:
+        draft.unlink()
+        raise SizeError(f"{file}: the periphery sizes do not survive the rewrite")
     os.replace(draft, file)
     return file
 
@@ -537,7 +559,7 @@ def report_text(kit_name, search, chosen, command, revision, kit):
     if chosen is None:
         lines += [f"No candidate met every criterion. {search.stopped.capitalize() if search.stopped else ''}", ""]
     else:
-        areas = {cell: drawn_area(kit, chosen.candidate, cell) for cell in netlist.CELLS}
+        areas = {cell: drawn_area(kit, chosen.candidate, cell) for cell in netlist.BIT_CELLS}
         lines += [f"Candidate {chosen.number} was chosen: {chosen.candidate.text()} um. The drawn area of "
                   f"``dice_cell`` is {areas['dice_cell']:.3f} um2 and of ``ref6t`` {areas['ref6t']:.3f} um2. "
                   f"The {binding(chosen, search.criteria)} criterion binds.", ""]

@@ -6,7 +6,7 @@ import types
 import klayout.db as db
 import pytest
 
-from isobit import design, layout, netlist
+from isobit import design, kits, layout, netlist
 
 KITS = ("sky130", "sg13g2")
 GATES = {"dice_cell": 12, "ref6t": 6}
@@ -100,7 +100,7 @@ def expected_sizes(chosen, name):
 
 
 def test_each_cell_is_written_with_one_top_cell(written, kit_name):
-    for name in netlist.CELLS:
+    for name in layout.drawn_cells(kits.load(kit_name)):
         print(f"checking that {name}.gds on {kit_name} holds one top cell named {name}")
         assert name in written, f"layout.write wrote no {name}.gds"
         read = db.Layout()
@@ -125,7 +125,7 @@ def test_roles_name_layers_of_the_kit(default):
         assert keeps and all(rule in kit.RULES for rule in keeps.values()), f"{region_name}: unknown rule in {keeps}"
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 def test_ports_and_storage_nodes_are_labelled(default, name):
     kit = default.kit
     print(f"checking port and storage node labels of {name} on {kit.NAME}")
@@ -139,7 +139,7 @@ def test_ports_and_storage_nodes_are_labelled(default, name):
     assert not missing, f"{name}: storage nodes without a label: {missing}"
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 def test_labels_name_no_net_twice(default, name):
     print(f"checking that each label of {name} on {default.kit.NAME} is placed once")
     drawn = layout.draw(default, name)
@@ -148,7 +148,7 @@ def test_labels_name_no_net_twice(default, name):
     assert not twice, f"{name}: labels placed more than once: {twice}"
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 @pytest.mark.parametrize("sizes", ["default", "other"])
 @pytest.mark.parametrize("kit_name", KITS)
 def test_gates_follow_the_sizes(name, sizes, kit_name, designs):
@@ -168,7 +168,7 @@ def mirrored(shapes, box, axis):
     return shapes.transformed(flips[axis])
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 @pytest.mark.parametrize("sizes", ["default", "other"])
 @pytest.mark.parametrize("axis", ["bottom", "top", "left", "right"])
 @pytest.mark.parametrize("kit_name", KITS)
@@ -207,7 +207,7 @@ def too_close(shapes, kit, role):
     return found
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 @pytest.mark.parametrize("sizes", ["default", "other"])
 @pytest.mark.parametrize("axis", ["bottom", "top", "left", "right"])
 @pytest.mark.parametrize("kit_name", KITS)
@@ -226,7 +226,7 @@ def test_mirrored_neighbours_keep_their_metal_apart(name, sizes, axis, kit_name,
 
 def test_outline_follows_the_sizes(default, other):
     print(f"checking that wider devices give a larger outline on {default.kit.NAME}")
-    for name in netlist.CELLS:
+    for name in netlist.BIT_CELLS:
         drawn = {sizes: layout.draw(chosen, name) for sizes, chosen in (("default", default), ("other", other))}
         small, large = (drawn[sizes].top_cell().bbox() for sizes in ("default", "other"))
         print(f"{name}: {small.width()} x {small.height()} nm, {large.width()} x {large.height()} nm")
@@ -234,7 +234,7 @@ def test_outline_follows_the_sizes(default, other):
             f"{name}: outline {large} with the other sizes, {small} with the default sizes"
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 def test_implants_and_wells_mark_each_device_and_tap(default, name):
     kit = default.kit
     drawn = layout.draw(default, name)
@@ -280,7 +280,7 @@ def connectivity(drawn, chosen):
     return l2n, layers
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 def test_labelled_nets_are_distinct(default, name):
     print(f"checking that the labelled nets of {name} on {default.kit.NAME} are drawn apart")
     drawn = layout.draw(default, name)
@@ -293,7 +293,7 @@ def test_labelled_nets_are_distinct(default, name):
     assert not joined, f"{name}: labels on one net: {joined}"
 
 
-@pytest.mark.parametrize("name", netlist.CELLS)
+@pytest.mark.parametrize("name", netlist.BIT_CELLS)
 def test_vias_of_different_nets_stand_clear(default, name):
     kit = default.kit
     drawn = layout.draw(default, name)

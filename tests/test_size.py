@@ -502,7 +502,7 @@ def test_write_design_refuses_another_table(tmp_path):
     shutil.copy(CASES / "size_design_other_table.toml", file)
     before = file.read_text()
     print(f"checking that {file.name} with a [notes] table is refused")
-    with pytest.raises(size.SizeError, match="notes besides the cell sizes"):
+    with pytest.raises(size.SizeError, match="notes besides the sizes of the block"):
         size.write_design("sky130", chosen_record(), "isobit size --kit sky130 --runs 1600", file)
     assert file.read_text() == before
 

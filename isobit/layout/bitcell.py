@@ -1,14 +1,12 @@
-"""Leaf cell layouts"""
+"""Bit cells"""
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-from isobit import netlist
-
-DBU = 0.001
+from isobit.layout.primitives import (DBU, Canvas, LayoutError, Metrics, Rules, band, contact_centres,
+                                      implant_keep)
 
 # A half holds an NMOS chain on contacts 0 to 4 and a PMOS chain on contacts 1
 # to 3, and each feature of its channel (node contacts n1, n3, p1, p3 and the
@@ -40,128 +38,6 @@ VIA_SIDES = {"n1": -1, "p1": -1, "n3": 1, "p3": 1, "g1": 1, "g2": -1}
 
 # Implanted regions of a cell, bottom to top
 REGIONS = ("ptap", "nmos", "pmos", "ntap")
-
-
-class LayoutError(ValueError):
-    pass
-
-
-class Rules:
-    """The kit's rules in database units, named through its layer roles"""
-
-    def __init__(self, kit):
-        self.kit = kit
-        self.grid = self.units(kit.GRID)
-        self.prefixes = {role: prefix for role, (_, prefix) in kit.CELL_ROLES.items()}
-
-    @staticmethod
-    def units(value):
-        return round(value / DBU)
-
-    def name(self, pattern):
-        return pattern.format(**self.prefixes)
-
-    def __call__(self, pattern):
-        return self.units(self.kit.rule(self.name(pattern)))
-
-    def area(self, pattern):
-        return self.kit.rule(self.name(pattern)) / DBU ** 2
-
-    def reach(self, metal, via, end=False):
-        """Distance from a via's centre to the edge of the metal over it"""
-        size = self(f"{{{via}}}_size")
-        reach = size - size // 2
-        name = self.name(f"{{{metal}}}_{{{via}}}_enclosure" + ("_end" if end else ""))
-        if name not in self.kit.RULES:
-            raise LayoutError(f"the kit states no rule {name}; a cover with no margin is written as 0")
-        return reach + self.units(self.kit.rule(name))
-
-    def space(self, role, width):
-        """Space from a line of this width on the role's layer to any other, wider where the kit has a wide rule"""
-        plain = self(f"{{{role}}}_space")
-        threshold = self.name(f"{{{role}}}_wide_width")
-        if threshold in self.kit.RULES and width > self.units(self.kit.rule(threshold)):
-            return max(plain, self(f"{{{role}}}_wide_space"))
-        return plain
-
-    def up(self, value):
-        return -(-value // self.grid) * self.grid
-
-    def down(self, value):
-        return value // self.grid * self.grid
-
-    def half(self, value):
-        return self.up(-(-value // 2))
-
-
-class Metrics:
-    """Widths and reaches that follow from the rules"""
-
-    def __init__(self, r):
-        self.cut = r("{cut}_size")
-        self.hop = r("{hop}_size")
-        self.end = r("{cut}_diff_enclosure_end")
-        self.least = self.cut + 2 * self.end
-
-        # Local strips over contacts, and bars that hold a via
-        self.strip = max(r("{local}_width"), 2 * r.reach("local", "cut"))
-        self.bar = max(self.strip, 2 * r.reach("local", "hop"))
-        self.cut_end = r.reach("local", "cut", end=True)
-        self.hop_end = r.reach("local", "hop", end=True)
-        self.over = r("{local}_{cut}_enclosure_end") - self.end
-        self.local_space = r("{local}_space")
-
-        # Tracks, rails and the pads under the bitline vias
-        self.track = max(r("{track}_width"), 2 * r.reach("track", "hop"))
-        self.track_end = r.reach("track", "hop", end=True)
-        self.track_space = r("{track}_space")
-        self.pad = max(self.track, 2 * r.reach("track", "step"))
-        self.pad_end = max(self.track_end, r.reach("track", "step", end=True))
-        self.bitline = max(r("{bitline}_width"), 2 * r.reach("bitline", "step"))
-
-        # Vertical reach of a gate contact's local pad from its level
-        self.gate_reach = max(self.cut_end, self.bar - self.bar // 2)
-
-        # Magic reads vias at exactly their least spacing as one contact area,
-        # so vias of different nets keep one grid step more than that
-        self.via_pitch = self.hop + r("{hop}_space") + r.grid
-
-
-class Canvas:
-    def __init__(self, kit, name):
-        self.kit = kit
-        self.layout = db.Layout()
-        self.layout.dbu = DBU
-        self.cell = self.layout.create_cell(name)
-        self.layers = {}
-
-    def layer(self, role):
-        if role not in self.layers:
-            if role not in self.kit.LAYERS:
-                raise LayoutError(f"the kit has no layer {role!r}")
-            self.layers[role] = self.layout.layer(*self.kit.LAYERS[role])
-        return self.layers[role]
-
-    def box(self, role, left, bottom, right, top):
-        if right <= left or top <= bottom:
-            raise LayoutError(f"empty {role} box ({left}, {bottom}, {right}, {top}) nm")
-        self.cell.shapes(self.layer(role)).insert(db.Box(left, bottom, right, top))
-
-    def square(self, role, x, y, size):
-        self.box(role, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
-
-    def text(self, role, name, x, y):
-        self.cell.shapes(self.layer(role)).insert(db.Text(name, db.Trans(x, y)))
-
-    def merge(self):
-        for index in self.layers.values():
-            shapes = self.cell.shapes(index)
-            texts = [shape.text for shape in shapes.each() if shape.is_text()]
-            region = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(region)
-            for text in texts:
-                shapes.insert(text)
 
 
 @dataclass
@@ -196,18 +72,6 @@ class Rows:
 
 def sizes(rules, design):
     return {kind: (rules.units(size.w), rules.units(size.l)) for kind, size in design.cell.items()}
-
-
-def band(m, *widths):
-    """Height of diffusion that holds contacts beside gates of these widths"""
-    narrow = min(widths)
-    return narrow if narrow >= m.least else m.least
-
-
-def implant_keep(r, region, insets):
-    """Least distance from an implant edge to a region, given how far inside the region's edge each feature lies"""
-    _, keeps = r.kit.CELL_IMPLANTS[region]
-    return max(r(keeps[feature]) - inset for feature, inset in insets.items() if feature in keeps)
 
 
 def place_columns(r, m, size):
@@ -248,17 +112,6 @@ def place_columns(r, m, size):
     diff_right = max(c4 + m.cut - m.cut // 2 + m.end, right_access + access + r("diff_past_gate"))
     return Columns(diff_right + margin, (margin, diff_right), (c0, c1, c2, c3, c4), (left, right_access), (g1, g2),
                    n_bands, p_band)
-
-
-def contact_centres(r, m, bottom, top):
-    room = top - bottom - 2 * m.end
-    if room < m.cut:
-        raise LayoutError(f"a {(top - bottom) * DBU:g} um wide diffusion has no room for a contact")
-    pitch = m.cut + r("{cut}_space")
-    count = (room - m.cut) // pitch + 1
-    used = count * m.cut + (count - 1) * r("{cut}_space")
-    first = bottom + m.end + r.down((room - used) // 2) + m.cut // 2
-    return [first + index * pitch for index in range(count)]
 
 
 def place_rows(r, m, size, columns, level_count, tracked):
@@ -699,18 +552,3 @@ class Drawing:
         bottom = row.wl - m.track // 2
         self.box("track", 0, bottom, self.width, bottom + m.track)
         self.port("track", "WL", 0, bottom, self.width, bottom + m.track)
-
-
-def draw(design, name):
-    return Drawing(design, name).draw()
-
-
-def write(design, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    written = []
-    for name in netlist.CELLS:
-        path = folder / f"{name}.gds"
-        draw(design, name).write(str(path))
-        written.append(path)
-    return written

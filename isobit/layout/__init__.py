@@ -1,0 +1,32 @@
+"""Layouts of the leaf cells, the column and the array"""
+
+from pathlib import Path
+
+from isobit import netlist
+from isobit.layout import bitcell
+from isobit.layout.bitcell import PLANS, REGIONS, STORAGE, Drawing
+from isobit.layout.primitives import DBU, LayoutError, Rules
+
+__all__ = ["DBU", "LayoutError", "Rules", "Drawing", "PLANS", "REGIONS", "STORAGE", "draw", "write", "drawn_cells"]
+
+
+def draw(design, name):
+    if name in bitcell.PLANS:
+        return Drawing(design, name).draw()
+    raise LayoutError(f"no layout plan for cell {name!r}")
+
+
+def drawn_cells(kit):
+    """The cells that the generator draws on a kit"""
+    return getattr(kit, "LAID_CELLS", netlist.BIT_CELLS)
+
+
+def write(design, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in drawn_cells(design.kit):
+        path = folder / f"{name}.gds"
+        draw(design, name).write(str(path))
+        written.append(path)
+    return written
