@@ -11,6 +11,9 @@ L_MIN = 0.15
 W_MIN = 0.42
 GRID = 0.005
 
+# Cells that the layout generator draws on this kit
+LAID_CELLS = ("dice_cell", "ref6t", "wlatch")
+
 # Model library sections by process corner
 CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 MISMATCH_SUFFIX = "_mm"

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from isobit import netlist
-from isobit.layout import bitcell
+from isobit.layout import bitcell, periphery
 from isobit.layout.bitcell import PLANS, REGIONS, STORAGE, Drawing
 from isobit.layout.primitives import DBU, LayoutError, Rules
 
@@ -13,6 +13,8 @@ __all__ = ["DBU", "LayoutError", "Rules", "Drawing", "PLANS", "REGIONS", "STORAG
 def draw(design, name):
     if name in bitcell.PLANS:
         return Drawing(design, name).draw()
+    if name == "wlatch":
+        return periphery.wlatch(design).draw()
     raise LayoutError(f"no layout plan for cell {name!r}")
 
 
