@@ -12,7 +12,7 @@ W_MIN = 0.42
 GRID = 0.005
 
 # Cells that the layout generator draws on this kit
-LAID_CELLS = ("dice_cell", "ref6t", "wlatch")
+LAID_CELLS = ("dice_cell", "ref6t", "wlatch", "dice_col")
 
 # Model library sections by process corner
 CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from isobit import netlist
-from isobit.layout import bitcell, periphery
+from isobit.layout import bitcell, periphery, tiler
 from isobit.layout.bitcell import PLANS, REGIONS, STORAGE, Drawing
 from isobit.layout.primitives import DBU, LayoutError, Rules
 
@@ -15,6 +15,8 @@ def draw(design, name):
         return Drawing(design, name).draw()
     if name == "wlatch":
         return periphery.wlatch(design).draw()
+    if name == "dice_col":
+        return tiler.dice_col(design)
     raise LayoutError(f"no layout plan for cell {name!r}")
 
 

@@ -218,6 +218,7 @@ class Drawing:
         self.canvas = Canvas(self.kit, name)
         self.vias = {level: [] for level in range(len(self.tracks))}
         self.pads = []
+        self.labels = {}
 
     def draw(self):
         for index, half in enumerate(self.halves):
@@ -541,11 +542,20 @@ class Drawing:
     # Ports and labels
 
     def label(self, role, net, x, y):
+        self.labels[net] = (role, x, y)
         self.canvas.text(f"{self.roles[role]}_label", net, self.r.down(x), self.r.down(y))
 
     def port(self, role, net, left, bottom, right, top):
         self.canvas.box(f"{self.roles[role]}_pin", left, bottom, right, top)
         self.label(role, net, (left + right) // 2, (bottom + top) // 2)
+
+    def rail_centres(self):
+        """y of the middle of the VSS and VDD rails"""
+        rail = self.r.reach("track", "hop")
+        row = self.rows
+        vss = (row.ptap[0] + row.ptap[1]) // 2 + rail
+        vdd = (row.ntap[0] + row.ntap[1]) // 2 - rail
+        return {"VSS": vss // 2, "VDD": (vdd + row.height) // 2}
 
     def draw_word_line(self):
         m, row = self.m, self.rows

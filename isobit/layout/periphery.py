@@ -68,12 +68,17 @@ def precharge(design, bitline_xs, width):
     size = nm(rules, design.block("precharge")["pull_up"])
     gate = Gate(p=("PRE_N", size, 0))
     chains, landings = [], []
+    rules_margin = max(rules.half(rules("diff_space")), rules("nwell_pdiff_enclosure"))
+    shift = rules.up(rules_margin - rules.half(rules("diff_space")))
     for index, (bitline, x) in enumerate(zip(netlist.BITLINES, bitline_xs)):
         name = f"p{index}"
         contacts = [Contact(None, bitline, name), Contact(None, "VDD", f"v{index}")]
         if index % 2:
             contacts.reverse()
-        chains.append(Chain(contacts, [gate], at=(name, x)))
-        landings.append(Landing(bitline, 0, name, via=True))
+
+        # Keep the outer chains inside the n-well by a short first-metal step to their bitline
+        at = x + shift if index == 0 else x - shift if index == len(bitline_xs) - 1 else x
+        chains.append(Chain(contacts, [gate], at=(name, at)))
+        landings.append(Landing(bitline, 0, name, via=True, via_x=x))
     landings.append(Landing("PRE_N", 0, "v0"))
     return Row(design.kit, "precharge", chains, Plan(0, size[0], 1, jog=False), width=width, landings=landings)

@@ -48,6 +48,7 @@ class Landing:
     site: str          # contact name to sit over
     via: bool = False  # add a via up to the bitline layer
     beside: int = 0    # sit this many landing pitches right (or left) of the site, clear of its strip
+    via_x: int = None  # put the via here on the landing's level rather than over the landing
 
 
 @dataclass
@@ -463,10 +464,12 @@ class Row:
             x, y = self.landing_x(landing), self.levels[landing.level]
             if x not in self.columns:
                 self.square("hop", x, y)
-            self.box("track", x - m.pad // 2, y - length // 2, x - m.pad // 2 + m.pad, y - length // 2 + length)
+            via = x if landing.via_x is None else landing.via_x
+            self.box("track", min(x, via) - m.pad // 2, y - length // 2, max(x, via) - m.pad // 2 + m.pad,
+                     y - length // 2 + length)
             if landing.via:
-                self.square("step", x, y)
-            self.pins[landing.net] = (x, y)
+                self.square("step", via, y)
+            self.pins[landing.net] = (via, y)
 
     def draw_jogs(self):
         """Take an NMOS output down to the track under the chain and along it to a via at its bitline"""

@@ -1,0 +1,235 @@
+"""Column tiler"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from isobit import netlist
+from isobit.layout import periphery
+from isobit.layout.bitcell import DICE_TRACKS, Drawing
+from isobit.layout.primitives import DBU, LayoutError, Metrics, Rules
+
+PIN_ROLES = ("local", "track", "bitline")
+
+
+@dataclass
+class Placed:
+    """A row of the column: its drawing, its bottom edge and whether it is mirrored about its own middle"""
+    name: str
+    drawing: object
+    layout: object
+    bottom: int
+    height: int
+    mirrored: bool
+
+    def y(self, local):
+        return self.bottom + (self.height - local if self.mirrored else local)
+
+
+def bitline_places(cell):
+    """x of BL, BL_, BL1 and BL1_ in the cell"""
+    columns = cell.columns
+    places = {}
+    for index, half in enumerate(cell.halves):
+        left, right = half["nets"]["bitlines"]
+        places[left] = index * columns.width + columns.contacts[0]
+        places[right] = index * columns.width + columns.contacts[4]
+    return tuple(places[name] for name in netlist.BITLINES)
+
+
+class Column:
+    """dice_col: the write latch rows at the bottom, the precharge row, then the cells"""
+
+    def __init__(self, design):
+        self.design = design
+        self.kit = design.kit
+        self.r = Rules(self.kit)
+        self.m = Metrics(self.r)
+        self.roles = {role: layer for role, (layer, _) in self.kit.CELL_ROLES.items()}
+        self.cell = Drawing(design, "dice_cell")
+        self.width = self.cell.width
+        self.bitlines = bitline_places(self.cell)
+
+        # Stack the rows so that neighbours share the rail of their common edge
+        self.rows = []
+        bottom = 0
+        for copy in range(len(netlist.COPIES)):
+            row = periphery.driver(design, copy, self.bitlines, self.width)
+            bottom = self.add(f"driver{copy}", row, row.height, bottom, mirrored=copy % 2 == 0)
+        row = periphery.precharge(design, self.bitlines, self.width)
+        bottom = self.add("precharge", row, row.height, bottom, mirrored=True)
+        self.cell_rows = []
+        for index in range(netlist.ROWS):
+            cell = Drawing(design, "dice_cell")
+            self.cell_rows.append(len(self.rows))
+            bottom = self.add(f"cell{index}", cell, cell.rows.height, bottom, mirrored=index % 2 == 1)
+        self.height = bottom
+
+    def add(self, name, drawing, height, bottom, mirrored):
+        self.rows.append(Placed(name, drawing, None, bottom, height, mirrored))
+        return bottom + height
+
+    def layer(self, role):
+        return self.layout.layer(*self.kit.LAYERS[self.roles.get(role, role)])
+
+    def box(self, role, left, bottom, right, top):
+        self.top.shapes(self.layer(role)).insert(db.Box(left, bottom, right, top))
+
+    def square(self, role, x, y):
+        size = self.r(f"{{{role}}}_size")
+        self.box(role, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+
+    def draw(self):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell("dice_col")
+
+        # Place every row, mirrored rows about their own middle
+        for placed in self.rows:
+            source = placed.drawing.draw() if placed.drawing is not None else None
+            child = self.layout.create_cell(f"{placed.name}")
+            child.copy_tree(source.top_cell())
+            if placed.mirrored:
+                trans = db.Trans(db.Trans.M0, 0, placed.bottom + placed.height)
+            else:
+                trans = db.Trans(0, placed.bottom)
+            self.top.insert(db.CellInstArray(child.cell_index(), trans))
+
+        # Flatten, and keep only the column's own labels and pins
+        self.top.flatten(-1, True)
+        for role in PIN_ROLES:
+            layer = self.roles[role]
+            for suffix in ("_label", "_pin"):
+                if f"{layer}{suffix}" in self.kit.LAYERS:
+                    self.top.shapes(self.layout.layer(*self.kit.LAYERS[f"{layer}{suffix}"])).clear()
+
+        self.draw_lines()
+        self.draw_straps()
+        self.draw_labels()
+        self.merge()
+        return self.layout
+
+    def drivers(self):
+        return [placed for placed in self.rows if placed.name.startswith("driver")]
+
+    def line_places(self):
+        """x of the lines of the latch rows on the bitline layer, which every driver row lands at the same place"""
+        places = None
+        for placed in self.drivers():
+            pins = {net: x for net, (x, _) in placed.drawing.pins.items() if net in ("D", "GCLK", "WE")}
+            if places is None:
+                places = pins
+            elif pins != places:
+                raise LayoutError(f"dice_col: {placed.name} lands D, GCLK and WE at {pins}, not at {places}")
+        return places
+
+    def strap_places(self):
+        """x of the VDD and VSS straps, each clear of every other line of the bitline layer"""
+        m = self.m
+        pitch = m.bitline + self.r.space("bitline", m.bitline)
+        taken = sorted([*self.bitlines, *self.line_places().values()])
+
+        # Take the widest gap of each half, VDD on the left and VSS on the right
+        straps = {}
+        for net, side in (("VDD", 0), ("VSS", 1)):
+            gaps = [(right - left, left, right) for left, right in zip(taken, taken[1:])
+                    if ((left + right) // 2 < self.width // 2) == (side == 0)]
+            width, left, right = max(gaps, default=(0, 0, 0))
+            if width < 2 * pitch:
+                raise LayoutError(f"dice_col: no room for the {net} strap between the lines at {taken}")
+            straps[net] = self.r.down((left + right) // 2)
+        return straps
+
+    def line(self, x, bottom, top):
+        half = self.m.bitline // 2
+        self.box("bitline", x - half, bottom, x - half + self.m.bitline, top)
+
+    def draw_lines(self):
+        top = max(placed.bottom + placed.height for placed in self.drivers())
+        for net, x in self.line_places().items():
+            self.line(x, 0, top)
+        for x in self.bitlines:
+            self.line(x, 0, self.height)
+
+    def rail_places(self, placed):
+        """(net, y) of the centre of each rail of a placed row"""
+        drawing = placed.drawing
+        if hasattr(drawing, "rail_centres"):
+            rails = drawing.rail_centres()
+        else:
+            rails = {net: (low + high) // 2 for net, (low, high) in drawing.rails.items()}
+        return {net: self.r.down(placed.y(y)) for net, y in rails.items()}
+
+    def draw_straps(self):
+        self.straps = self.strap_places()
+        for net, x in self.straps.items():
+            self.line(x, 0, self.height)
+            for placed in self.rows:
+                y = self.rail_places(placed)[net]
+                self.square("step", x, y)
+
+    def label(self, role, net, x, y):
+        layer = self.kit.LAYERS[f"{self.roles[role]}_label"]
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(net, db.Trans(self.r.down(x), self.r.down(y))))
+
+    def pin(self, role, net, left, bottom, right, top):
+        layer = self.kit.LAYERS[f"{self.roles[role]}_pin"]
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
+        self.label(role, net, (left + right) // 2, (bottom + top) // 2)
+
+    def draw_labels(self):
+        m = self.m
+        half = m.bitline // 2
+        edge = m.bitline
+
+        # Ports on the bitline layer at the bottom edge
+        lines = {**dict(zip(netlist.BITLINES, self.bitlines)), **self.line_places(), **self.straps}
+        for net, x in lines.items():
+            self.pin("bitline", net, x - half, 0, x - half + m.bitline, edge)
+
+        # Word lines, on each cell row's word-line track
+        for index, row in enumerate(self.cell_rows):
+            placed = self.rows[row]
+            y = placed.y(placed.drawing.rows.wl)
+            self.pin("track", f"WL{index}", 0, y - m.track // 2, self.width, y - m.track // 2 + m.track)
+
+        # PRE_N on its landing in the precharge row
+        placed = next(p for p in self.rows if p.name == "precharge")
+        x, y = placed.drawing.pins["PRE_N"]
+        y = placed.y(y)
+        self.pin("track", "PRE_N", x - m.track // 2, y - m.track // 2, x - m.track // 2 + m.track,
+                 y - m.track // 2 + m.track)
+
+        # Storage nodes of every latch copy and every cell
+        for copy, placed in enumerate(self.drivers()):
+            true, complement = netlist.latch_nets(copy)
+            for net, local in ((true, "Q"), (complement, "Q_")):
+                x, y = placed.drawing.net_place(local)
+                self.label("track", net, x, placed.y(y))
+        for index, row in enumerate(self.cell_rows):
+            placed = self.rows[row]
+            for net in DICE_TRACKS:
+                role, x, y = placed.drawing.labels[net]
+                self.label(role, cell_net(index, net), x, placed.y(y))
+
+    def merge(self):
+        for index in self.layout.layer_indexes():
+            shapes = self.top.shapes(index)
+            texts = [shape.text for shape in shapes.each() if shape.is_text()]
+            region = db.Region(shapes).merged()
+            shapes.clear()
+            shapes.insert(region)
+            for text in texts:
+                shapes.insert(text)
+
+
+def cell_net(row, node):
+    """Name of a storage node of a cell of the column, as the extracted netlist calls it"""
+    return f"Xcell{row}/{node}"
+
+
+def dice_col(design):
+    return Column(design).draw()
+
+
+__all__ = ["Column", "dice_col", "cell_net", "DICE_TRACKS"]
