@@ -3,11 +3,12 @@
 from pathlib import Path
 
 from isobit import netlist
-from isobit.layout import bitcell, periphery, tiler
+from isobit.layout import bitcell, periphery, rows, tiler
 from isobit.layout.bitcell import PLANS, REGIONS, STORAGE, Drawing
 from isobit.layout.primitives import DBU, LayoutError, Rules
 
-__all__ = ["DBU", "LayoutError", "Rules", "Drawing", "PLANS", "REGIONS", "STORAGE", "draw", "write", "drawn_cells"]
+__all__ = ["DBU", "LayoutError", "Rules", "Drawing", "PLANS", "REGIONS", "STORAGE", "draw", "write", "drawn_cells",
+           "periphery", "rows", "tiler"]
 
 
 def draw(design, name):

@@ -1,0 +1,162 @@
+"""Column layout and its row generator"""
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from isobit import design, netlist
+from isobit.kits import sky130
+from isobit.layout import LayoutError, periphery, rows, tiler
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+LABEL_ROLES = ("local", "track", "bitline")
+INNER = re.compile(r"\bxdut\.([a-z0-9_.]+)", re.IGNORECASE)
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return design.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def column(chosen):
+    built = tiler.Column(chosen)
+    return built, built.draw()
+
+
+def labels(drawn):
+    found = {}
+    top = drawn.top_cell()
+    for role in LABEL_ROLES:
+        layer = sky130.LAYERS[f"{sky130.CELL_ROLES[role][0]}_label"]
+        for shape in top.shapes(drawn.layer(*layer)).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string.lower(), []).append(role)
+    return found
+
+
+def column_benches():
+    return [path for path in sorted(BENCHES.glob("*.sp")) if re.search(r"^X\S*\s.*\bdice_col\s*$",
+                                                                        path.read_text(), re.MULTILINE)]
+
+
+def test_every_net_that_a_bench_names_is_labelled(column):
+    benches = column_benches()
+    print(f"checking the inner nets named by {', '.join(path.name for path in benches)}")
+    assert benches, "no bench instantiates dice_col"
+    found = labels(column[1])
+    for path in benches:
+        names = {match.group(1).lower() for match in INNER.finditer(path.read_text())}
+        assert names, f"{path.name} names no inner net of the column"
+        for name in sorted(names):
+            label = name.replace(".", "/")
+            assert label in found, f"{path.name} names xdut.{name}, which the top cell of dice_col does not label"
+
+
+def test_every_storage_node_is_labelled(column):
+    found = labels(column[1])
+    nodes = [tiler.cell_net(row, node).lower() for row in range(netlist.ROWS) for node in netlist.STORAGE]
+    nodes += [name.lower() for copy in range(len(netlist.COPIES)) for name in netlist.latch_nets(copy)]
+    print(f"checking {len(nodes)} storage nodes of cells and latches")
+    missing = [name for name in nodes if name not in found]
+    assert not missing, f"unlabelled storage nodes: {missing}"
+    assert len(nodes) == 48
+
+
+def test_column_is_as_wide_as_its_cell(column):
+    built, drawn = column
+    box = drawn.top_cell().bbox()
+    print(f"checking that dice_col is {built.width} nm wide, as dice_cell is")
+    assert box.left == 0 and box.right == built.width
+    assert box.height() == built.height
+
+
+def test_rows_share_the_rail_of_their_common_edge(column):
+    built, _ = column
+    for below, above in zip(built.rows, built.rows[1:]):
+        top = built.rail_places(below)
+        bottom = built.rail_places(above)
+        net = min(top, key=lambda name: abs(top[name] - above.bottom))
+        other = min(bottom, key=lambda name: abs(bottom[name] - above.bottom))
+        print(f"checking the edge of {below.name} and {above.name}: {net} against {other}")
+        assert net == other, f"{below.name} ends on {net} and {above.name} starts on {other}"
+
+
+def test_bitlines_run_the_whole_column(column):
+    built, drawn = column
+    layer = sky130.LAYERS[sky130.CELL_ROLES["bitline"][0]]
+    metal = db.Region(drawn.top_cell().shapes(drawn.layer(*layer))).merged()
+    for name, x in zip(netlist.BITLINES, built.bitlines):
+        probe = db.Region(db.Box(x - 1, 0, x + 1, built.height))
+        pieces = metal.interacting(probe)
+        print(f"checking that {name} at x = {x} nm runs from the bottom edge to the top edge")
+        assert pieces.count() == 1 and (probe - pieces).is_empty(), f"{name} is broken"
+
+
+def row_of(chains, levels=2, width=None):
+    return rows.Row(sky130, "case", chains, rows.Plan(420, 420, levels), width=width)
+
+
+def inverter(net_in, net_out, level, name=""):
+    size = (420, 150)
+    return rows.Chain([rows.Contact(net_out, net_out, name), rows.Contact("VSS", "VDD")],
+                      [rows.Gate((net_in, size, level), (net_in, size, level))])
+
+
+def test_two_nets_on_one_level_are_refused():
+    print("checking that gate contacts of two nets that meet on one level are refused")
+    row = row_of([inverter("A", "B", 0), inverter("C", "D", 0)])
+    row.draw()
+    size = (420, 150)
+    row = row_of([rows.Chain([rows.Contact("B", "B"), rows.Contact("VSS", "VDD"), rows.Contact("D", "D"),
+                              rows.Contact("VSS", "VDD")],
+                             [rows.Gate(("A", size, 0), ("A", size, 0)), rows.Gate(("C", size, 0), ("C", size, 0)),
+                              rows.Gate(("A", size, 0), ("A", size, 0))])])
+    with pytest.raises(LayoutError, match="meet on level 0"):
+        row.draw()
+
+
+def test_devices_wider_than_their_row_are_refused():
+    print("checking that a chain one grid step wider than its row is refused")
+    wide = inverter("A", "B", 0)
+    needed = row_of([wide]).width
+    row_of([wide], width=needed)
+    with pytest.raises(LayoutError, match="wider than"):
+        row_of([wide], width=needed - sky130_grid())
+
+
+def test_a_split_gate_needs_room_between_its_levels():
+    print("checking that a split gate with its contacts on neighbouring levels is refused")
+    size = (420, 150)
+    chain = rows.Chain([rows.Contact("D", "D"), rows.Contact("Q", "Q")],
+                       [rows.Gate(("G", size, 0), ("GB", size, 1))])
+    with pytest.raises(LayoutError, match="split gate"):
+        row_of([chain], levels=2).draw()
+    chain = rows.Chain([rows.Contact("D", "D"), rows.Contact("Q", "Q")],
+                       [rows.Gate(("G", size, 0), ("GB", size, 2))])
+    row_of([chain], levels=3).draw()
+
+
+def test_a_chain_needs_one_more_contact_than_gates():
+    print("checking that a chain with as many contacts as gates is refused")
+    chain = rows.Chain([rows.Contact("Q", "Q")], [rows.Gate(("A", (420, 150), 0), ("A", (420, 150), 0))])
+    with pytest.raises(LayoutError, match="1 contacts for 1 gates"):
+        row_of([chain])
+
+
+def test_driver_rows_land_their_lines_in_one_place(chosen, column):
+    built, _ = column
+    places = built.line_places()
+    print(f"checking D, GCLK and WE of every driver row at {places}")
+    assert set(places) == {"D", "GCLK", "WE"}
+    for copy in range(len(netlist.COPIES)):
+        row = periphery.driver(chosen, copy, built.bitlines, built.width)
+        row.draw()
+        assert {net: x for net, (x, _) in row.pins.items() if net in places} == places
+
+
+def sky130_grid():
+    return round(sky130.GRID * 1000)
