@@ -2,7 +2,7 @@
 * The run header sets vdd for the corner. A .param vdd here would override it.
 .param data=1
 
-* Column, writing row 7
+* Write row 7 of the column
 Xdut VSS VSS VSS VSS VSS VSS VSS WL7 PRE_N GCLK WE D BL BL_ BL1 BL1_ VDD VSS dice_col
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -12,7 +12,7 @@ VPRE PRE_N 0 PWL(0 0 3.2n 0 3.25n {vdd})
 VWE WE 0 PWL(0 0 3.2n 0 3.25n {vdd} 4.2n {vdd} 4.25n 0)
 VWL WL7 0 PWL(0 0 3.3n 0 3.35n {vdd} 4n {vdd} 4.05n 0)
 
-* Strike currents, one for each latch copy, set by the control loop
+* Strike each latch copy from a source that the control loop sets
 Istrike0 xdut.w0 0 PWL(0 0 10n 0)
 Istrike1 xdut.w1 0 PWL(0 0 10n 0)
 Istrike2 xdut.w2 0 PWL(0 0 10n 0)
@@ -22,18 +22,17 @@ Istrike5 xdut.w5 0 PWL(0 0 10n 0)
 Istrike6 xdut.w6 0 PWL(0 0 10n 0)
 Istrike7 xdut.w7 0 PWL(0 0 10n 0)
 
-* Leaf latches, holding one and zero with GCLK low
+* Hold one and zero in two leaf latches with GCLK low
 Xhigh VDD VSS HIGH HIGH_ VDD VSS wlatch
 Xlow VSS VSS LOW LOW_ VDD VSS wlatch
 Ihigh HIGH 0 PWL(0 0 10n 0)
 Ilow LOW 0 PWL(0 0 10n 0)
 
 * Start every latch and cell of the column on the value opposite to the data
-.ic v(high)={vdd} v(high_)=0 v(low)=0 v(low_)={vdd}
-.ic v(xdut.w0)={vdd*(1-data)} v(xdut.w0_)={vdd*data} v(xdut.w1)={vdd*(1-data)} v(xdut.w1_)={vdd*data}
-+ v(xdut.w2)={vdd*(1-data)} v(xdut.w2_)={vdd*data} v(xdut.w3)={vdd*(1-data)} v(xdut.w3_)={vdd*data}
-+ v(xdut.w4)={vdd*(1-data)} v(xdut.w4_)={vdd*data} v(xdut.w5)={vdd*(1-data)} v(xdut.w5_)={vdd*data}
-+ v(xdut.w6)={vdd*(1-data)} v(xdut.w6_)={vdd*data} v(xdut.w7)={vdd*(1-data)} v(xdut.w7_)={vdd*data}
+* Set only the latch nodes that the layout labels, and let the operating point solve their complements.
+.ic v(high)={vdd} v(low)=0
+.ic v(xdut.w0)={vdd*(1-data)} v(xdut.w1)={vdd*(1-data)} v(xdut.w2)={vdd*(1-data)} v(xdut.w3)={vdd*(1-data)}
++ v(xdut.w4)={vdd*(1-data)} v(xdut.w5)={vdd*(1-data)} v(xdut.w6)={vdd*(1-data)} v(xdut.w7)={vdd*(1-data)}
 .ic v(xdut.xcell0.x0)={vdd*(1-data)} v(xdut.xcell0.x0_)={vdd*data} v(xdut.xcell0.x1)={vdd*(1-data)} v(xdut.xcell0.x1_)={vdd*data}
 + v(xdut.xcell1.x0)={vdd*(1-data)} v(xdut.xcell1.x0_)={vdd*data} v(xdut.xcell1.x1)={vdd*(1-data)} v(xdut.xcell1.x1_)={vdd*data}
 + v(xdut.xcell2.x0)={vdd*(1-data)} v(xdut.xcell2.x0_)={vdd*data} v(xdut.xcell2.x1)={vdd*(1-data)} v(xdut.xcell2.x1_)={vdd*data}
@@ -45,6 +44,7 @@ Ilow LOW 0 PWL(0 0 10n 0)
 .option method=gear
 
 .control
+* Bound the search at 100 fC, well above the critical charge of the latch on either kit
 set top = 100
 set steps = 14
 set failed = 0
@@ -117,6 +117,7 @@ if $failed = 0
   set charge_n = "$&charge"
   let charge = 2 * $high_p
   set charge_p = "$&charge"
+  set cases = 0
   set errors = 0
   set unflipped = 0
   set slack = 1e3
@@ -183,6 +184,8 @@ if $failed = 0
       let crossing_ns = crossing * 1e9
 
       * Count the case
+      let cases = $cases + 1
+      set cases = "$&cases"
       echo case data $data copy $copy loaded $&loaded latch $&latch flipped $&flipped written $&written crossing_ns $&crossing_ns
       if flipped = 0
         let unflipped = $unflipped + 1
@@ -200,14 +203,14 @@ if $failed = 0
     end
   end
 
-  * Print the figures, and the slack only when every case wrote
+  * Print the figures, and the slack only when all 16 cases wrote
   echo qcrit_latch_n_fc = $high_n
   echo qcrit_latch_p_fc = $high_p
   echo charge_n_fc = $charge_n
   echo charge_p_fc = $charge_p
   echo errors = $errors
   echo unflipped = $unflipped
-  if $errors = 0
+  if $errors = 0 and $cases = 16
     echo write_slack_ns = $slack
   end
 end

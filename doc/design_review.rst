@@ -6,8 +6,9 @@ hand calculation, and was reviewed again as it grew. Each finding changed the pl
 requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 22,
 which the issues and ``signoff/pending`` cite. The last column of each table names the test or
 sign-off run that checks the fix. Where the part that carries that test is not built yet, the row
-says so. Until it is built, its specification rows stand in ``signoff/pending``, one row for each
-item. When you build such a part, name its test or run in the row.
+says so. This holds for findings 3, 5 to 9, 12 to 17 and 19 to 21. Until such a part is built, its
+specification rows stand in ``signoff/pending``, one row for each item. When you build it, name its
+test or run in the row.
 
 First review of the plan
 ------------------------
@@ -47,9 +48,10 @@ reading of the change that finding 11 made to the write driver.
        and starting states are set on those labelled nodes. Each patch changes the netlister and the
        layout generator together, and each ``[[fault]]`` entry rebuilds with its ``build`` key. The
        write_latch patch leaves the removed latch drawn.
-     - Not built yet. ``dice_col`` and the patches under ``tests/faults/`` will carry it, through
-       the faults check of ``signoff run`` and a unit test that every bench net of ``dice_col`` has
-       a label.
+     - ``test_every_net_that_a_bench_names_is_labelled`` and
+       ``test_every_storage_node_is_labelled`` in ``tests/test_column.py``, and the write_latch
+       fault entry of the sky130 configuration, which rebuilds the netlists and GDS with its
+       ``build`` key.
    * - 3
      - Tying BL to BL1 does not make the strike row fail at the specified charge.
      - high
@@ -70,8 +72,9 @@ reading of the change that finding 11 made to the write driver.
        check that the latch flipped.
      - GCLK falls at 2.8 ns. The latch critical charge is measured with GCLK low, and the bench
        checks at 3.3 ns that the struck latch still holds the flipped value.
-     - Not built yet. strike_write on ``dice_col`` at every corner will carry it, with its check
-       that the latch flipped, and with the critical charge measured on ``wlatch``.
+     - strike_write in ``signoff run`` on the sky130 configuration at every corner, with its check
+       that each struck latch still holds the flipped value at 3.3 ns, and with the latch critical
+       charge bisected on the ``wlatch`` leaf with GCLK low.
    * - 5
      - The strike bench excused a Q held over from a read of other data.
      - medium
@@ -127,8 +130,8 @@ reading of the change that finding 11 made to the write driver.
        half of the cases tested nothing physical.
      - The current pulls the struck node toward the other rail, and the 6T critical charge is
        measured for each polarity.
-     - Not built yet. A unit test of the sign and the integral of the written PWL, for both
-       polarities, will come with the strike bench.
+     - ``tests/test_strike_write.py``, which checks the sign and the integral of the strike
+       current for both polarities.
    * - 11
      - One upset write latch could leave high a bitline that must be pulled low, and the other three
        bitlines cannot write the cell.
@@ -139,8 +142,9 @@ reading of the change that finding 11 made to the write driver.
      - Each bitline has two latch copies, eight in all, each with its own pull-down stack in
        parallel on the bitline. One upset can then only add a pull-down. write_latch now removes one
        BL\_ copy.
-     - Not built yet. strike_write on ``dice_col`` at every corner on both kits, with its eight
-       latches and both data values, will carry it.
+     - strike_write in ``signoff run`` on the sky130 configuration at every corner, with its eight
+       latches and both data values, and the write_latch fault entry, which must fail
+       spec:strike_write. The sg13g2 column is not drawn yet.
    * - 12
      - With two stacks on each bitline, a tie of BL to BL1 biases the write toward the right value,
        so bl_tied_bl1_write is not expected to fail.
@@ -425,6 +429,7 @@ Strike study
 ------------
 
 The study sweeps strike cases on a tied and a clean schematic column to find those that separate
-the two, as findings 3 and 12 require. It has not been run yet, because ``dice_col`` is not built.
-This section will name the run that does it and record its sweep. If no case separates the
-columns, bl_tied_bl1 stays in both configurations and in ``signoff/pending`` as a listed miss.
+the two, as findings 3 and 12 require. It has not been run yet. The netlists of ``dice_col`` are
+written on both kits, but the strike bench and the bl_tied_bl1 patch that the study needs are not
+built yet. This section will name the run that does it and record its sweep. If no case separates
+the columns, bl_tied_bl1 stays in both configurations and in ``signoff/pending`` as a listed miss.

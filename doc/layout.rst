@@ -49,7 +49,7 @@ The generator draws layer roles, and each kit module maps them onto its layers.
    * - contact cut
      - licon
      - Cont
-   * - local layer (stubs, bridges, contacts)
+   * - local layer (stubs, bridges, bars, contacts)
      - li1
      - Metal1
    * - track layer (node tracks, WL, VDD, VSS)
@@ -101,3 +101,54 @@ P 0.15/0.13, N 0.15/0.13, A 0.35/0.13 um).
 
 On sg13g2, 64 DICE cells alone take about 1,471 um2, which leaves about 29 um2 of the 1,500 um2
 area stretch row for the periphery.
+
+Periphery rows
+--------------
+
+The write latch ``wlatch``, the write driver rows and the precharge row of ``dice_col`` are drawn by
+a row generator. A row lies between VSS with the substrate tap along its bottom edge and VDD with
+the n-well tap along its top edge. NMOS chains sit at the bottom and PMOS chains at the top. A chain
+is a run of diffusion in which contacts alternate with gates, with one contact more than gates. A
+gate is either one poly line through both chains, or split into an NMOS gate and a PMOS gate of
+different nets, as the pass gate of the latch is (GCLK and GCLK\_).
+
+The channel between the NMOS and PMOS chains holds horizontal levels. Each gate has a poly contact
+on the level given for its net, and a bar on the local layer (li1 on sky130) joins the contacts of
+that net along the level. A vertical strip on the track layer (met1) joins the NMOS and PMOS
+contacts of a column and reaches every level of its net, with a contact onto the bar there. A
+supply contact runs its local strip down or up to the tap of its rail instead.
+
+A net that leaves the row is given a landing. That is a local pad on a level with a contact to the
+track layer, and where needed a via up to the bitline layer (met2). The driver rows land D, GCLK
+and WE with vias, and the precharge row lands each bitline. A row planned with a jog also has a
+track under its NMOS chain, which carries a stack output sideways to a via on its bitline.
+
+Rows that must line up share one plan, which fixes the NMOS height, the PMOS height and the number
+of levels. The generator refuses two nets that meet on one level, a device wider than its row, a
+split gate whose two levels leave no room for both contacts, a pinned chain that overlaps the chain
+before it, and a chain that does not have one contact more than gates. The floorplan of the column
+is given in the column guide (The column).
+
+Modules
+-------
+
+``isobit.layout`` is a package of the modules below. Its ``draw`` picks the module for a cell by
+name. ``LAID_CELLS`` in a kit module lists the cells that ``build`` draws on that kit, and a kit
+without it draws the two bit cells only, as sg13g2 does so far.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``primitives``
+     - the kit's rules in database units, named through the layer roles, contact placement,
+       implant keep-outs and the canvas that every cell draws on
+   * - ``bitcell``
+     - ``dice_cell`` and ``ref6t``, drawn from their halves
+   * - ``rows``
+     - the row generator of periphery devices
+   * - ``periphery``
+     - ``wlatch``, the write driver rows and the precharge row
+   * - ``tiler``
+     - ``dice_col``, stacked from the driver rows, the precharge row and eight ``dice_cell`` rows

@@ -13,7 +13,8 @@ from isobit.layout import LayoutError, periphery, rows, tiler
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LABEL_ROLES = ("local", "track", "bitline")
-INNER = re.compile(r"\bxdut\.([a-z0-9_.]+)", re.IGNORECASE)
+INNER = re.compile(r"\bxdut\.([a-z0-9_.$]+)", re.IGNORECASE)
+LOOP = re.compile(r"^\s*foreach\s+(\w+)\s+(.+)$", re.MULTILINE)
 
 
 @pytest.fixture(scope="module")
@@ -43,13 +44,31 @@ def column_benches():
                                                                         path.read_text(), re.MULTILINE)]
 
 
+def inner_nets(text):
+    """Inner nets of xdut that a deck names, with the variables of its control loops expanded"""
+    loops = {name: values.split() for name, values in LOOP.findall(text)}
+    names = set()
+    for match in INNER.finditer(text):
+        pending = [match.group(1).lower()]
+        while pending:
+            name = pending.pop()
+            variable = re.search(r"\$(\w+)", name)
+            if not variable:
+                names.add(name)
+                continue
+            if variable.group(1) not in loops:
+                raise AssertionError(f"xdut.{name} uses ${variable.group(1)}, which no foreach sets")
+            pending += [name.replace(variable.group(0), value.lower()) for value in loops[variable.group(1)]]
+    return names
+
+
 def test_every_net_that_a_bench_names_is_labelled(column):
     benches = column_benches()
     print(f"checking the inner nets named by {', '.join(path.name for path in benches)}")
     assert benches, "no bench instantiates dice_col"
     found = labels(column[1])
     for path in benches:
-        names = {match.group(1).lower() for match in INNER.finditer(path.read_text())}
+        names = inner_nets(path.read_text())
         assert names, f"{path.name} names no inner net of the column"
         for name in sorted(names):
             label = name.replace(".", "/")

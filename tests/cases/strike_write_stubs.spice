@@ -1,0 +1,58 @@
+* stand-ins for dice_col in tests of strike_write
+.model stub_switch sw(vt={vdd/2} vh=0 ron=1k roff=1e15)
+
+* Hold Q on a capacitor, and pass D while GCLK is high
+.subckt stub_latch D GCLK Q Q_ VDD VSS c=10f
+C1 Q VSS {c}
+S1 Q D GCLK VSS stub_switch
+E1 Q_ VSS VDD Q 1
+.ends stub_latch
+
+* Add ten times the capacitance while D is high, or low, so that the doubled charge cannot flip Q
+.subckt stub_stiff_high D GCLK Q Q_ VDD VSS
+Xlatch D GCLK Q Q_ VDD VSS stub_latch
+C2 Q EXTRA 100f
+S2 EXTRA VSS D VSS stub_switch
+.ends stub_stiff_high
+
+.subckt stub_stiff_low D GCLK Q Q_ VDD VSS
+Xlatch D GCLK Q Q_ VDD VSS stub_latch
+C2 Q EXTRA 100f
+S2 EXTRA VSS VDD D stub_switch
+.ends stub_stiff_low
+
+* Write D into the four nodes while WL is high, and hold them on capacitors otherwise
+.subckt stub_cell D WL VDD VSS
+E1 D_ VSS VDD D 1
+C0 X0 VSS 1f
+S0 X0 D WL VSS stub_switch
+C1 X0_ VSS 1f
+S1 X0_ D_ WL VSS stub_switch
+C2 X1 VSS 1f
+S2 X1 D WL VSS stub_switch
+C3 X1_ VSS 1f
+S3 X1_ D_ WL VSS stub_switch
+.ends stub_cell
+
+.subckt dice_col WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 PRE_N GCLK WE D BL BL_ BL1 BL1_ VDD VSS
+Xlatch0 D GCLK W0 W0_ VDD VSS stub_latch
+Xlatch1 D GCLK W1 W1_ VDD VSS stub_latch
+Xlatch2 D GCLK W2 W2_ VDD VSS stub_latch
+Xlatch3 D GCLK W3 W3_ VDD VSS stub_latch
+Xlatch4 D GCLK W4 W4_ VDD VSS stub_latch
+Xlatch5 D GCLK W5 W5_ VDD VSS stub_latch
+Xlatch6 D GCLK W6 W6_ VDD VSS stub_latch
+Xlatch7 D GCLK W7 W7_ VDD VSS stub_latch
+Xcell0 D WL0 VDD VSS stub_cell
+Xcell1 D WL1 VDD VSS stub_cell
+Xcell2 D WL2 VDD VSS stub_cell
+Xcell3 D WL3 VDD VSS stub_cell
+Xcell4 D WL4 VDD VSS stub_cell
+Xcell5 D WL5 VDD VSS stub_cell
+Xcell6 D WL6 VDD VSS stub_cell
+Xcell7 D WL7 VDD VSS stub_cell
+RBL BL VDD 1k
+RBLB BL_ VDD 1k
+RBL1 BL1 VDD 1k
+RBL1B BL1_ VDD 1k
+.ends dice_col

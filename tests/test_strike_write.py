@@ -1,0 +1,245 @@
+"""Write latch strike bench"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from isobit import design, netlist, sim
+
+TESTS = Path(__file__).resolve().parent
+BENCH = TESTS.parent / "benches" / "strike_write.sp"
+STUBS = TESTS / "cases" / "strike_write_stubs.spice"
+FIGURES = ("qcrit_latch_n_fc", "qcrit_latch_p_fc", "charge_n_fc", "charge_p_fc", "errors", "unflipped",
+           "write_slack_ns")
+CRITICAL = FIGURES[:2]
+CASE = re.compile(r"^case data (\d) copy (\d) loaded (\S+) latch (\S+) flipped (\S+) written (\S+) "
+                  r"crossing_ns (\S+)$", re.M)
+
+# Stand-in latch of 10 fF, which a strike flips at 10 fF times half the supply
+STUB_FARADS = 10e-15
+
+# Allow 10 % between the leaf and a copy in the column. The bench strikes every copy with twice the
+# leaf's figure, and the bisection resolves 0.006 fC, so a larger gap means load on the copy's node
+# that the leaf lacks, and the leaf's figure no longer stands for that copy.
+AGREEMENT = 0.10
+
+
+@pytest.fixture(scope="module")
+def chosen():
+    return design.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def netlists(chosen, tmp_path_factory):
+    return {path.stem: path for path in netlist.write(chosen, tmp_path_factory.mktemp("spice"))}
+
+
+def stub_latch(folder, lines=(), farads=STUB_FARADS):
+    # Write a wlatch that is a capacitor, with any extra lines inside it
+    path = Path(folder) / "wlatch_stub.spice"
+    path.write_text("\n".join(["* wlatch stand-in", ".subckt wlatch D GCLK Q Q_ VDD VSS",
+                               f"Xstub D GCLK Q Q_ VDD VSS stub_latch c={farads:g}", *lines, ".ends wlatch", ""]))
+    return path
+
+
+def stub_column(folder, edits=(), lines=()):
+    # Write the stand-in column with some lines replaced and some added
+    text = STUBS.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, f"{STUBS.name} does not hold {old!r} once"
+        text = text.replace(old, new)
+    text = text.replace(".ends dice_col", "\n".join([*lines, ".ends dice_col"]))
+    path = Path(folder) / "dice_col_stub.spice"
+    path.write_text(text)
+    return path
+
+
+def run(chosen, cells, folder, figures=FIGURES):
+    print(f"running {BENCH.name} on {', '.join(Path(cell).name for cell in cells)}")
+    return sim.run_bench(chosen, BENCH, cells, "tt", folder, figures=figures)
+
+
+def log_of(folder):
+    path = Path(folder) / "run.log"
+    assert path.is_file(), f"{path} was not written"
+    return path.read_text(errors="replace")
+
+
+def cases(folder):
+    found = {(int(match[1]), int(match[2])): {"loaded": float(match[3]), "latch": float(match[4]),
+                                              "flipped": float(match[5]), "written": float(match[6]),
+                                              "crossing": float(match[7])}
+             for match in CASE.finditer(log_of(folder))}
+    assert len(found) == 16, f"{len(found)} case lines, not 16"
+    return found
+
+
+@pytest.fixture(scope="module")
+def capacitor_run(chosen, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("capacitor")
+    cells = [stub_latch(folder), stub_column(folder)]
+    return run(chosen, cells, folder / "run"), folder / "run"
+
+
+# Strike current
+
+def test_strike_moves_a_capacitor_by_its_charge(chosen, capacitor_run):
+    figures, folder = capacitor_run
+    expected = STUB_FARADS * chosen.kit.VDD / 2 * 1e15
+    resolution = 100 / 2 ** 14
+    print(f"critical charge of {STUB_FARADS * 1e15:g} fF at half the supply: {expected:.4f} fC")
+    print("bench: " + ", ".join(f"{name} = {figures[name]:.4f}" for name in FIGURES))
+
+    # Check the leaf strikes of both polarities against the charge that moves the capacitor by half the supply
+    for name in CRITICAL:
+        assert 0 <= figures[name] - expected <= 2 * resolution, name
+    assert figures["charge_n_fc"] == pytest.approx(2 * figures["qcrit_latch_n_fc"], abs=1e-3)
+    assert figures["charge_p_fc"] == pytest.approx(2 * figures["qcrit_latch_p_fc"], abs=1e-3)
+
+    # Check that the doubled charge moves each struck copy by the whole supply, down from one and up from zero
+    for (data, copy), case in sorted(cases(folder).items()):
+        target = chosen.kit.VDD * (1 - data)
+        print(f"  data {data} copy {copy}: latch {case['latch']:.4f} V at 3.3 ns, expected {target:.4f} V")
+        assert case["latch"] == pytest.approx(target, abs=0.01)
+    assert figures["errors"] == 0 and figures["unflipped"] == 0
+
+
+# Leaf against the copies in the column
+
+def column_latch(chosen, folder, copy):
+    # Write a wlatch whose Q is the node of one copy inside a whole schematic column
+    lines = [f"* wlatch standing for copy {copy} of a schematic dice_col on {chosen.name}"]
+    lines += netlist.subcircuit(chosen, "wlatch").replace(" wlatch", " real_wlatch").splitlines()
+    column = netlist.subcircuit(chosen, "dice_col").replace(" dice_col", " real_column")
+    lines += column.replace(" wlatch", " real_wlatch").splitlines()
+    lines += [".subckt wlatch D GCLK Q Q_ VDD VSS",
+              "* Precharge on, WE and every word line low, as when the bench strikes at 3 ns",
+              "Xcolumn VSS VSS VSS VSS VSS VSS VSS VSS VSS GCLK VSS D BL BL_ BL1 BL1_ VDD VSS real_column",
+              f"VQ Q xcolumn.w{copy} 0", f"VQB Q_ xcolumn.w{copy}_ 0", ".ends wlatch"]
+
+    # Start every latch on its D and every cell on zero in both leaves of the bench
+    for leaf, level in (("xhigh", "{vdd}"), ("xlow", "0")):
+        for other in range(8):
+            opposite = "0" if level != "0" else "{vdd}"
+            lines.append(f".ic v({leaf}.xcolumn.w{other})={level} v({leaf}.xcolumn.w{other}_)={opposite}")
+        for row in range(8):
+            lines.append(f".ic v({leaf}.xcolumn.xcell{row}.x0)=0 v({leaf}.xcolumn.xcell{row}.x0_)={{vdd}} "
+                         f"v({leaf}.xcolumn.xcell{row}.x1)=0 v({leaf}.xcolumn.xcell{row}.x1_)={{vdd}}")
+    path = Path(folder) / f"wlatch_copy{copy}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def column_charges(chosen, netlists, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("column")
+    column = stub_column(folder)
+    cells = {"leaf": [netlists["wlatch"], column]}
+    for copy in (0, 2):
+        cells[f"copy {copy}"] = [netlists["dice_cell"], column_latch(chosen, folder, copy), column]
+    print(f"running {BENCH.name} with the leaf and with copies 0 and 2 of the column as its latch")
+    jobs = [sim.bench_job(chosen, BENCH, paths, "tt", folder / name.replace(" ", ""), figures=CRITICAL)
+            for name, paths in cells.items()]
+    return dict(zip(cells, sim.run_all(jobs, workers=2)))
+
+
+# Copy 2 drives the gate of its own pull-down stack from the struck node, and copy 0 does not
+@pytest.mark.parametrize("copy", [0, pytest.param(2, marks=pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the stack gate on the struck node of copies 2, 3, 6 and 7 raises their critical charge "
+    "above the leaf's, by about 31 % for n and 8 % for p at tt on the schematic, so the bench strikes "
+    "them with about 1.5 times their own n figure, not twice")))])
+def test_leaf_stands_for_the_copies(column_charges, copy):
+    leaf, inside = column_charges["leaf"], column_charges[f"copy {copy}"]
+    gaps = {}
+    for name in CRITICAL:
+        gaps[name] = inside[name] / leaf[name] - 1
+        print(f"{name}: leaf {leaf[name]:.3f} fC, copy {copy} in the column {inside[name]:.3f} fC, "
+              f"gap {100 * gaps[name]:+.1f} %")
+    for name, gap in gaps.items():
+        assert abs(gap) <= AGREEMENT, f"{name} of copy {copy} is {100 * gap:+.1f} % from the leaf's"
+
+
+# Searches without a bound
+
+@pytest.mark.parametrize("case, lines, farads, message", [
+    ("no flip at the upper bound", (), 1e-12, r"^strike_write: a leaf latch holds against 100 fC so the search "
+                                              r"has no bound$"),
+    ("a flip with no strike", ("R1 Q VSS 1k",), STUB_FARADS, r"^strike_write: a leaf latch flips with no strike$"),
+])
+def test_search_without_a_bound_prints_nothing(chosen, tmp_path, case, lines, farads, message):
+    cells = [stub_latch(tmp_path, lines, farads), stub_column(tmp_path)]
+    print(f"leaf stand-in with {case}")
+    with pytest.raises(sim.SimError, match=r"figure qcrit_latch_n_fc was not printed"):
+        run(chosen, cells, tmp_path / "run")
+    log = log_of(tmp_path / "run")
+    assert re.search(message, log, re.M)
+    for name in FIGURES:
+        assert not re.search(rf"^\s*{name}\s*=", log, re.M), f"{name} was printed"
+
+
+# Figures
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing", r"figure errors was not printed"),
+    ("garbled", r"figure errors = '1x' is not one finite number"),
+    ("repeated", r"figure errors was printed with 2 different values"),
+])
+def test_bad_figure_fails(capacitor_run, fault, message):
+    _, folder = capacitor_run
+    text = log_of(folder)
+    assert re.search(r"^errors = 0$", text, re.M)
+    edit = {"missing": "", "garbled": "errors = 1x", "repeated": "errors = 0\nerrors = 1"}[fault]
+    print(f"reading the figures of the bench with its errors line {fault}")
+    with pytest.raises(sim.SimError, match=message):
+        sim.read_figures(re.sub(r"^errors = 0$", edit, text, flags=re.M), FIGURES, folder / "run.log")
+
+
+def test_good_figures_are_read(capacitor_run):
+    _, folder = capacitor_run
+    figures = sim.read_figures(log_of(folder), FIGURES, folder / "run.log")
+    print(figures)
+    assert set(FIGURES) <= set(figures)
+
+
+# Counting the cases
+
+FIRST, LAST = (1, 0), (0, 7)
+
+
+@pytest.mark.parametrize("variant, edits, failed, unflipped", [
+    ("copy 0 too stiff to flip with data 1", [("Xlatch0 D GCLK W0 W0_ VDD VSS stub_latch",
+                                               "Xlatch0 D GCLK W0 W0_ VDD VSS stub_stiff_high")], {FIRST}, {FIRST}),
+    ("copy 7 too stiff to flip with data 0", [("Xlatch7 D GCLK W7 W7_ VDD VSS stub_latch",
+                                               "Xlatch7 D GCLK W7 W7_ VDD VSS stub_stiff_low")], {LAST}, {LAST}),
+    ("both", [("Xlatch0 D GCLK W0 W0_ VDD VSS stub_latch", "Xlatch0 D GCLK W0 W0_ VDD VSS stub_stiff_high"),
+              ("Xlatch7 D GCLK W7 W7_ VDD VSS stub_latch", "Xlatch7 D GCLK W7 W7_ VDD VSS stub_stiff_low")],
+     {FIRST, LAST}, {FIRST, LAST}),
+    ("row 7 written from copy 0", [("Xcell7 D WL7", "Xcell7 W0 WL7")], {(1, 0), (0, 0)}, set()),
+    ("row 7 written from copy 7", [("Xcell7 D WL7", "Xcell7 W7 WL7")], {(1, 7), (0, 7)}, set()),
+])
+def test_errors_count_the_failed_cases(chosen, tmp_path, variant, edits, failed, unflipped):
+    cells = [stub_latch(tmp_path), stub_column(tmp_path, edits)]
+    print(f"stand-in column with {variant}")
+    figures = run(chosen, cells, tmp_path / "run", FIGURES[:-1])
+    found = cases(tmp_path / "run")
+    bad = {key for key, case in found.items() if not (case["loaded"] and case["flipped"] and case["written"])}
+    print(f"  failed cases {sorted(bad)}, errors = {figures['errors']:g}, unflipped = {figures['unflipped']:g}")
+    assert bad == failed
+    assert {key for key, case in found.items() if not case["flipped"]} == unflipped
+    assert figures["errors"] == len(failed) and figures["unflipped"] == len(unflipped)
+    assert "write_slack_ns" not in figures
+
+
+@pytest.mark.parametrize("copy", [0, 7])
+def test_slack_is_the_least_over_the_cases(chosen, tmp_path, copy):
+    # Couple one copy's node into X1 of row 7, so that its two strikes start that write from farther away
+    cells = [stub_latch(tmp_path), stub_column(tmp_path, lines=[f"CKICK W{copy} xcell7.x1 2f"])]
+    print(f"stand-in column with copy {copy} coupled into row 7")
+    figures = run(chosen, cells, tmp_path / "run")
+    found = cases(tmp_path / "run")
+    latest = max(found, key=lambda key: found[key]["crossing"])
+    print(f"  latest crossing {found[latest]['crossing']:.5f} ns in case {latest}, "
+          f"write_slack_ns = {figures['write_slack_ns']:.5f}")
+    assert latest[1] == copy
+    assert figures["write_slack_ns"] == pytest.approx(4 - found[latest]["crossing"], abs=1e-5)
