@@ -30,9 +30,9 @@ prints a zero in its place.
      - strike
      - not built yet
    * - strike_write
-     - ``dice_col``
+     - ``dice_col``, with two ``wlatch`` leaves beside it
      - strike_write
-     - not built yet
+     - built on sky130
    * - strike_read
      - ``dice_col``
      - strike_read
@@ -298,20 +298,114 @@ two give the comparison of Fig. 9 of "SEU-hardened SRAM design based on the DICE
 strike_write
 ------------
 
-Not built yet.
+The bench (``benches/strike_write.sp``) writes row 7 of ``dice_col``, the row farthest from the
+write drivers, while one write latch copy is upset. It runs as one ngspice run for each corner.
 
-The write latches close when GCLK falls at 2.8 ns, and one latch copy is struck at 3.0 ns. The
-charge is twice the critical charge of the latch storage node. That critical charge is measured by
-bisection with GCLK low on the leaf cell ``wlatch``, which is signed off on its own, once for each
-polarity and corner. All copies are identical, so the figure serves every copy. It is compared once
-at tt with the same bisection inside the column.
+First it measures the critical charge of the latch node Q on two ``wlatch`` leaves placed beside the
+column, one holding one and one holding zero, with GCLK low and D equal to the held value. A
+bisection of 14 steps over [0, 100] fC finds, for each polarity, the least charge that leaves Q
+across half the supply 0.5 ns after the strike starts. Both leaves share each run, since they share
+no node. The search fails, and prints no figure, when a leaf flips with no strike or holds against
+100 fC.
 
-The bench checks that the struck latch still holds the flipped value when RS rises at 3.3 ns, and a
-case in which it does not fails. The cases are the eight latch copies, each with both data values,
-and every write stores the value opposite to the one held. Half of the cases add a wrong pull-down.
-The other half remove one of the two parallel pull-downs of a bitline, which its other copy must
-then still pull low in time. A case fails when the cell holds the wrong value after the word line
-closes and settles. ``errors`` counts the failed cases.
+The strike current is a triangle that rises to its peak in 10 ps and falls to zero 200 ps after it
+starts, so a charge of Q fC peaks at Q times 10 uA. It pulls the struck node toward the other rail,
+down for a node at one (polarity n, a hit on an NMOS drain) and up for a node at zero (polarity p, a
+hit on a PMOS drain).
+
+Each case then starts every latch and every cell on the value opposite to the data, by ``.ic`` on
+the labelled nodes without ``uic``, and runs one write cycle (see "The column cycle" above). D
+settles while GCLK is high, and the latches close at 2.8 ns. At 3.0 ns node Wk of copy k is struck
+with twice the leaf's critical charge of its polarity. The word line of row 7 is open from 3.3 to
+4.0 ns. The cases are the eight copies, each with data one and zero. Half of them remove one of the
+two pull-downs of a bitline that must fall, and half add a pull-down to a bitline that must stay
+high.
+
+A case fails in any of these events:
+
+* a latch has not taken D by 2.95 ns
+* the struck latch no longer holds the flipped value at 3.3 ns, when the word line rises (also
+  counted in ``unflipped``)
+* any of the four nodes of the written cell is on the wrong side of half the supply at 5.0 ns
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``qcrit_latch_n_fc``, ``qcrit_latch_p_fc``
+     - critical charge of the leaf's node Q for each polarity
+   * - ``charge_n_fc``, ``charge_p_fc``
+     - charges used, twice the critical charges
+   * - ``errors``
+     - failed cases, which the strike_write row holds to zero
+   * - ``unflipped``
+     - cases whose struck latch did not stay flipped
+   * - ``write_slack_ns``
+     - 4.0 ns minus the latest time at which a written node crossed half the supply, least over the
+       16 cases, printed only when every case passed. The node on a bitline that a flipped latch
+       wrongly pulls low is left out, because it can recover only after the word line closes.
+
+These are the figures of ``signoff run signoff/dice8x8_sky130.toml`` on the extracted column at
+commit af7290f. Every case passed at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``qcrit_latch_n_fc``
+     - ``qcrit_latch_p_fc``
+     - ``charge_n_fc``
+     - ``charge_p_fc``
+     - ``write_slack_ns``
+   * - tt
+     - 8.380
+     - 17.120
+     - 16.760
+     - 34.241
+     - 0.569
+   * - ss_low_hot
+     - 7.355
+     - 11.810
+     - 14.710
+     - 23.621
+     - 0.438
+   * - ff_high_cold
+     - 9.857
+     - 24.469
+     - 19.714
+     - 48.938
+     - 0.622
+   * - sf_low_cold
+     - 6.799
+     - 17.792
+     - 13.599
+     - 35.584
+     - 0.564
+   * - fs_high_hot
+     - 9.698
+     - 16.089
+     - 19.397
+     - 32.178
+     - 0.558
+
+The copies are not loaded alike. The node Wk of copies 2, 3, 6 and 7 also drives the gate of their
+own stack, so on the schematic at tt its critical charge is 31 % above the leaf's for polarity n and
+8 % above for p, while copy 0 lies within 2.4 %. These copies are therefore struck with about 1.5
+times their own critical charge for polarity n, not twice. Each of them still flips at every corner,
+which the ``unflipped`` count checks. ``tests/test_strike_write.py`` compares the leaf with copy 0
+and copy 2 inside the column at tt within 10 %, and keeps the copy 2 comparison as a listed miss.
+
+The write_latch fault (``tests/faults/write_latch.patch``) drives both BL\_ stacks from copy 2, so
+a strike on copy 2 during a write of one leaves BL\_ high. On the extracted column the cell still
+writes with BL\_ high at four corners, and the fault is caught only at ss_low_hot, by that one case.
+At sf_low_cold the faulted write completes only after the word line has closed (``write_slack_ns``
+of -0.034 ns), so a cell written from three bitlines is close to failing there as well.
+
+``tests/test_strike_write.py`` also replaces the latch by a 10 fF capacitor and checks that both
+critical charges come out at 9.0 fC, which catches a wrong sign, a wrong integral or a swapped
+polarity of the strike current, and it checks that the search fails without its bounds and that a
+missing or garbled figure fails.
 
 strike_read
 -----------

@@ -284,9 +284,6 @@ class Row:
 
     def draw_diffusion(self):
         space = self.r("poly_diff_space")
-        gates = {}
-        for x, gate in self.gates:
-            gates.setdefault(id(gate), []).append(x)
         for number, (left, right, chain) in enumerate(self.diffs):
             for side in ("n", "p"):
                 nets = [contact.net(side) for contact in chain.contacts]

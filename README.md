@@ -33,8 +33,9 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | mc_write_margin, 40 samples | sg13g2 | 0.409 V | tt, sample 24 | at least 0.18 V |
 | read_margin (stretch) | sg13g2 | 0.092 V | fs_high_hot | at least 0 V |
 | mc_read_margin, 40 samples (stretch) | sg13g2 | 0.138 V | tt, sample 14 | at least 0 V |
+| strike_write | sky130 | 0 cases | every corner | at most 0 cases |
 
-Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111, in the runs timed below. The read rows are stretch rows of the project. The rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111, in the runs timed below. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The read rows are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
@@ -46,6 +47,8 @@ Measured with `taskset -c 0,1` at commit beea111, on the sign-off runs of the le
 | `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 1.71 |
 | `signoff run signoff/dice8x8_sky130.toml` alone | 0.62 |
 | `signoff run signoff/dice8x8_sg13g2.toml` alone | 1.06 |
+| `signoff sim signoff/dice8x8_sky130.toml strike_write` (the strike_write row at five corners on the extracted column, at commit af7290f) | 0.93 |
+| `signoff run signoff/dice8x8_sky130.toml --only faults` (the write_latch re-run of strike_write at five corners, with its rebuild, at commit af7290f) | 2.49 |
 | `isobit size --kit sky130` (2702 runs of its default bound of 2900) | 14.5 |
 | `isobit size --kit sg13g2` (744 runs of its default bound of 1500) | 6.5 |
 
@@ -53,10 +56,10 @@ Measured with `taskset -c 0,1` at commit beea111, on the sign-off runs of the le
 
 | path | contents |
 |---|---|
-| `isobit/` | the Python package: kits, design, netlist, layout, sim, size, cli |
+| `isobit/` | the Python package: kits, design, netlist, layout (primitives, bit cells, periphery rows, column tiler), sim, size, cli |
 | `designs/KIT.toml` | device sizes of each kit, written by `isobit size` |
 | `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | the lock copy and the side-by-side sign-off runs |
-| `doc/` | the project's design review, the bench guide, the leaf cell layout guide, the crossing study and the sizing guide with its reports |
-| `tests/` | unit tests, with project-written inputs in `tests/cases/` |
+| `doc/` | the project's design review, the bench guide, the layout guide, the column guide, the crossing study and the sizing guide with its reports |
+| `tests/` | unit tests, with project-written inputs in `tests/cases/` and the planted faults of the `[[fault]]` entries in `tests/faults/` |
