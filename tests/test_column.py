@@ -179,3 +179,33 @@ def test_driver_rows_land_their_lines_in_one_place(chosen, column):
 
 def sky130_grid():
     return round(sky130.GRID * 1000)
+
+
+def test_a_driver_row_that_lands_a_line_elsewhere_is_refused(column):
+    built, _ = column
+    placed = built.drivers()[5]
+    saved = dict(placed.drawing.pins)
+    x, y = saved["D"]
+    print("checking that driver row 5 with D one grid step to the right is refused")
+    placed.drawing.pins["D"] = (x + sky130_grid(), y)
+    try:
+        with pytest.raises(LayoutError, match="driver5 lands D"):
+            built.line_places()
+    finally:
+        placed.drawing.pins = saved
+    assert built.line_places()["D"] == x
+
+
+def test_straps_need_room_between_the_lines(column):
+    built, _ = column
+    saved = built.bitlines
+    pitch = built.m.bitline + built.r.space("bitline", built.m.bitline)
+    print(f"checking the straps against lines {pitch} nm apart")
+    try:
+        built.bitlines = tuple(range(saved[0], built.width, pitch))
+        with pytest.raises(LayoutError, match="no room for the VDD strap"):
+            built.strap_places()
+    finally:
+        built.bitlines = saved
+    straps = built.strap_places()
+    assert straps["VDD"] < built.width // 2 < straps["VSS"]

@@ -21,6 +21,10 @@ REFUSED = [
     ("design_off_grid.toml", "grid"),
     ("design_off_grid_length.toml", "grid"),
     ("design_text_width.toml", "as numbers"),
+    ("design_periphery_missing.toml", "[stack] needs enable ="),
+    ("design_periphery_extra.toml", "[stack] has no device spare"),
+    ("design_periphery_narrow.toml", "below"),
+    ("design_unknown_table.toml", "unknown table sense"),
 ]
 
 
@@ -54,3 +58,12 @@ def test_project_design_loads():
     print("checking that designs/sky130.toml loads")
     loaded = design.load("sky130")
     assert set(loaded.cell) == {"P", "N", "A"}
+
+
+def test_periphery_tables_are_read():
+    print("checking that the stack and precharge tables load and the write latch table stays absent")
+    loaded = design.load("sky130", CASES / "design_periphery.toml")
+    assert loaded.block("stack") == {"data": design.Size(1.0, 0.15), "enable": design.Size(1.0, 0.15)}
+    assert loaded.block("precharge") == {"pull_up": design.Size(1.0, 0.15)}
+    with pytest.raises(design.DesignError, match=r"no \[wlatch\] table"):
+        loaded.block("wlatch")

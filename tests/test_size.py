@@ -521,6 +521,17 @@ def test_write_design_reads_back(tmp_path, existing):
     assert loaded.cell == {kind: record.candidate.size(kind) for kind in size.DEVICES}
 
 
+def test_write_design_keeps_the_periphery_tables(tmp_path):
+    file = tmp_path / "sky130.toml"
+    shutil.copy(CASES / "design_periphery.toml", file)
+    before = design.load("sky130", file)
+    print(f"checking that rewriting {file.name} keeps its stack and precharge tables")
+    size.write_design("sky130", chosen_record(420, 790, 500), "isobit size --kit sky130 --runs 1600", file)
+    after = design.load("sky130", file)
+    assert after.periphery == before.periphery
+    assert after.cell["N"] == design.Size(0.79, 0.15)
+
+
 def test_write_design_keeps_the_old_file_on_refusal(tmp_path):
     file = tmp_path / "sky130.toml"
     shutil.copy(CASES / "design_limits.toml", file)

@@ -1,0 +1,14 @@
+# A stack table with a device that the stack does not have
+
+[cell]
+P = { w = 0.42, l = 0.15 }
+N = { w = 0.52, l = 0.15 }
+A = { w = 0.57, l = 0.15 }
+
+[stack]
+data = { w = 1.0, l = 0.15 }
+enable = { w = 1.0, l = 0.15 }
+spare = { w = 1.0, l = 0.15 }
+
+[precharge]
+pull_up = { w = 1.0, l = 0.15 }
