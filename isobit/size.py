@@ -484,11 +484,20 @@ def design_text(kit_name, record, command, kept=""):
 
 
 def kept_tables(text):
-    """The text of every table of a design file after [cell], which the sizer does not size"""
-    kept, keep = [], False
+    """The text of every table of a design file but [cell], with the comments just above each"""
+    kept, keep, waiting = [], False, []
     for line in text.splitlines():
-        if line.strip().startswith("["):
-            keep = line.strip() != "[cell]"
+        stripped = line.strip()
+        if stripped.startswith("["):
+            keep = stripped != "[cell]"
+            kept += waiting if keep else []
+            waiting = []
+        elif not keep:
+            if stripped.startswith("#"):
+                waiting.append(line)
+            elif stripped:
+                waiting = []
+            continue
         if keep:
             kept.append(line)
     return "\n".join(kept)

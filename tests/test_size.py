@@ -529,6 +529,7 @@ def test_write_design_keeps_the_periphery_tables(tmp_path):
     size.write_design("sky130", chosen_record(420, 790, 500), "isobit size --kit sky130 --runs 1600", file)
     after = design.load("sky130", file)
     assert after.periphery == before.periphery
+    assert "# Stack sizes for the rewrite test\n[stack]" in file.read_text()
     assert after.cell["N"] == design.Size(0.79, 0.15)
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from isobit.layout.primitives import (DBU, Canvas, LayoutError, Metrics, Rules, band, contact_centres,
+from isobit.layout.primitives import (DBU, Canvas, LayoutError, Metrics, Rules, band, contact_centres, draw_taps,
                                       implant_keep)
 
 # A half holds an NMOS chain on contacts 0 to 4 and a PMOS chain on contacts 1
@@ -496,30 +496,8 @@ class Drawing:
     # Taps, implants and wells
 
     def draw_taps(self):
-        r, m, row = self.r, self.m, self.rows
-        rail = r.reach("track", "hop")
-        pitch = max(m.cut + r("{cut}_space"), m.hop + r("{hop}_space"))
-        ends = r("{cut}_tap_enclosure_end")
-        margin = r.half(r("diff_space"))
-        inset = {"VSS": margin, "VDD": max(margin, r("nwell_ntap_enclosure"))}
-        for net, (bottom, top) in (("VSS", row.ptap), ("VDD", row.ntap)):
-            left, right = inset[net], self.width - inset[net]
-            self.box("tap", left, bottom, right, top)
-
-            # Contact the tap along its length
-            count = (right - left - 2 * ends - m.cut) // pitch + 1
-            first = left + ends + r.down((right - left - 2 * ends - m.cut - (count - 1) * pitch) // 2) + m.cut // 2
-            y = (bottom + top) // 2
-            for index in range(count):
-                self.square("cut", first + index * pitch, y)
-                self.square("hop", first + index * pitch, y)
-            reach = max(m.cut_end, m.hop_end)
-            self.box("local", first - reach, y - m.bar // 2, first + (count - 1) * pitch + reach,
-                     y - m.bar // 2 + m.bar)
-
-            # Run the rail along the cell's edge
-            low, high = (0, y + rail) if net == "VSS" else (y - rail, row.height)
-            self.box("track", 0, low, self.width, high)
+        row = self.rows
+        for net, (low, high) in draw_taps(self, self.width, row.height, row.ptap, row.ntap).items():
             self.port("track", net, 0, low, self.width, high)
 
     def draw_bands(self):

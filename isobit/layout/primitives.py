@@ -119,14 +119,50 @@ class Canvas:
         self.cell.shapes(self.layer(role)).insert(db.Text(name, db.Trans(x, y)))
 
     def merge(self):
-        for index in self.layers.values():
-            shapes = self.cell.shapes(index)
-            texts = [shape.text for shape in shapes.each() if shape.is_text()]
-            region = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(region)
-            for text in texts:
-                shapes.insert(text)
+        merge_shapes(self.cell, self.layers.values())
+
+
+def merge_shapes(cell, layers):
+    """Merge the shapes of each layer of a cell, keeping its texts"""
+    for index in layers:
+        shapes = cell.shapes(index)
+        texts = [shape.text for shape in shapes.each() if shape.is_text()]
+        region = db.Region(shapes).merged()
+        shapes.clear()
+        shapes.insert(region)
+        for text in texts:
+            shapes.insert(text)
+
+
+def draw_taps(drawing, width, height, ptap, ntap):
+    """Contact a substrate tap and a well tap along a row's edges and run their rails; gives each rail's span"""
+    r, m = drawing.r, drawing.m
+    rail = r.reach("track", "hop")
+    pitch = max(m.cut + r("{cut}_space"), m.hop + r("{hop}_space"))
+    ends = r("{cut}_tap_enclosure_end")
+    margin = r.half(r("diff_space"))
+    inset = {"VSS": margin, "VDD": max(margin, r("nwell_ntap_enclosure"))}
+    rails = {}
+    for net, (bottom, top) in (("VSS", ptap), ("VDD", ntap)):
+        left, right = inset[net], width - inset[net]
+        drawing.box("tap", left, bottom, right, top)
+
+        # Contact the tap along its length
+        count = (right - left - 2 * ends - m.cut) // pitch + 1
+        first = left + ends + r.down((right - left - 2 * ends - m.cut - (count - 1) * pitch) // 2) + m.cut // 2
+        y = (bottom + top) // 2
+        for index in range(count):
+            drawing.square("cut", first + index * pitch, y)
+            drawing.square("hop", first + index * pitch, y)
+        reach = max(m.cut_end, m.hop_end)
+        drawing.box("local", first - reach, y - m.bar // 2, first + (count - 1) * pitch + reach,
+                    y - m.bar // 2 + m.bar)
+
+        # Run the rail along the edge
+        low, high = (0, y + rail) if net == "VSS" else (y - rail, height)
+        drawing.box("track", 0, low, width, high)
+        rails[net] = (low, high)
+    return rails
 
 
 def band(m, *widths):

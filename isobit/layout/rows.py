@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from isobit.layout.primitives import Canvas, LayoutError, Metrics, Rules, contact_centres, implant_keep
+from isobit.layout.primitives import Canvas, LayoutError, Metrics, Rules, contact_centres, draw_taps, implant_keep
 
 SUPPLIES = {"n": "VSS", "p": "VDD"}
 REGIONS = ("ptap", "nmos", "pmos", "ntap")
@@ -483,28 +483,7 @@ class Row:
             self.pins[net] = (target, self.jog)
 
     def draw_taps(self):
-        r, m = self.r, self.m
-        rail = r.reach("track", "hop")
-        pitch = max(m.cut + r("{cut}_space"), m.hop + r("{hop}_space"))
-        ends = r("{cut}_tap_enclosure_end")
-        margin = r.half(r("diff_space"))
-        inset = {"VSS": margin, "VDD": max(margin, r("nwell_ntap_enclosure"))}
-        for net, (bottom, top) in (("VSS", self.ptap), ("VDD", self.ntap)):
-            left, right = inset[net], self.width - inset[net]
-            self.box("tap", left, bottom, right, top)
-            count = (right - left - 2 * ends - m.cut) // pitch + 1
-            first = left + ends + r.down((right - left - 2 * ends - m.cut - (count - 1) * pitch) // 2) + m.cut // 2
-            y = (bottom + top) // 2
-            for index in range(count):
-                self.square("cut", first + index * pitch, y)
-                self.square("hop", first + index * pitch, y)
-            reach = max(m.cut_end, m.hop_end)
-            self.box("local", first - reach, y - m.bar // 2, first + (count - 1) * pitch + reach,
-                     y - m.bar // 2 + m.bar)
-            low, high = (0, y + rail) if net == "VSS" else (y - rail, self.height)
-            self.box("track", 0, low, self.width, high)
-            self.rails = getattr(self, "rails", {})
-            self.rails[net] = (low, high)
+        self.rails = draw_taps(self, self.width, self.height, self.ptap, self.ntap)
 
     def draw_bands(self):
         r, m = self.r, self.m

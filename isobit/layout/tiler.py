@@ -7,7 +7,7 @@ import klayout.db as db
 from isobit import netlist
 from isobit.layout import periphery
 from isobit.layout.bitcell import DICE_TRACKS, Drawing
-from isobit.layout.primitives import DBU, LayoutError, Metrics, Rules
+from isobit.layout.primitives import DBU, LayoutError, Metrics, Rules, merge_shapes
 
 PIN_ROLES = ("local", "track", "bitline")
 
@@ -213,14 +213,7 @@ class Column:
                 self.label(role, cell_net(index, net), x, placed.y(y))
 
     def merge(self):
-        for index in self.layout.layer_indexes():
-            shapes = self.top.shapes(index)
-            texts = [shape.text for shape in shapes.each() if shape.is_text()]
-            region = db.Region(shapes).merged()
-            shapes.clear()
-            shapes.insert(region)
-            for text in texts:
-                shapes.insert(text)
+        merge_shapes(self.top, self.layout.layer_indexes())
 
 
 def cell_net(row, node):
