@@ -9,7 +9,7 @@ from isobit.layout import periphery
 from isobit.layout.bitcell import DICE_TRACKS, Drawing
 from isobit.layout.primitives import DBU, LayoutError, Metrics, Rules, merge_shapes
 
-PIN_ROLES = ("local", "track", "bitline")
+LABEL_ROLES = ("local", "track", "bitline")
 
 
 @dataclass
@@ -17,7 +17,6 @@ class Placed:
     """A row of the column: its drawing, its bottom edge and whether it is mirrored about its own middle"""
     name: str
     drawing: object
-    layout: object
     bottom: int
     height: int
     mirrored: bool
@@ -46,9 +45,9 @@ class Column:
         self.r = Rules(self.kit)
         self.m = Metrics(self.r)
         self.roles = {role: layer for role, (layer, _) in self.kit.CELL_ROLES.items()}
-        self.cell = Drawing(design, "dice_cell")
-        self.width = self.cell.width
-        self.bitlines = bitline_places(self.cell)
+        cell = Drawing(design, "dice_cell")
+        self.width = cell.width
+        self.bitlines = bitline_places(cell)
 
         # Stack the rows so that neighbours share the rail of their common edge
         self.rows = []
@@ -66,7 +65,7 @@ class Column:
         self.height = bottom
 
     def add(self, name, drawing, height, bottom, mirrored):
-        self.rows.append(Placed(name, drawing, None, bottom, height, mirrored))
+        self.rows.append(Placed(name, drawing, bottom, height, mirrored))
         return bottom + height
 
     def layer(self, role):
@@ -86,9 +85,8 @@ class Column:
 
         # Place every row, mirrored rows about their own middle
         for placed in self.rows:
-            source = placed.drawing.draw() if placed.drawing is not None else None
-            child = self.layout.create_cell(f"{placed.name}")
-            child.copy_tree(source.top_cell())
+            child = self.layout.create_cell(placed.name)
+            child.copy_tree(placed.drawing.draw().top_cell())
             if placed.mirrored:
                 trans = db.Trans(db.Trans.M0, 0, placed.bottom + placed.height)
             else:
@@ -97,7 +95,7 @@ class Column:
 
         # Flatten, and keep only the column's own labels and pins
         self.top.flatten(-1, True)
-        for role in PIN_ROLES:
+        for role in LABEL_ROLES:
             layer = self.roles[role]
             for suffix in ("_label", "_pin"):
                 if f"{layer}{suffix}" in self.kit.LAYERS:
@@ -224,5 +222,3 @@ def cell_net(row, node):
 def dice_col(design):
     return Column(design).draw()
 
-
-__all__ = ["Column", "dice_col", "cell_net", "DICE_TRACKS"]
