@@ -81,8 +81,8 @@ track under the NMOS devices to a via on its own bitline. The clock inverter mak
 copy alone.
 
 The feedback inverter stays on while the latch is written, so the pass PMOS must lift the latch node
-past the feedback NMOS to write a one. At sf_low_cold that write needs a pass PMOS at least 0.65 um
-wide.
+past the feedback NMOS to write a one. A sweep of that write on the schematic latch at sf_low_cold,
+the worst corner, needed a pass PMOS at least 0.65 um wide, so 1.26 um leaves about twice that.
 
 The precharge row holds one PMOS pull-up of 1.0/0.15 um on each bitline, gated by PRE_N. The
 leaf cell ``wlatch`` is the same latch and clock inverter on the plan of the driver rows, without
@@ -254,7 +254,8 @@ Bitline capacitance
 -------------------
 
 The pex step of signoff extracts the column with parasitics ``c``. The wiring capacitance of each
-bitline below is the sum of the capacitors on its net in the extracted netlist.
+bitline below is the sum of the capacitors on its net in the netlist that ``signoff run`` extracted
+at commit af7290f.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +287,10 @@ every pass gate at once.
 Write cycle under a strike
 --------------------------
 
-The strike_write section of the bench guide (Benches) gives the cases.
+The strike_write section of the bench guide (Benches) gives the cases and the figures at each
+corner. On the extracted column every case wrote at every corner of the table and at every point of
+the crossing study, and the last written node crossed half the supply at least 0.438 ns before the
+word line closed (ss_low_hot).
 
 sg13g2
 ------
