@@ -35,18 +35,18 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | mc_read_margin, 40 samples (stretch) | sg13g2 | 0.138 V | tt, sample 14 | at least 0 V |
 | strike_write | sky130 | 0 cases | every corner | at most 0 cases |
 
-Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111, in the runs timed below. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The read rows are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The read rows are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
-Measured with `taskset -c 0,1` at commit beea111, on the sign-off runs of the leaf cells `dice_cell` and `ref6t` on both kits with the write_margin and read_margin benches, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
+Measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
-| `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 2.85 |
-| `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 1.71 |
-| `signoff run signoff/dice8x8_sky130.toml` alone | 0.62 |
-| `signoff run signoff/dice8x8_sg13g2.toml` alone | 1.06 |
+| `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 5.55 |
+| `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 3.69 |
+| `signoff run signoff/dice8x8_sky130.toml` alone | 2.46 |
+| `signoff run signoff/dice8x8_sg13g2.toml` alone | 1.18 |
 | `signoff sim signoff/dice8x8_sky130.toml strike_write` (the strike_write row at five corners on the extracted column, at commit af7290f) | 0.93 |
 | `signoff run signoff/dice8x8_sky130.toml --only faults` (the write_latch re-run of strike_write at five corners, with its rebuild, at commit af7290f) | 2.49 |
 | `isobit size --kit sky130` (2702 runs of its default bound of 2900) | 14.5 |
@@ -57,7 +57,7 @@ Measured with `taskset -c 0,1` at commit beea111, on the sign-off runs of the le
 | path | contents |
 |---|---|
 | `isobit/` | the Python package: kits, design, netlist, layout (primitives, bit cells, periphery rows, column tiler), sim, size, cli |
-| `designs/KIT.toml` | device sizes of each kit, written by `isobit size` |
+| `designs/KIT.toml` | device sizes of each kit: the cell's, written by `isobit size`, and the periphery's, which it keeps |
 | `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `scripts/` | the lock copy and the side-by-side sign-off runs |
