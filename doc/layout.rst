@@ -143,7 +143,8 @@ without it draws the two bit cells only, as sg13g2 does so far.
      - Contents
    * - ``primitives``
      - the kit's rules in database units, named through the layer roles, contact placement,
-       implant keep-outs and the canvas that every cell draws on
+       implant keep-outs, the taps and rails along a row's edges, and the canvas that every cell
+       draws on
    * - ``bitcell``
      - ``dice_cell`` and ``ref6t``, drawn from their halves
    * - ``rows``
