@@ -497,6 +497,3 @@ class Row:
             cover = r("{cover}_{cut}_enclosure")
             self.box("cover", 0, self.levels[0] - m.cut // 2 - cover, self.width,
                      self.levels[-1] - m.cut // 2 + m.cut + cover)
-
-    def cell(self):
-        return self.canvas.cell
