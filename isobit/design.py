@@ -70,9 +70,12 @@ def load(kit_name, file=None):
 
 
 def read_table(kit, file, tables, name, devices):
+    entries = tables.get(name, {})
+    if not isinstance(entries, dict):
+        raise DesignError(f"{file}: {name} must be a table of device sizes")
     sizes = {}
     for kind in devices:
-        entry = tables.get(name, {}).get(kind)
+        entry = entries.get(kind)
         if not isinstance(entry, dict) or not {"w", "l"} <= entry.keys():
             raise DesignError(f"{file}: [{name}] needs {kind} = {{ w = ..., l = ... }}")
         if not all(type(entry[key]) in (int, float) for key in ("w", "l")):
@@ -80,7 +83,7 @@ def read_table(kit, file, tables, name, devices):
         size = Size(float(entry["w"]), float(entry["l"]))
         check_size(kit, size, f"{file}: {kind}")
         sizes[kind] = size
-    extra = sorted(set(tables.get(name, {})) - set(devices))
+    extra = sorted(set(entries) - set(devices))
     if extra:
         raise DesignError(f"{file}: [{name}] has no device {', '.join(extra)}")
     return sizes
