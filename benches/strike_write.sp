@@ -2,8 +2,8 @@
 * The run header sets vdd for the corner. A .param vdd here would override it.
 .param data=1
 
-* Write row 7 of the column
-Xdut VSS VSS VSS VSS VSS VSS VSS WL7 PRE_N GCLK WE D BL BL_ BL1 BL1_ VDD VSS dice_col
+* Write row 7 of the column, with the read path idle (SAE and SP low)
+Xdut VSS VSS VSS VSS VSS VSS VSS WL7 PRE_N GCLK WE D VSS VSS Q BL BL_ BL1 BL1_ VDD VSS dice_col
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VD D 0 PWL(0 {vdd*(1-data)} 1n {vdd*(1-data)} 1.05n {vdd*data})

@@ -24,6 +24,9 @@ PERIPHERY = {
     "wlatch": ("pass_n", "pass_p", "forward_n", "forward_p", "feedback_n", "feedback_p", "clock_n", "clock_p"),
     "stack": ("data", "enable"),
     "precharge": ("pull_up",),
+    "sense": ("tail", "input", "latch_n", "latch_p", "reset_p", "out_n", "out_p"),
+    "olatch": ("pass_n", "pass_p", "forward_n", "forward_p", "feedback_n", "feedback_p", "clock_n", "clock_p"),
+    "celement": ("stack_n", "stack_p", "forward_n", "forward_p", "keeper_n", "keeper_p"),
 }
 
 

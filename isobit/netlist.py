@@ -13,7 +13,10 @@ PORTS = {
     "dice_cell": [*BITLINES, "WL", "VDD", "VSS"],
     "ref6t": ["BL", "BL_", "WL", "VDD", "VSS"],
     "wlatch": ["D", "GCLK", "Q", "Q_", "VDD", "VSS"],
-    "dice_col": [*(f"WL{row}" for row in range(ROWS)), "PRE_N", "GCLK", "WE", "D", *BITLINES, "VDD", "VSS"],
+    "olatch": ["D", "SP", "Q", "Q_", "VDD", "VSS"],
+    "sense": ["BL", "BL_", "SAE", "OUT", "OUT_", "VDD", "VSS"],
+    "dice_col": [*(f"WL{row}" for row in range(ROWS)), "PRE_N", "GCLK", "WE", "D", "SAE", "SP", "Q", *BITLINES,
+                 "VDD", "VSS"],
 }
 
 # Storage nodes of the DICE ring: (node, pull-up gate, pull-down gate, bitline)
@@ -80,14 +83,62 @@ def latch_nets(copy):
     return f"W{copy}", f"W{copy}_"
 
 
-def wlatch(design):
-    kit, size = design.kit, design.block("wlatch")
+def devices(design, table, rows):
+    """Device lines from (name, drain, gate, source, size key) rows, a key ending in _p being a PMOS on VDD"""
+    kit, size = design.kit, design.block(table)
     lines = []
-    for name, drain, gate, source, key in WLATCH:
+    for name, drain, gate, source, key in rows:
         pmos = key.endswith("_p")
         supply = "VDD" if pmos else "VSS"
         lines.append(device(kit, name, drain, gate, source, supply, kit.PMOS if pmos else kit.NMOS, size[key]))
     return lines
+
+
+def wlatch(design):
+    return devices(design, "wlatch", WLATCH)
+
+
+# The output latch is the write latch clocked by SP
+OLATCH = [tuple("SP" if net == "GCLK" else "SP_" if net == "GCLK_" else net for net in row) for row in WLATCH]
+
+
+def olatch(design):
+    return devices(design, "olatch", OLATCH)
+
+
+# Sense amplifier: a latch-type amplifier with gate inputs and a tail of its own on each side.
+# SAE low resets R and R_ to VDD, so both outputs rest low. BL above BL_ pulls R_ low first and drives OUT high.
+SENSE = [
+    ("NTA", "SA", "SAE", "VSS", "tail"), ("NIA", "IA", "BL", "SA", "input"), ("NLA", "R_", "R", "IA", "latch_n"),
+    ("NTB", "SB", "SAE", "VSS", "tail"), ("NIB", "IB", "BL_", "SB", "input"), ("NLB", "R", "R_", "IB", "latch_n"),
+    ("NOA", "OUT", "R_", "VSS", "out_n"), ("NOB", "OUT_", "R", "VSS", "out_n"),
+    ("PLA", "R_", "R", "VDD", "latch_p"), ("PRA1", "R_", "SAE", "VDD", "reset_p"),
+    ("PRA2", "R_", "SAE", "VDD", "reset_p"),
+    ("PLB", "R", "R_", "VDD", "latch_p"), ("PRB1", "R", "SAE", "VDD", "reset_p"),
+    ("PRB2", "R", "SAE", "VDD", "reset_p"),
+    ("POA", "OUT", "R_", "VDD", "out_p"), ("POB", "OUT_", "R", "VDD", "out_p"),
+]
+
+
+def sense(design):
+    return devices(design, "sense", SENSE)
+
+
+# Inverting Muller C-element on Q0_ and Q1_, and its weak keeper: QK is Q inverted, and the keeper
+# inverter drives Q back from QK with long channels, so that either stack overturns it
+CELEMENT = [
+    ("CNA", "CN", "Q0_", "VSS", "stack_n"), ("CNB", "Q", "Q1_", "CN", "stack_n"),
+    ("CFN", "QK", "Q", "VSS", "forward_n"), ("CKN", "Q", "QK", "VSS", "keeper_n"),
+    ("CPA", "CP", "Q0_", "VDD", "stack_p"), ("CPB", "Q", "Q1_", "CP", "stack_p"),
+    ("CFP", "QK", "Q", "VDD", "forward_p"), ("CKP", "Q", "QK", "VDD", "keeper_p"),
+]
+
+# The two halves of the read path: the amplifier's bitlines, its instance's output ports, the latch nets.
+# SA1 is the sense leaf mirrored, so its BL input sits on BL1_ and its OUT_ is the true output A1.
+READ_HALVES = [
+    ("BL BL_", "A0 A0_", "A0", "R0", "Q0_"),
+    ("BL1_ BL1", "A1_ A1", "A1", "R1", "Q1_"),
+]
 
 
 def dice_col(design):
@@ -105,10 +156,17 @@ def dice_col(design):
         gate = complement if node else true
         lines.append(device(kit, f"EN{copy}", bitline, "WE", f"S{copy}", "VSS", kit.NMOS, stack["enable"]))
         lines.append(device(kit, f"DN{copy}", f"S{copy}", gate, "VSS", "VSS", kit.NMOS, stack["data"]))
+
+    # Read path: two amplifiers, each with its own output latch, merged by the C-element
+    for half, (inputs, outputs, data, true, complement) in enumerate(READ_HALVES):
+        lines.append(f"Xsa{half} {inputs} SAE {outputs} VDD VSS sense")
+        lines.append(f"Xol{half} {data} SP {true} {complement} VDD VSS olatch")
+    lines += devices(design, "celement", CELEMENT)
     return lines
 
 
-BODIES = {"dice_cell": dice_cell, "ref6t": ref6t, "wlatch": wlatch, "dice_col": dice_col}
+BODIES = {"dice_cell": dice_cell, "ref6t": ref6t, "wlatch": wlatch, "olatch": olatch, "sense": sense,
+          "dice_col": dice_col}
 
 
 def subcircuit(design, cell):

@@ -1,5 +1,6 @@
 """Column layout and its row generator"""
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -104,15 +105,74 @@ def test_rows_share_the_rail_of_their_common_edge(column):
         assert net == other, f"{below.name} ends on {net} and {above.name} starts on {other}"
 
 
-def test_bitlines_run_the_whole_column(column):
-    built, drawn = column
+def second_metal(drawn):
     layer = sky130.LAYERS[sky130.CELL_ROLES["bitline"][0]]
-    metal = db.Region(drawn.top_cell().shapes(drawn.layer(*layer))).merged()
+    return db.Region(drawn.top_cell().shapes(drawn.layer(*layer))).merged()
+
+
+def test_bitlines_run_from_the_bottom_edge_to_their_amplifier(column):
+    built, drawn = column
+    metal = second_metal(drawn)
+    ends = {"BL": "sense0", "BL_": "sense0", "BL1": "sense1", "BL1_": "sense1"}
     for name, x in zip(netlist.BITLINES, built.bitlines):
-        probe = db.Region(db.Box(x - 1, 0, x + 1, built.height))
+        placed = built.row(ends[name])
+        end = min(y for y in built.vias_at(x) if placed.bottom <= y <= placed.bottom + placed.height)
+        probe = db.Region(db.Box(x - 1, 0, x + 1, end))
         pieces = metal.interacting(probe)
-        print(f"checking that {name} at x = {x} nm runs from the bottom edge to the top edge")
+        print(f"checking that {name} at x = {x} nm runs from the bottom edge to its via in {placed.name} at {end} nm")
         assert pieces.count() == 1 and (probe - pieces).is_empty(), f"{name} is broken"
+        assert pieces.bbox().top < built.height, f"{name} runs on past its amplifier to the top edge"
+
+
+def test_read_ports_reach_the_top_edge(column):
+    built, drawn = column
+    metal = second_metal(drawn)
+    pins = {}
+    layer = sky130.LAYERS[f"{sky130.CELL_ROLES['bitline'][0]}_label"]
+    for shape in drawn.top_cell().shapes(drawn.layer(*layer)).each():
+        if shape.is_text():
+            pins.setdefault(shape.text.string, []).append(shape.text.y)
+    for net in ("SAE", "SP", "Q"):
+        print(f"checking that {net} is labelled at the top edge on a line that reaches it")
+        assert any(built.height - built.m.bitline <= y <= built.height for y in pins.get(net, [])), net
+        x = next(x for name, x, _, _ in built.read_lines() if name == net)
+        assert metal.interacting(db.Region(db.Box(x - 1, built.height - 1, x + 1, built.height))).count() == 1
+
+
+def test_every_read_net_is_labelled(column):
+    found = labels(column[1])
+    nets = ["q", "q0_", "q1_", "r0", "r1", "a0", "a0_", "a1", "a1_", "sae", "sp"]
+    print(f"checking the labels of {', '.join(nets)}")
+    missing = [net for net in nets if net not in found]
+    assert not missing, f"unlabelled read nets: {missing}"
+
+
+def test_a_read_line_that_misses_its_via_is_refused(chosen):
+    built = tiler.Column(chosen)
+    row = built.row("celement").drawing
+    row.landings = [dataclasses.replace(landing, via_x=landing.via_x + sky130_grid()) if landing.net == "Q0_"
+                    else landing for landing in row.landings]
+    print("checking that a C-element whose Q0_ via sits one grid step off the Q0_ line is refused")
+    with pytest.raises(LayoutError, match="line of Q0_"):
+        built.draw()
+
+
+def test_a_kit_without_a_read_plan_is_refused(chosen, monkeypatch):
+    print("checking that the read rows refuse a kit with no READ_PLAN")
+    monkeypatch.delattr(sky130, "READ_PLAN")
+    with pytest.raises(LayoutError, match="no READ_PLAN"):
+        periphery.sense(chosen)
+
+
+def test_a_gate_jog_beside_first_metal_is_refused():
+    size = (420, 150)
+    print("checking that a gate jog between two contacts that carry first metal is refused")
+    chain = rows.Chain([rows.Contact("A", "A"), rows.Contact("B", "B")], [rows.Gate(("G", size, 0), ("G", size, 1))])
+    with pytest.raises(LayoutError, match="gate jog of G"):
+        rows.Row(sky130, "case", [chain], rows.Plan(420, 420, 2), gate_jogs=[("G", 280)]).draw()
+    chain = rows.Chain([rows.Contact("A", "A", internal="n"), rows.Contact("B", "B", internal="n")],
+                       [rows.Gate(("G", size, 0), ("H", size, 3))])
+    rows.Row(sky130, "case", [chain], rows.Plan(420, 420, 4), gate_jogs=[("G", 280)]).draw()
 
 
 def row_of(chains, levels=2, width=None):

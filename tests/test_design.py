@@ -24,7 +24,7 @@ REFUSED = [
     ("design_periphery_missing.toml", "[stack] needs enable ="),
     ("design_periphery_extra.toml", "[stack] has no device spare"),
     ("design_periphery_narrow.toml", "below"),
-    ("design_unknown_table.toml", "unknown table sense"),
+    ("design_unknown_table.toml", "unknown table decoder"),
     ("design_stack_not_table.toml", "stack must be a table"),
 ]
 

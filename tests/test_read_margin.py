@@ -207,7 +207,7 @@ def test_cell_that_loses_its_state_fails(chosen, tmp_path):
     with pytest.raises(sim.SimError, match=r"figure read_margin_zero was not printed"):
         sim.run_bench(chosen, BENCH, [view], "tt", tmp_path / "run", figures=FIGURES)
     log = log_of(tmp_path / "run")
-    assert re.search(r"^read_margin: sense 1,? the cell loses its state with no push$", log, re.M)
+    assert re.search(r"^read_margin: polarity 1,? the cell loses its state with no push$", log, re.M)
     assert not re.search(r"^read_margin_\w+ =", log, re.M)
 
 
@@ -220,7 +220,7 @@ def test_cell_that_ignores_the_push_fails(chosen, tmp_path):
     log = log_of(tmp_path / "run")
     # ngspice drops the commas of an echo line
     for sense in ("1", "-1"):
-        assert re.search(rf"^read_margin: sense {sense},? the cell holds against half the supply,? so the search "
+        assert re.search(rf"^read_margin: polarity {sense},? the cell holds against half the supply,? so the search "
                          "has no bound$", log, re.M), f"no message for sense {sense}"
     assert not re.search(r"^read_margin_\w+ =", log, re.M)
 

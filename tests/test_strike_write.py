@@ -113,9 +113,10 @@ def column_latch(chosen, folder, copy):
     lines += netlist.subcircuit(chosen, "wlatch").replace(" wlatch", " real_wlatch").splitlines()
     column = netlist.subcircuit(chosen, "dice_col").replace(" dice_col", " real_column")
     lines += column.replace(" wlatch", " real_wlatch").splitlines()
+    lines += netlist.subcircuit(chosen, "sense").splitlines() + netlist.subcircuit(chosen, "olatch").splitlines()
     lines += [".subckt wlatch D GCLK Q Q_ VDD VSS",
-              "* Precharge on, WE and every word line low, as when the bench strikes at 3 ns",
-              "Xcolumn VSS VSS VSS VSS VSS VSS VSS VSS VSS GCLK VSS D BL BL_ BL1 BL1_ VDD VSS real_column",
+              "* Precharge on, WE, SAE, SP and every word line low, as when the bench strikes at 3 ns",
+              "Xcolumn VSS VSS VSS VSS VSS VSS VSS VSS VSS GCLK VSS D VSS VSS READ BL BL_ BL1 BL1_ VDD VSS real_column",
               f"VQ Q xcolumn.w{copy} 0", f"VQB Q_ xcolumn.w{copy}_ 0", ".ends wlatch"]
 
     # Start every latch on its D and every cell on zero in both leaves of the bench

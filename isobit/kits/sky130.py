@@ -12,7 +12,15 @@ W_MIN = 0.42
 GRID = 0.005
 
 # Cells that the layout generator draws on this kit
-LAID_CELLS = ("dice_cell", "ref6t", "wlatch", "dice_col")
+LAID_CELLS = ("dice_cell", "ref6t", "wlatch", "olatch", "sense", "dice_col")
+
+# Second-metal lines of the read rows of dice_col, in um from the column's left edge. The sense leaf is
+# placed once as drawn and once mirrored, so each of its vias must clear the lines of both placements.
+READ_PLAN = {
+    "sense_vias": {"SAE": (0.860, 4.300), "OUT": 3.800, "OUT_": 4.400},
+    "lines": {"SAE": 4.300, "SP": 4.750, "Q0_": 1.300, "Q1_": 2.175, "VSS": 3.330},
+    "olatch0_clock": 0.860,
+}
 
 # Model library sections by process corner
 CORNERS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}

@@ -16,6 +16,10 @@ def draw(design, name):
         return Drawing(design, name).draw()
     if name == "wlatch":
         return periphery.wlatch(design).draw()
+    if name == "olatch":
+        return periphery.olatch(design).draw()
+    if name == "sense":
+        return periphery.sense(design).draw()
     if name == "dice_col":
         return tiler.dice_col(design)
     raise LayoutError(f"no layout plan for cell {name!r}")

@@ -1,31 +1,51 @@
 """Write latches, write drivers and precharge"""
 
 from isobit import netlist
-from isobit.layout.primitives import Rules
+from isobit.layout.bitcell import Drawing
+from isobit.layout.primitives import LayoutError, Rules
 from isobit.layout.rows import Chain, Contact, Gate, Landing, Plan, Row
 
 # Levels of the channel: the clock and write enable, the two latch nodes, the clock complement
 CLOCK, TRUE, COMPLEMENT, CLOCK_BAR = range(4)
 
 
+def bitline_places(cell):
+    """x of BL, BL_, BL1 and BL1_ in the cell"""
+    columns = cell.columns
+    places = {}
+    for index, half in enumerate(cell.halves):
+        left, right = half["nets"]["bitlines"]
+        places[left] = index * columns.width + columns.contacts[0]
+        places[right] = index * columns.width + columns.contacts[4]
+    return tuple(places[name] for name in netlist.BITLINES)
+
+
+def column_frame(design):
+    """Width of the column and x of its bitlines, both from the cell"""
+    cell = Drawing(design, "dice_cell")
+    return cell.width, bitline_places(cell)
+
+
 def nm(rules, size):
     return rules.units(size.w), rules.units(size.l)
 
 
-def latch_chains(rules, sizes):
+def latch_chains(rules, sizes, clock="GCLK", nets=("D", "Q", "Q_")):
     def size(key):
         return nm(rules, sizes[key])
 
     # Forward and feedback inverters and the pass gate share one diffusion, the clock inverter its own
+    data, true, complement = nets
     latch = Chain(
-        [Contact("Q_", "Q_", "s0"), Contact("VSS", "VDD", "s1"), Contact("Q", "Q", "s2"), Contact("D", "D", "s3")],
-        [Gate(("Q", size("forward_n"), TRUE), ("Q", size("forward_p"), TRUE)),
-         Gate(("Q_", size("feedback_n"), COMPLEMENT), ("Q_", size("feedback_p"), COMPLEMENT)),
-         Gate(("GCLK", size("pass_n"), CLOCK), ("GCLK_", size("pass_p"), CLOCK_BAR))])
-    clock = Chain(
-        [Contact("GCLK_", "GCLK_", "b0"), Contact("VSS", "VDD", "b1")],
-        [Gate(("GCLK", size("clock_n"), CLOCK), ("GCLK", size("clock_p"), CLOCK))])
-    return [latch, clock]
+        [Contact(complement, complement, "s0"), Contact("VSS", "VDD", "s1"), Contact(true, true, "s2"),
+         Contact(data, data, "s3")],
+        [Gate((true, size("forward_n"), TRUE), (true, size("forward_p"), TRUE)),
+         Gate((complement, size("feedback_n"), COMPLEMENT), (complement, size("feedback_p"), COMPLEMENT)),
+         Gate((clock, size("pass_n"), CLOCK), (f"{clock}_", size("pass_p"), CLOCK_BAR))])
+    inverter = Chain(
+        [Contact(f"{clock}_", f"{clock}_", "b0"), Contact("VSS", "VDD", "b1")],
+        [Gate((clock, size("clock_n"), CLOCK), (clock, size("clock_p"), CLOCK))])
+    return [latch, inverter]
 
 
 def plan(rules, design):
@@ -42,6 +62,20 @@ def wlatch(design):
     row = Row(design.kit, "wlatch", latch_chains(rules, design.block("wlatch")), plan(rules, design),
               landings=[Landing("GCLK", CLOCK, "b0", beside=1)], ports=netlist.PORTS["wlatch"])
     return row
+
+
+def olatch(design):
+    """The output latch leaf: the write latch's plan, clocked by SP"""
+    rules = Rules(design.kit)
+    sizes = design.block("olatch")
+    return Row(design.kit, "olatch", latch_chains(rules, sizes, "SP"), latch_plan(rules, sizes),
+               landings=[Landing("SP", CLOCK, "b0", beside=1)], ports=netlist.PORTS["olatch"])
+
+
+def latch_plan(rules, sizes):
+    n_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_n"))
+    p_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_p"))
+    return Plan(n_height, p_height, 4)
 
 
 def driver(design, copy, bitline_xs, width, name=None):
@@ -82,3 +116,147 @@ def precharge(design, bitline_xs, width):
         landings.append(Landing(bitline, 0, name, via=True, via_x=x))
     landings.append(Landing("PRE_N", 0, "v0"))
     return Row(design.kit, "precharge", chains, Plan(0, size[0], 1, jog=False), width=width, landings=landings)
+
+
+# Levels of the amplifier's channel: the bitline inputs, the two latch nodes, the enable
+INPUT, LATCH, LATCH_BAR, ENABLE = range(4)
+
+
+def read_plan(design):
+    """The read rows' line places from the kit, in nm"""
+    plan = getattr(design.kit, "READ_PLAN", None)
+    if plan is None:
+        raise LayoutError(f"kit {design.kit.NAME} has no READ_PLAN for the read rows of dice_col")
+    rules = Rules(design.kit)
+
+    def units(value):
+        return tuple(rules.units(item) for item in value) if isinstance(value, tuple) else rules.units(value)
+
+    return {key: ({name: units(item) for name, item in value.items()} if isinstance(value, dict) else units(value))
+            for key, value in plan.items()}
+
+
+def sense_chains(rules, sizes):
+    def size(key):
+        return nm(rules, sizes[key])
+
+    # Each half is a latch NMOS, an input NMOS and a tail in series, with the reset PMOS above them
+    latch_a = Gate(("R", size("latch_n"), LATCH), ("R", size("latch_p"), LATCH))
+    latch_b = Gate(("R_", size("latch_n"), LATCH_BAR), ("R_", size("latch_p"), LATCH_BAR))
+    tail = Gate(("SAE", size("tail"), ENABLE), ("SAE", size("reset_p"), ENABLE))
+    amplifier = Chain(
+        [Contact("R_", "R_", "m0"), Contact("IA", "VDD", "m1", internal="n"), Contact("SA", "R_", "m2", internal="n"),
+         Contact("VSS", "VDD", "m3"), Contact("SB", "R", "m4", internal="n"), Contact("IB", "VDD", "m5", internal="n"),
+         Contact("R", "R", "m6")],
+        [latch_a, Gate(("BL", size("input"), INPUT), ("SAE", size("reset_p"), ENABLE)), tail,
+         tail, Gate(("BL_", size("input"), INPUT), ("SAE", size("reset_p"), ENABLE)), latch_b])
+    outputs = Chain(
+        [Contact("OUT", "OUT", "o0"), Contact("VSS", "VDD", "o1"), Contact("OUT_", "OUT_", "o2")],
+        [Gate(("R_", size("out_n"), LATCH_BAR), ("R_", size("out_p"), LATCH_BAR)),
+         Gate(("R", size("out_n"), LATCH), ("R", size("out_p"), LATCH))])
+    return [amplifier, outputs]
+
+
+def sense(design, name="sense"):
+    """The sense amplifier, its inputs taken to vias at BL and BL_ of the column and its other nets to vias
+    that clear the column's lines whether it is placed as drawn or mirrored"""
+    rules = Rules(design.kit)
+    sizes = design.block("sense")
+    width, bitline_xs = column_frame(design)
+    vias = read_plan(design)["sense_vias"]
+    n_height = max(rules.units(size.w) for key, size in sizes.items() if not key.endswith("_p"))
+    p_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_p"))
+    landings = [Landing("SAE", ENABLE, "m1", via=True, via_x=vias["SAE"][0]),
+                Landing("SAE", ENABLE, "o1", via=True, via_x=vias["SAE"][1]),
+                Landing("OUT", LATCH_BAR, "o0", via=True, via_x=vias["OUT"]),
+                Landing("OUT_", LATCH, "o2", via=True, via_x=vias["OUT_"])]
+    return Row(design.kit, name, sense_chains(rules, sizes), Plan(n_height, p_height, 4), width=width,
+               landings=landings, gate_jogs=[("BL", bitline_xs[0]), ("BL_", bitline_xs[1])],
+               ports=netlist.PORTS["sense"], via_pads=True)
+
+
+def olatch_chains(rules, sizes, nets=("D", "Q", "Q_"), clock_at=None):
+    """The output latch: the write latch's devices from D to Q_, and its clock inverter"""
+    def size(key):
+        return nm(rules, sizes[key])
+
+    data, true, complement = nets
+    latch = Chain(
+        [Contact(data, data, "d"), Contact(true, true, "q"), Contact("VSS", "VDD", "s"),
+         Contact(complement, complement, "qb")],
+        [Gate(("SP", size("pass_n"), CLOCK), ("SP_", size("pass_p"), CLOCK_BAR)),
+         Gate((complement, size("feedback_n"), COMPLEMENT), (complement, size("feedback_p"), COMPLEMENT)),
+         Gate((true, size("forward_n"), TRUE), (true, size("forward_p"), TRUE))])
+    inverter = Chain(
+        [Contact("VSS", "VDD", "c"), Contact("SP_", "SP_", "cb")],
+        [Gate(("SP", size("clock_n"), CLOCK), ("SP", size("clock_p"), CLOCK))],
+        at=None if clock_at is None else ("cb", clock_at))
+    return latch, inverter
+
+
+def olatch(design):
+    """The output latch leaf, with the devices in the order of the column's output latch rows"""
+    rules = Rules(design.kit)
+    sizes = design.block("olatch")
+    return Row(design.kit, "olatch", list(olatch_chains(rules, sizes)), latch_plan(rules, sizes),
+               landings=[Landing("SP", CLOCK, "cb", beside=1)], ports=netlist.PORTS["olatch"])
+
+
+def output_latch(design, half, mirrored):
+    """Output latch row of one half of the read path, D under its amplifier's line.
+    A mirrored row is drawn in its own frame and placed mirrored, so its places are given mirrored here."""
+    rules = Rules(design.kit)
+    sizes = design.block("olatch")
+    width, _ = column_frame(design)
+    plan = read_plan(design)
+    inputs, outputs, data, true, complement = netlist.READ_HALVES[half]
+    lines = {"D": sense_places(design)[data], "Q_": plan["lines"][complement], "SP": plan["lines"]["SP"]}
+    if mirrored:
+        lines = {net: width - x for net, x in lines.items()}
+    latch, inverter = olatch_chains(rules, sizes, clock_at=width - plan["olatch0_clock"] if mirrored else None)
+    latch.at = ("d", lines["D"])
+    chains = [latch, inverter]
+    landings = [Landing("D", CLOCK, "d", via=True), Landing("Q_", COMPLEMENT, "qb", via=True, via_x=lines["Q_"]),
+                Landing("SP", CLOCK, "d" if mirrored else "cb", beside=-2 if mirrored else 1, via=True,
+                        via_x=lines["SP"])]
+    return Row(design.kit, f"olatch{half}", chains, latch_plan(rules, sizes), width=width, landings=landings)
+
+
+def sense_places(design):
+    """x in the column of each amplifier output's via: SA0 as drawn, SA1 mirrored"""
+    width, _ = column_frame(design)
+    vias = read_plan(design)["sense_vias"]
+    places = {}
+    for half, (_, outputs, *_rest) in enumerate(netlist.READ_HALVES):
+        for net, port in zip(outputs.split(), ("OUT", "OUT_")):
+            places[net] = vias[port] if half == 0 else width - vias[port]
+    return places
+
+
+def celement(design):
+    """The C-element on Q0_ and Q1_ with its keeper, and the inverter that drives the keeper"""
+    rules = Rules(design.kit)
+    sizes = design.block("celement")
+    width, _ = column_frame(design)
+    lines = read_plan(design)["lines"]
+
+    def size(key):
+        return nm(rules, sizes[key])
+
+    # The two stacks share their middle nodes, and the keeper's pull-up and pull-down end on Q
+    stacks = Chain(
+        [Contact("Q", "Q", "q"), Contact("CN", "CP", "mid", internal=True), Contact("VSS", "VDD", "rail"),
+         Contact("Q", "Q", "kq")],
+        [Gate(("Q1_", size("stack_n"), 0), ("Q1_", size("stack_p"), 0)),
+         Gate(("Q0_", size("stack_n"), 2), ("Q0_", size("stack_p"), 2)),
+         Gate(("QK", size("keeper_n"), 0), ("QK", size("keeper_p"), 0))])
+    forward = Chain(
+        [Contact("QK", "QK", "k"), Contact("VSS", "VDD", "f")],
+        [Gate(("Q", size("forward_n"), 1), ("Q", size("forward_p"), 1))])
+    n_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_n"))
+    p_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_p"))
+    landings = [Landing("Q1_", 0, "mid", via=True, via_x=lines["Q1_"]),
+                Landing("Q0_", 2, "rail", via=True, via_x=lines["Q0_"]),
+                Landing("Q", 3, "q", via=True)]
+    return Row(design.kit, "celement", [stacks, forward], Plan(n_height, p_height, 4), width=width,
+               landings=landings)

@@ -27,10 +27,13 @@ class Contact:
     n: str = None
     p: str = None
     name: str = ""
-    internal: bool = False  # a node between two devices that joins nothing else
+    internal: object = False  # a node between two devices that joins nothing else: True, or the side "n" or "p"
 
     def net(self, side):
         return getattr(self, side)
+
+    def inner(self, side):
+        return self.internal is True or self.internal == side
 
 
 @dataclass
@@ -85,7 +88,8 @@ def contact_width(chain, side, index):
 class Row:
     """One row of devices between a VSS rail at the bottom and a VDD rail at the top"""
 
-    def __init__(self, kit, name, chains, plan, width=None, landings=(), jogs=(), ports=()):
+    def __init__(self, kit, name, chains, plan, width=None, landings=(), jogs=(), gate_jogs=(), ports=(),
+                 via_pads=False):
         self.kit, self.name, self.chains, self.plan = kit, name, chains, plan
         for table in ("CELL_ROLES", "CELL_IMPLANTS"):
             if not hasattr(kit, table):
@@ -95,17 +99,19 @@ class Row:
         self.roles = {role: layer for role, (layer, _) in kit.CELL_ROLES.items()}
         self.landings = list(landings)
         self.jogs = list(jogs)
+        self.gate_jogs = list(gate_jogs)
+        self.via_pads = via_pads
         self.ports = list(ports)
         self.canvas = Canvas(kit, name)
         self.place_columns(width)
         self.place_rows()
         self.columns = {}
         for key, site in self.sites.items():
-            if isinstance(key, str) or site.contact.internal:
+            if isinstance(key, str):
                 continue
             for side in ("n", "p"):
                 net = site.contact.net(side)
-                if net and net != SUPPLIES[side]:
+                if net and net != SUPPLIES[side] and not site.contact.inner(side):
                     self.columns.setdefault(site.x, {})[side] = net
 
     # Placement
@@ -234,6 +240,8 @@ class Row:
 
     def square(self, role, x, y):
         self.canvas.square(self.roles[role], x, y, self.r(f"{{{role}}}_size"))
+        if role == "step":
+            self.vias.append((x, y))
 
     def label(self, role, net, x, y):
         self.canvas.text(f"{self.roles[role]}_label", net, self.r.down(x), self.r.down(y))
@@ -250,12 +258,15 @@ class Row:
         return contact_centres(self.r, self.m, bottom, bottom + max(contact_width(chain, side, index), self.m.least))
 
     def draw(self):
+        self.vias = []
         self.draw_diffusion()
         self.draw_gates()
         self.draw_contacts()
         self.draw_bars()
         self.draw_landings()
         self.draw_jogs()
+        self.draw_gate_jogs()
+        self.draw_via_pads()
         self.draw_taps()
         self.draw_bands()
         self.draw_ports()
@@ -370,7 +381,7 @@ class Row:
         r, m = self.r, self.m
         end = r("{local}_{cut}_enclosure_end")
         side_enclosure = r("{cut}_diff_enclosure")
-        self.strips = {}
+        self.strips, self.spans = {}, {}
         for key, site in self.sites.items():
             if isinstance(key, str):
                 continue
@@ -392,7 +403,7 @@ class Row:
                         self.strip(x, low, self.ntap[1] - side_enclosure)
                     continue
                 self.strip(x, low, max(high, low + r.up(-(-int(r.area("{local}_area")) // m.strip))))
-                if contact.internal:
+                if contact.inner(side):
                     continue
 
                 # Contact the first metal at the contact nearest the channel
@@ -409,7 +420,8 @@ class Row:
             places = [y for _, y in sides.values()]
             places += [self.levels[level] for name, level, _ in self.level_nets() if name == net]
             places += [self.levels[landing.level] for landing in self.landings if self.landing_x(landing) == x]
-            self.metal(x, min(places) - m.track_end, max(places) + m.track_end)
+            self.spans[x] = (min(places) - m.track_end, max(places) + m.track_end)
+            self.metal(x, *self.spans[x])
 
     def landing_x(self, landing):
         m = self.m
@@ -481,6 +493,45 @@ class Row:
             self.box("track", left, self.jog - m.pad // 2, right, self.jog - m.pad // 2 + m.pad)
             self.square("step", target, self.jog)
             self.pins[net] = (target, self.jog)
+
+    def draw_gate_jogs(self):
+        """Take an NMOS gate down from its pad, over its channel, to the track under the chain and a via there"""
+        m = self.m
+        if self.gate_jogs and self.jog is None:
+            raise LayoutError(f"{self.name}: a gate jog in a row planned without its track")
+        for net, target in self.gate_jogs:
+            pads = [(level, x) for name, level, x in self.pads if name == net]
+            if len(pads) != 1:
+                raise LayoutError(f"{self.name}: net {net} has {len(pads)} gate pads, so it cannot jog from one")
+            level, x = pads[0]
+            y = self.levels[level]
+
+            # Keep the first metal that runs down over the channel clear of the columns beside it.
+            # Its top is a pad that covers the via's ends sideways, so it stops short above the via.
+            side, end = self.r.reach("track", "hop"), self.r.reach("track", "hop", end=True)
+            low, high = self.jog - m.pad // 2, y + side
+            neighbours = [column for column, (bottom, top) in self.spans.items()
+                          if abs(column - x) < m.track + m.track_space
+                          and bottom < high + m.track_space and top > low - m.track_space]
+            if neighbours:
+                raise LayoutError(f"{self.name}: the gate jog of {net} at {x} nm passes first metal at {neighbours}")
+            self.square("hop", x, y)
+            self.metal(x, low, y)
+            self.box("track", x - end, y - side, x + end, high)
+            left, right = min(x, target) - m.pad_end, max(x, target) + m.pad_end
+            self.box("track", left, self.jog - m.pad // 2, right, self.jog - m.pad // 2 + m.pad)
+            self.square("step", target, self.jog)
+            self.pins[net] = (target, self.jog)
+
+    def draw_via_pads(self):
+        """Cover each via with a bitline-layer pad, for a leaf whose vias no column line covers"""
+        if not self.via_pads:
+            return
+        r, m = self.r, self.m
+        length = r.up(max(2 * r.reach("bitline", "step", end=True), -(-int(r.area("{bitline}_area")) // m.bitline)))
+        for x, y in self.vias:
+            self.box("bitline", x - m.bitline // 2, y - length // 2, x - m.bitline // 2 + m.bitline,
+                     y - length // 2 + length)
 
     def draw_taps(self):
         self.rails = draw_taps(self, self.width, self.height, self.ptap, self.ntap)

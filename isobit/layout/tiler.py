@@ -6,6 +6,7 @@ import klayout.db as db
 
 from isobit import netlist
 from isobit.layout import periphery
+from isobit.layout.periphery import bitline_places
 from isobit.layout.bitcell import DICE_TRACKS, Drawing
 from isobit.layout.primitives import DBU, LayoutError, Metrics, Rules, merge_shapes
 
@@ -20,20 +21,14 @@ class Placed:
     bottom: int
     height: int
     mirrored: bool
+    flipped: bool = False  # mirrored about the column's own middle, left to right
+    width: int = 0
 
     def y(self, local):
         return self.bottom + (self.height - local if self.mirrored else local)
 
-
-def bitline_places(cell):
-    """x of BL, BL_, BL1 and BL1_ in the cell"""
-    columns = cell.columns
-    places = {}
-    for index, half in enumerate(cell.halves):
-        left, right = half["nets"]["bitlines"]
-        places[left] = index * columns.width + columns.contacts[0]
-        places[right] = index * columns.width + columns.contacts[4]
-    return tuple(places[name] for name in netlist.BITLINES)
+    def x(self, local):
+        return self.width - local if self.flipped else local
 
 
 class Column:
@@ -62,11 +57,24 @@ class Column:
             cell = Drawing(design, "dice_cell")
             self.cell_rows.append(len(self.rows))
             bottom = self.add(f"cell{index}", cell, cell.rows.height, bottom, mirrored=index % 2 == 1)
+
+        # Read rows: SA0 as drawn and SA1 mirrored both ways, each under its own output latch, then the C-element
+        self.read_bottom = bottom
+        bottom = self.add("sense0", periphery.sense(design, "sense0"), None, bottom, mirrored=False)
+        bottom = self.add("sense1", periphery.sense(design, "sense1"), None, bottom, mirrored=True, flipped=True)
+        bottom = self.add("olatch1", periphery.output_latch(design, 1, False), None, bottom, mirrored=False)
+        bottom = self.add("olatch0", periphery.output_latch(design, 0, True), None, bottom, mirrored=True,
+                          flipped=True)
+        bottom = self.add("celement", periphery.celement(design), None, bottom, mirrored=False)
         self.height = bottom
 
-    def add(self, name, drawing, height, bottom, mirrored):
-        self.rows.append(Placed(name, drawing, bottom, height, mirrored))
+    def add(self, name, drawing, height, bottom, mirrored, flipped=False):
+        height = drawing.height if height is None else height
+        self.rows.append(Placed(name, drawing, bottom, height, mirrored, flipped, self.width))
         return bottom + height
+
+    def row(self, name):
+        return next(placed for placed in self.rows if placed.name == name)
 
     def layer(self, role):
         return self.layout.layer(*self.kit.LAYERS[self.roles.get(role, role)])
@@ -87,7 +95,11 @@ class Column:
         for placed in self.rows:
             child = self.layout.create_cell(placed.name)
             child.copy_tree(placed.drawing.draw().top_cell())
-            if placed.mirrored:
+            if placed.mirrored and placed.flipped:
+                trans = db.Trans(db.Trans.R180, self.width, placed.bottom + placed.height)
+            elif placed.flipped:
+                trans = db.Trans(db.Trans.M90, self.width, placed.bottom)
+            elif placed.mirrored:
                 trans = db.Trans(db.Trans.M0, 0, placed.bottom + placed.height)
             else:
                 trans = db.Trans(0, placed.bottom)
@@ -142,12 +154,44 @@ class Column:
         half = self.m.bitline // 2
         self.box("bitline", x - half, bottom, x - half + self.m.bitline, top)
 
+    def read_rows(self):
+        return [placed for placed in self.rows if placed.bottom >= self.read_bottom]
+
+    def vias_at(self, x):
+        """y of every via of the read rows at x in the column"""
+        return sorted(placed.y(local_y) for placed in self.read_rows() for local_x, local_y in placed.drawing.vias
+                      if placed.x(local_x) == x)
+
+    def read_lines(self):
+        """(net, x, bottom, top) of each line of the read rows, the ports running to the top edge"""
+        plan = periphery.read_plan(self.design)["lines"]
+        places = periphery.sense_places(self.design)
+        lines = []
+        for net in ("SAE", "SP"):
+            lines.append((net, plan[net], min(self.vias_at(plan[net])), self.height))
+        x, _ = self.row("celement").drawing.pins["Q"]
+        lines.append(("Q", x, min(self.vias_at(x)), self.height))
+        for net, x in (("A0", places["A0"]), ("A1", places["A1"]), ("Q0_", plan["Q0_"]), ("Q1_", plan["Q1_"])):
+            ys = self.vias_at(x)
+            if len(ys) < 2:
+                raise LayoutError(f"dice_col: the line of {net} at {x} nm has {len(ys)} vias, not two")
+            lines.append((net, x, ys[0], ys[-1]))
+        return lines
+
     def draw_lines(self):
         top = max(placed.bottom + placed.height for placed in self.drivers())
         for net, x in self.line_places().items():
             self.line(x, 0, top)
+
+        # Each bitline ends at its amplifier's input via
+        pad = self.m.bitline
         for x in self.bitlines:
-            self.line(x, 0, self.height)
+            ys = self.vias_at(x)
+            if not ys:
+                raise LayoutError(f"dice_col: no amplifier input lands on the bitline at {x} nm")
+            self.line(x, 0, ys[0] + pad)
+        for net, x, bottom, top in self.read_lines():
+            self.line(x, bottom - pad, min(top + pad, self.height))
 
     def rail_places(self, placed):
         """(net, y) of the centre of each rail of a placed row"""
@@ -159,12 +203,20 @@ class Column:
         return {net: self.r.down(placed.y(y)) for net, y in rails.items()}
 
     def draw_straps(self):
+        """Straps on every rail, VSS moved clear of the read lines at the rail under the read rows"""
         self.straps = self.strap_places()
-        for net, x in self.straps.items():
-            self.line(x, 0, self.height)
-            for placed in self.rows:
-                y = self.rail_places(placed)[net]
-                self.square("step", x, y)
+        read_vss = periphery.read_plan(self.design)["lines"]["VSS"]
+        change = self.rail_places(self.rows[self.cell_rows[-1]])["VSS"]
+        spans = {"VDD": [(self.straps["VDD"], 0, self.height)],
+                 "VSS": [(self.straps["VSS"], 0, change), (read_vss, change, self.height)]}
+        half = self.r.reach("bitline", "step", end=True)
+        for net, pieces in spans.items():
+            for x, bottom, top in pieces:
+                self.line(x, max(bottom - half, 0), min(top + half, self.height))
+                for placed in self.rows:
+                    y = self.rail_places(placed)[net]
+                    if bottom <= y <= top:
+                        self.square("step", x, y)
 
     def label(self, role, net, x, y):
         layer = self.kit.LAYERS[f"{self.roles[role]}_label"]
@@ -197,6 +249,26 @@ class Column:
         y = placed.y(y)
         self.pin("track", "PRE_N", x - m.track // 2, y - m.track // 2, x - m.track // 2 + m.track,
                  y - m.track // 2 + m.track)
+
+        # Read ports on the bitline layer at the top edge
+        for net, x, bottom, top in self.read_lines():
+            if top == self.height:
+                self.pin("bitline", net, x - half, self.height - edge, x - half + m.bitline, self.height)
+            else:
+                self.label("bitline", net, x, (bottom + top) // 2)
+
+        # Amplifier outputs that no line takes, and the true node of each output latch
+        places = periphery.sense_places(self.design)
+        for half_index, (_, outputs, data, true, complement) in enumerate(netlist.READ_HALVES):
+            placed = self.row(f"sense{half_index}")
+            for net in outputs.split():
+                if net != data:
+                    x = places[net]
+                    self.label("bitline", net, x, placed.y(next(y for vx, y in placed.drawing.vias
+                                                                if placed.x(vx) == x)))
+            placed = self.row(f"olatch{half_index}")
+            x, y = placed.drawing.net_place("Q")
+            self.label("track", true, placed.x(x), placed.y(y))
 
         # Storage nodes of every latch copy and every cell
         for copy, placed in enumerate(self.drivers()):

@@ -12,5 +12,5 @@ enable = { w = 1.0, l = 0.15 }
 [precharge]
 pull_up = { w = 1.0, l = 0.15 }
 
-[sense]
-input = { w = 1.0, l = 0.15 }
+[decoder]
+select = { w = 1.0, l = 0.15 }

@@ -34,7 +34,7 @@ C3 X1_ VSS 1f
 S3 X1_ D_ WL VSS stub_switch
 .ends stub_cell
 
-.subckt dice_col WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 PRE_N GCLK WE D BL BL_ BL1 BL1_ VDD VSS
+.subckt dice_col WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 PRE_N GCLK WE D SAE SP Q BL BL_ BL1 BL1_ VDD VSS
 Xlatch0 D GCLK W0 W0_ VDD VSS stub_latch
 Xlatch1 D GCLK W1 W1_ VDD VSS stub_latch
 Xlatch2 D GCLK W2 W2_ VDD VSS stub_latch
