@@ -106,11 +106,12 @@ def olatch(design):
     return devices(design, "olatch", OLATCH)
 
 
-# Sense amplifier: a latch-type amplifier with gate inputs and a tail of its own on each side.
+# Sense amplifier: a latch-type amplifier with gate inputs on one tail, drawn as two devices in parallel.
 # SAE low resets R and R_ to VDD, so both outputs rest low. BL above BL_ pulls R_ low first and drives OUT high.
 SENSE = [
-    ("NTA", "SA", "SAE", "VSS", "tail"), ("NIA", "IA", "BL", "SA", "input"), ("NLA", "R_", "R", "IA", "latch_n"),
-    ("NTB", "SB", "SAE", "VSS", "tail"), ("NIB", "IB", "BL_", "SB", "input"), ("NLB", "R", "R_", "IB", "latch_n"),
+    ("NTA", "S", "SAE", "VSS", "tail"), ("NTB", "S", "SAE", "VSS", "tail"),
+    ("NIA", "IA", "BL", "S", "input"), ("NLA", "R_", "R", "IA", "latch_n"),
+    ("NIB", "IB", "BL_", "S", "input"), ("NLB", "R", "R_", "IB", "latch_n"),
     ("NOA", "OUT", "R_", "VSS", "out_n"), ("NOB", "OUT_", "R", "VSS", "out_n"),
     ("PLA", "R_", "R", "VDD", "latch_p"), ("PRA1", "R_", "SAE", "VDD", "reset_p"),
     ("PRA2", "R_", "SAE", "VDD", "reset_p"),

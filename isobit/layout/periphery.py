@@ -2,7 +2,7 @@
 
 from isobit import netlist
 from isobit.layout.bitcell import Drawing
-from isobit.layout.primitives import LayoutError, Rules
+from isobit.layout.primitives import LayoutError, Metrics, Rules
 from isobit.layout.rows import Chain, Contact, Gate, Landing, Plan, Row
 
 # Levels of the channel: the clock and write enable, the two latch nodes, the clock complement
@@ -118,8 +118,10 @@ def precharge(design, bitline_xs, width):
     return Row(design.kit, "precharge", chains, Plan(0, size[0], 1, jog=False), width=width, landings=landings)
 
 
-# Levels of the amplifier's channel: the bitline inputs, the two latch nodes, the enable
-INPUT, LATCH, LATCH_BAR, ENABLE = range(4)
+# Levels of the amplifier's channel: the tail node, the bitline inputs, R, the enable and R_.
+# The enable's bar runs between the bars of R and R_, so that its edge couples into both alike. With both
+# latch nodes on one side of it, the extracted leaf read about 120 mV of offset toward the nearer one.
+TAIL, INPUT, LATCH, ENABLE, LATCH_BAR = range(5)
 
 
 def read_plan(design):
@@ -140,16 +142,18 @@ def sense_chains(rules, sizes):
     def size(key):
         return nm(rules, sizes[key])
 
-    # Each half is a latch NMOS, an input NMOS and a tail in series, with the reset PMOS above them
+    # Each half is a latch NMOS and an input NMOS in series, with the reset PMOS above them. The tail is two
+    # devices about the middle VSS contact, whose drains join on the lowest level.
     latch_a = Gate(("R", size("latch_n"), LATCH), ("R", size("latch_p"), LATCH))
     latch_b = Gate(("R_", size("latch_n"), LATCH_BAR), ("R_", size("latch_p"), LATCH_BAR))
     tail = Gate(("SAE", size("tail"), ENABLE), ("SAE", size("reset_p"), ENABLE))
     amplifier = Chain(
-        [Contact("R_", "R_", "m0"), Contact("IA", "VDD", "m1", internal="n"), Contact("SA", "R_", "m2", internal="n"),
-         Contact("VSS", "VDD", "m3"), Contact("SB", "R", "m4", internal="n"), Contact("IB", "VDD", "m5", internal="n"),
+        [Contact("R_", "R_", "m0"), Contact("IA", "VDD", "m1", internal="n"),
+         Contact("S", "R_", "m2", internal="n", bridge=TAIL), Contact("VSS", "VDD", "m3"),
+         Contact("S", "R", "m4", internal="n", bridge=TAIL), Contact("IB", "VDD", "m5", internal="n"),
          Contact("R", "R", "m6")],
-        [latch_a, Gate(("BL", size("input"), INPUT), ("SAE", size("reset_p"), ENABLE)), tail,
-         tail, Gate(("BL_", size("input"), INPUT), ("SAE", size("reset_p"), ENABLE)), latch_b])
+        [latch_a, Gate(("BL", size("input"), INPUT), ("SAE", size("reset_p"), ENABLE)), tail, tail,
+         Gate(("BL_", size("input"), INPUT), ("SAE", size("reset_p"), ENABLE)), latch_b])
     outputs = Chain(
         [Contact("OUT", "OUT", "o0"), Contact("VSS", "VDD", "o1"), Contact("OUT_", "OUT_", "o2")],
         [Gate(("R_", size("out_n"), LATCH_BAR), ("R_", size("out_p"), LATCH_BAR)),
@@ -169,10 +173,17 @@ def sense(design, name="sense"):
     landings = [Landing("SAE", ENABLE, "m1", via=True, via_x=vias["SAE"][0]),
                 Landing("SAE", ENABLE, "o1", via=True, via_x=vias["SAE"][1]),
                 Landing("OUT", LATCH_BAR, "o0", via=True, via_x=vias["OUT"]),
-                Landing("OUT_", LATCH, "o2", via=True, via_x=vias["OUT_"])]
-    return Row(design.kit, name, sense_chains(rules, sizes), Plan(n_height, p_height, 4), width=width,
-               landings=landings, gate_jogs=[("BL", bitline_xs[0]), ("BL_", bitline_xs[1])],
-               ports=netlist.PORTS["sense"], via_pads=True)
+                Landing("OUT_", INPUT, "o2", via=True, via_x=vias["OUT_"])]
+    # Centre the output inverters on the right SAE via, so that its pad lies as near the R_ gate as the R gate
+    chains = sense_chains(rules, sizes)
+    chains[1].at = ("o1", vias["SAE"][1])
+    row = Row(design.kit, name, chains, Plan(n_height, p_height, 5), width=width, landings=landings,
+              gate_jogs=[("BL", bitline_xs[0]), ("BL_", bitline_xs[1])], ports=netlist.PORTS["sense"], via_pads=True)
+
+    # Run the bars of R and R_ on under OUT_ as they run under OUT, to load both latch nodes alike
+    end = row.sites["o2"].x + Metrics(rules).track // 2
+    row.stubs = [("R", LATCH, end), ("R_", LATCH_BAR, end)]
+    return row
 
 
 def olatch_chains(rules, sizes, nets=("D", "Q", "Q_"), clock_at=None):

@@ -28,6 +28,7 @@ class Contact:
     p: str = None
     name: str = ""
     internal: object = False  # a node between two devices that joins nothing else: True, or the side "n" or "p"
+    bridge: int = None        # level on which the local strip of an internal side joins its net's other contacts
 
     def net(self, side):
         return getattr(self, side)
@@ -89,7 +90,7 @@ class Row:
     """One row of devices between a VSS rail at the bottom and a VDD rail at the top"""
 
     def __init__(self, kit, name, chains, plan, width=None, landings=(), jogs=(), gate_jogs=(), ports=(),
-                 via_pads=False):
+                 via_pads=False, stubs=()):
         self.kit, self.name, self.chains, self.plan = kit, name, chains, plan
         for table in ("CELL_ROLES", "CELL_IMPLANTS"):
             if not hasattr(kit, table):
@@ -101,6 +102,7 @@ class Row:
         self.jogs = list(jogs)
         self.gate_jogs = list(gate_jogs)
         self.via_pads = via_pads
+        self.stubs = list(stubs)  # (net, level, x) to which a level's bar reaches with no contact there
         self.ports = list(ports)
         self.canvas = Canvas(kit, name)
         self.place_columns(width)
@@ -402,6 +404,14 @@ class Row:
                     else:
                         self.strip(x, low, self.ntap[1] - side_enclosure)
                     continue
+                if contact.inner(side) and contact.bridge is not None:
+                    # Run the strip of an internal node to its bridge level, above the NMOS or below the PMOS
+                    level = self.levels[contact.bridge]
+                    if side == "n":
+                        self.strip(x, low, level + m.bar // 2)
+                    else:
+                        self.strip(x, level - m.bar // 2, high)
+                    continue
                 self.strip(x, low, max(high, low + r.up(-(-int(r.area("{local}_area")) // m.strip))))
                 if contact.inner(side):
                     continue
@@ -430,7 +440,12 @@ class Row:
 
     def level_nets(self):
         """(net, level, x) of every gate pad, and of every landing off the first-metal columns"""
-        items = list(getattr(self, "pads", []))
+        items = list(getattr(self, "pads", [])) + self.stubs
+        for key, site in self.sites.items():
+            if not isinstance(key, str) and site.contact.bridge is not None:
+                for side in ("n", "p"):
+                    if site.contact.inner(side):
+                        items.append((site.contact.net(side), site.contact.bridge, site.x))
         for landing in self.landings:
             x = self.landing_x(landing)
             if x not in self.columns:

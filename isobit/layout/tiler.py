@@ -255,7 +255,7 @@ class Column:
             if top == self.height:
                 self.pin("bitline", net, x - half, self.height - edge, x - half + m.bitline, self.height)
             else:
-                self.label("bitline", net, x, (bottom + top) // 2)
+                self.label("bitline", net, x, top)
 
         # Amplifier outputs that no line takes, and the true node of each output latch
         places = periphery.sense_places(self.design)
