@@ -137,8 +137,8 @@ CELEMENT = [
 # The two halves of the read path: the amplifier's bitlines, its instance's output ports, the latch nets.
 # SA1 is the sense leaf mirrored, so its BL input sits on BL1_ and its OUT_ is the true output A1.
 READ_HALVES = [
-    ("BL BL_", "A0 A0_", "A0", "R0", "Q0_"),
-    ("BL1_ BL1", "A1_ A1", "A1", "R1", "Q1_"),
+    ("BL BL_", "A0 A0_", "A0", "Q0", "Q0_"),
+    ("BL1_ BL1", "A1_ A1", "A1", "Q1", "Q1_"),
 ]
 
 
