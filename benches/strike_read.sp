@@ -12,7 +12,7 @@ VGCLK GCLK 0 PWL(0 {vdd} 7.8n {vdd} 7.85n 0)
 VPRE PRE_N 0 PWL(0 0 3.2n 0 3.25n {vdd} 5n {vdd} 5.05n 0 8.2n 0 8.25n {vdd})
 VWL WL7 0 PWL(0 0 3.3n 0 3.35n {vdd} 4n {vdd} 4.05n 0 8.3n 0 8.35n {vdd} 9n {vdd} 9.05n 0)
 * SP opens at 4.05 ns rather than 3.9 ns, because the amplifiers of the extracted column take up to
-* 0.19 ns from SAE to resolve at ss_low_hot. SP stays open 0.3 ns, since the output latch of the extracted
+* 0.2 ns from SAE to resolve at ss_low_hot. SP stays open 0.3 ns, since the output latch of the extracted
 * column needs more than 0.2 ns to take a one at sf_low_cold, and SAE is held until 0.1 ns after SP closes.
 VSAE SAE 0 PWL(0 0 3.8n 0 3.85n {vdd} 4.45n {vdd} 4.5n 0)
 VSP SP 0 PWL(0 0 4.05n 0 4.1n {vdd} 4.35n {vdd} 4.4n 0)

@@ -34,9 +34,13 @@ prints a zero in its place.
      - strike_write
      - built on sky130
    * - strike_read
-     - ``dice_col``
+     - ``dice_col``, with two ``olatch`` leaves beside it
      - strike_read
-     - not built yet
+     - built on sky130
+   * - offset
+     - ``sense``
+     - mc_offset (stretch row of the project)
+     - built on sky130, and on sg13g2 on the schematic leaf
 
 To run a bench at one corner while you work, use one of these:
 
@@ -198,15 +202,19 @@ bench, and one timing serves every corner.
    * - 3.3 to 4.0
      - RS high, bitlines split
      - RS high, bitlines driven
-   * - 3.8 to 4.3
+   * - 3.8 to 4.45
      - SAE high
      -
-   * - 3.9 to 4.2
+   * - 4.05 to 4.35
      - SP high, then Q held
      -
    * - 4.2
      -
      - WE low
+
+The read edges are those of strike_read. They differ from the section "A cycle" of "isobit
+architecture", which has SAE high from 3.8 to 4.3 ns and SP from 3.9 to 4.2 ns, and the column
+guide (The column, Read cycle) gives the reasons.
 
 pattern
 -------
@@ -270,9 +278,10 @@ A case fails in any of these events:
 * the split of either bitline pair at SAE rising, in the right sense, is below four standard
   deviations of the sense amplifier offset (a read error)
 
-The offset is measured over mismatch samples on the extracted column at each corner. The cases
-themselves run with matched devices, on which even a small split reads right, so this bound stands
-in for the offset of a real amplifier.
+The offset is the standard deviation of the mc_offset row, measured over 40 mismatch samples on the
+extracted ``sense`` leaf at each corner (see offset below). The cases themselves run with matched
+devices, on which even a small split reads right, so this bound stands in for the offset of a real
+amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -410,14 +419,258 @@ missing or garbled figure fails.
 strike_read
 -----------
 
-Not built yet.
+The bench (``benches/strike_read.sp``) reads row 7 of ``dice_col``, upsets one output latch after SP
+has fallen, and checks that Q holds through the next write cycle and 10 us of idle time. It runs as
+one ngspice run for each corner.
 
-Each case reads a word, and one output latch node (Q0\_ or Q1\_) is struck after SP has fallen. The
-charge is twice that node's critical charge, measured by bisection on the leaf cell ``olatch``,
-which is signed off on its own, once for each polarity and corner. The bench checks that the latch
-did flip. The cases are the two latches, each with Q at zero and at one.
+First it measures the critical charge of the output latch on two ``olatch`` leaves placed beside the
+column, with SP low, one holding Q\_ at one and one at zero. The strike is on Q\_, which is the node
+Q0\_ or Q1\_ in the column, with the current shape of strike_write. A bisection of 14 steps over
+[0, 300] fC finds, for each polarity, the least charge that leaves Q\_ across half the supply 0.5 ns
+after the strike starts. Both leaves share each run. The search fails, and prints no figure, when a
+leaf flips with no strike or holds against 300 fC.
 
-A missing keeper lets Q drift only slowly, so the bench watches Q well past the next precharge.
-After the upset SP stays low, and the run goes on through a full write cycle and then at least
-10 us of idle time with long time steps. A case fails if Q crosses half the supply at any time.
-``errors`` counts the failed cases.
+Each case then starts row 7 on the data and the other rows on its opposite, by ``.ic`` on the
+labelled nodes without ``uic``. Q and both output latches start on the opposite of the read, as
+after a read of the other value, so the C-element must overturn its keeper. The first cycle reads
+row 7 with the edges of the column cycle above. At 4.6 ns Q0\_ or Q1\_ is struck with twice the
+leaf's critical charge of its polarity, which pulls the node down where its latch holds one
+(polarity n) and lifts it where it holds zero (polarity p). In the second cycle D, which is the
+opposite of the data, is written into row 7 while SP stays low. The run then idles until 10.01 us
+with time steps of up to 20 ns. The cases are the two latches, each with Q at one and at zero.
+
+The read is timed on a run of its own to 4.6 ns, before any strike, in steps of 5 ps at most, once
+for each data value. An amplifier has resolved when the higher of its two outputs passes 90 % of the
+supply, and the later of the two amplifiers sets the read. SP counts as open when it rises through
+10 % of the supply and as closed when it falls through 10 %, and SAE as closing when it falls
+through 90 %.
+
+A case fails in any of these events:
+
+* Q, Q0\_ or Q1\_ is on the wrong side of half the supply at 4.6 ns, just before the strike (a wrong
+  read)
+* the struck latch has not turned over by 5 ns, or turns back before the end of the run (also
+  counted in ``unflipped``)
+* row 7 does not hold the written value at the end of the run
+* Q crosses half the supply at any time from 4.6 ns to the end of the run
+* the read could not be timed, or either margin below is negative
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``qcrit_olatch_n_fc``, ``qcrit_olatch_p_fc``
+     - critical charge of the leaf's node Q\_ for each polarity
+   * - ``charge_n_fc``, ``charge_p_fc``
+     - charges used, twice the critical charges
+   * - ``errors``
+     - failed cases, which the strike_read row holds to zero
+   * - ``unflipped``
+     - cases whose struck latch did not stay flipped
+   * - ``sp_open_margin_ns``
+     - SP rising through 10 % of the supply minus the time at which the later amplifier resolved,
+       least over the cases
+   * - ``sae_close_margin_ns``
+     - SAE falling through 90 % of the supply minus SP falling through 10 %, least over the cases
+
+The two margins are printed only when every case timed its read. Each case also prints a line in
+the log with its read time and the least and greatest level of Q from 4.6 ns to the end of the run.
+
+These are the figures of ``signoff run signoff/dice8x8_sky130.toml`` on the extracted column at
+commit 4a81593. Every case passed at every corner, and ``unflipped`` was 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``qcrit_olatch_n_fc``
+     - ``qcrit_olatch_p_fc``
+     - ``charge_n_fc``
+     - ``charge_p_fc``
+   * - tt
+     - 80.75
+     - 80.99
+     - 161.50
+     - 161.98
+   * - ss_low_hot
+     - 172.41
+     - 61.14
+     - 344.82
+     - 122.28
+   * - ff_high_cold
+     - 79.10
+     - 104.08
+     - 158.20
+     - 208.15
+   * - sf_low_cold
+     - 57.22
+     - 73.83
+     - 114.44
+     - 147.66
+   * - fs_high_hot
+     - 104.37
+     - 81.77
+     - 208.74
+     - 163.55
+
+The read times below run from SAE rising through half the supply to the later amplifier resolving.
+The ranges of Q are taken over the cases of each value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read of a zero (ns)
+     - Read of a one (ns)
+     - ``sp_open_margin_ns``
+     - ``sae_close_margin_ns``
+     - Q in the cases at zero (V)
+     - Q in the cases at one (V)
+   * - tt
+     - 0.116
+     - 0.137
+     - 0.093
+     - 0.060
+     - -0.147 to 0.166
+     - 1.799 to 2.078
+   * - ss_low_hot
+     - 0.162
+     - 0.198
+     - 0.032
+     - 0.060
+     - -0.136 to 0.555
+     - 1.539 to 1.783
+   * - ff_high_cold
+     - 0.079
+     - 0.100
+     - 0.130
+     - 0.060
+     - -0.141 to 0.111
+     - 1.977 to 2.295
+   * - sf_low_cold
+     - 0.139
+     - 0.171
+     - 0.059
+     - 0.060
+     - -0.137 to 0.287
+     - 1.404 to 1.620
+   * - fs_high_hot
+     - 0.106
+     - 0.129
+     - 0.101
+     - 0.060
+     - -0.182 to 0.149
+     - 1.979 to 2.304
+
+The open margin is least at ss_low_hot. The close margin is set by the bench's own edges, SAE
+passing 90 % at 4.455 ns and SP passing 10 % at 4.395 ns, so it is the same at every corner. Q came
+closest to half the supply in a case at zero at ss_low_hot, at 0.555 V against 0.81 V.
+
+One finding is listed here. The n figure at ss_low_hot is about twice that of tt. With its 0.9 um
+feedback channels, the struck latch turns over slowly at that corner, and the 0.5 ns window
+counts a slow flip as a hold, so the bisection reads high there. The bench strikes with twice that
+figure, which flips the latch, as the ``unflipped`` count shows. The leaf's figure has not been
+compared with the same bisection inside the column.
+
+``tests/test_strike_read.py`` runs the bench on a stand-in column
+(``tests/cases/strike_read_stubs.spice``) with the latch replaced by a 10 fF capacitor. It checks
+that both critical charges come out at 10 fF times half the supply and that the doubled charge moves
+each struck node across the whole supply, and it checks the read time of the stand-in amplifier
+against a hand calculation. Each check of a case is set off by variants of the stand-in, most of
+them one just past its limit and one just short of it: a struck node too stiff to flip, Q leaking or
+pushed across half the supply just before or just after the end of the hold, a Q that turns too late
+for the read check, swapped amplifier inputs and a row that ignores the write. The open and close
+margins are moved just below and just above zero. The tests also check that a search without a
+bound, an amplifier that never resolves, an unlabelled net and a missing or garbled figure fail.
+
+At five corners on the extracted column, the bench takes 1.68 minutes on one core
+(``taskset -c 0 signoff sim signoff/dice8x8_sky130.toml strike_read`` at commit 4a81593).
+
+offset
+------
+
+The bench (``benches/offset.sp``) measures the input offset of the ``sense`` leaf, the split BL
+minus BL\_ at which OUT turns. signoff runs it on 40 mismatch samples at each of the five corners,
+and the stretch row mc_offset takes the standard deviation of each corner's samples. The row has no
+bound. The strike bench will count a split at SAE below four times this deviation as an error. On
+sky130 the bench runs on the extracted leaf. On sg13g2, where ``sense`` has no layout yet, it runs
+on the schematic.
+
+The higher input is held at the supply and the other is lowered by the split, since in a read the
+line that the cell does not pull stays at its precharge level. SAE rises at 0.2 ns. The outputs are
+read at rest at 0.15 ns and after 2.25 ns of evaluation, and the side of OUT against OUT\_ decides
+the step. A bisection of 14 steps over [-1000, 1000] mV, a resolution of 0.12 mV, keeps the half
+that holds the flip, and the figure is the middle of the last interval. The search first checks that
+both outputs rest low, that the amplifier resolves, and that OUT ends low at -1000 mV and high at
+1000 mV. If either end check fails, the deck prints a message and no figure, so the run fails. Each
+step is a transient of 2.5 ns in 20 ps steps with ``reltol=1e-5``, because at the default tolerance
+the decision moves with the time step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``offset_mv``
+     - BL minus BL\_ at which OUT turns, in mV
+   * - ``resolution_mv``
+     - width of the last interval of the search
+
+These are the sigmas of ``signoff run signoff/dice8x8_sky130.toml`` on the extracted leaf at commit
+4a81593, 40 samples at each corner. The estimate is that of ``scripts/offset_estimate`` at the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of ``offset_mv`` (mV)
+     - Pelgrom estimate of the input pair (mV)
+   * - tt
+     - 41.98
+     - 23.26
+   * - ss_low_hot
+     - 41.59
+     - 23.26
+   * - ff_high_cold
+     - 41.03
+     - 23.26
+   * - sf_low_cold
+     - 39.21
+     - 23.26
+   * - fs_high_hot
+     - 44.82
+     - 23.26
+
+``scripts/offset_estimate`` takes the threshold mismatch of nfet_01v8 from the kit's models, with
+the kit's geometry factor, at the size of the input pair (1.26/0.15 um). It leaves out the latch
+pairs, which the same draws move. The tail pair moves no offset, because both its devices share both
+their nodes. The measured sigma is 1.7 to 1.9 times the estimate.
+
+On sg13g2, ``signoff run signoff/dice8x8_sg13g2.toml --only spec`` at commit 8c24273 gave sigmas of
+26.5 to 32.5 mV over the corners on the schematic leaf, 29.3 mV at tt. The sg13g2 sizes and the
+netlist of the amplifier have not changed since.
+
+The plan measures the offset on the extracted column (second review, case 2). It is measured on the
+leaf instead, outside the fault re-runs, and compared once with the amplifier inside the column, by
+the fix of finding 21 of the design review. That comparison is
+``test_column_spread_matches_the_leaf`` in ``tests/test_offset.py``. At tt on the schematic it runs
+40 samples of the leaf and 40 of SA0 inside a whole column, with the word lines, WE, GCLK and SP
+low, the precharge off and BL1 and BL1\_ at the supply. The ratio of the two sigmas must lie between
+0.71 and 1.40, since the ratio of two sigmas of 40 samples has a standard error of about 16 %. At
+commit 8c24273, before the amplifier's NMOS were widened to 1.26 um, it gave leaf 58.2 mV and column
+62.1 mV, a ratio of 1.067. At commit 4a81593 the test gave leaf 45.2 mV and column 46.6 mV, a
+ratio of 1.032.
+
+The other tests of ``tests/test_offset.py`` run the bench on an ideal comparator
+(``tests/cases/offset_comparator.spice``). The bench must find its offset within half a step at 37.3
+mV, -261.7 mV and 1 mV inside either bound, and must fail just past either bound or when the outputs
+do not rest low. On the schematic amplifier, the nominal offset must lie within half a step of zero,
+a source of 20 mV or -35 mV in series with the gate of NIA must move the offset by as much within
+0.5 mV, and a mirrored amplifier with the same draws must negate the offset. The Pelgrom estimate is
+checked against a hand calculation and against a copy of the models with the matching constant
+doubled, and model files that are missing or broken must fail.
+
+At five corners, the 40 samples of the extracted leaf take 2.41 minutes on one core
+(``taskset -c 0 signoff sim signoff/dice8x8_sky130.toml offset`` at commit 4a81593).

@@ -1,12 +1,14 @@
 The column
 ==========
 
-``dice_col`` is one column of the block. It holds eight ``dice_cell`` rows, one precharge row and
-the write driver, which is eight write latch copies, each with its own pull-down stack onto its own
-bitline. The read path (sense amplifiers, output latches and C-element) is not part of the column
-yet. The column is drawn on sky130 from the device sizes in ``designs/sky130.toml`` and passes drc
-and lvs of signoff. ``python3 -m isobit build --kit sky130`` writes its netlist and GDS with those
-of the leaf cells.
+``dice_col`` is one column of the block. It holds eight ``dice_cell`` rows, one precharge row, the
+write driver and the read path. The write driver is eight write latch copies, each with its own
+pull-down stack onto its own bitline. The read path is two sense amplifiers, each followed by its
+own output latch, and a C-element that merges the two latches into Q. The column is drawn on sky130
+from the device sizes in ``designs/sky130.toml``. ``python3 -m isobit build --kit sky130`` writes
+its netlist and GDS with those of the leaf cells. At commit 4a81593,
+``signoff run signoff/dice8x8_sky130.toml`` passed drc, lvs and pex on ``dice_col`` and on every
+leaf cell.
 
 Floorplan
 ---------
@@ -22,24 +24,40 @@ stacked from the bottom edge in the order below.
      - Mirrored
    * - write driver rows, copy 0 to copy 7
      - 5.865
-     - copies 0, 2, 4 and 6
+     - copies 0, 2, 4 and 6, top to bottom
    * - precharge row
      - 2.965
-     - yes
+     - top to bottom
    * - cell rows, row 0 to row 7
      - 4.525
-     - rows 1, 3, 5 and 7
+     - rows 1, 3, 5 and 7, top to bottom
+   * - sense0, amplifier SA0
+     - 7.285
+     - no
+   * - sense1, amplifier SA1
+     - 7.285
+     - top to bottom and left to right
+   * - olatch1, output latch of SA1
+     - 6.445
+     - no
+   * - olatch0, output latch of SA0
+     - 6.445
+     - top to bottom and left to right
+   * - celement
+     - 7.445
+     - no
 
-The column is 5.160 um wide and 86.085 um high, an area of 444.2 um2, which signoff reports as
-``dice_col.area_um2``. Copy 0 lies at the bottom edge. Cell row 0 sits
-next to the precharge row, and cell row 7 at the top edge, the farthest from the write drivers.
+The heights come from the generator at commit 4a81593. The column is 5.160 um wide and 120.990 um
+high, an area of 624.3 um2, which signoff reports as ``dice_col.area_um2``. Copy 0 lies at the
+bottom edge. Cell row 0 sits next to the precharge row, and cell row 7, the farthest from the write
+drivers, sits under the read rows. The C-element row lies at the top edge.
 
-An unmirrored row has VSS at its bottom edge and VDD at its top edge. The even driver rows and the
-precharge row are mirrored and have VDD at their bottom edge. The odd cell rows are mirrored as
-well. Neighbouring rows then share the rail and the taps of their common edge. Every row carries its
-own substrate and well taps.
+An unmirrored row has VSS at its bottom edge and VDD at its top edge. The even driver rows, the
+precharge row, the odd cell rows, sense1 and olatch0 are mirrored top to bottom and have VDD at
+their bottom edge. Neighbouring rows then share the rail and the taps of their common edge. Every
+row carries its own substrate and well taps.
 
-The driver and precharge rows come from the row generator of periphery devices (see Leaf cell
+Every row other than the cell rows comes from the row generator of periphery devices (see Leaf cell
 layout, Periphery rows).
 
 Write driver row
@@ -88,10 +106,165 @@ The precharge row holds one PMOS pull-up of 1.0/0.15 um on each bitline, gated b
 leaf cell ``wlatch`` is the same latch and clock inverter on the plan of the driver rows, without
 the stack, and is signed off on its own.
 
+Read path
+---------
+
+The read path has two halves that share no node. SA0 senses BL against BL\_, and SA1 senses BL1
+against BL1\_. Each amplifier drives its own output latch, and the C-element on the two latch nodes
+Q0\_ and Q1\_ drives Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Half
+     - Amplifier inputs (BL, BL\_ of the leaf)
+     - Amplifier outputs (OUT, OUT\_ of the leaf)
+     - Output latch (D, Q, Q\_ of the leaf)
+   * - 0
+     - BL, BL\_
+     - A0, A0\_
+     - A0, Q0, Q0\_
+   * - 1
+     - BL1\_, BL1
+     - A1\_, A1
+     - A1, Q1, Q1\_
+
+SA1 is the same leaf mirrored left to right, so its BL input lands on BL1\_ and its OUT\_ is the
+true output A1. A0\_ and A1\_ drive nothing. When the cell holds a one (X0 high), BL stays high,
+so A0 and Q0 go high, Q0\_ goes low and Q goes high. Half 1 does the same through BL1 and A1.
+
+Sense amplifier
+~~~~~~~~~~~~~~~
+
+``sense`` is a latch-type amplifier with gate inputs. The bitlines reach only gates, so no isolation
+devices are needed. Its one tail is drawn as two NMOS, NTA and NTB, in parallel between the node S
+and VSS and enabled by SAE. The input pair NIA and NIB, on BL and BL\_, sits between S and the latch
+NMOS NLA and NLB, which are cross-coupled with the latch PMOS PLA and PLB on R and R\_. While SAE is
+low, PRA1 and PRA2 hold R\_ at VDD and PRB1 and PRB2 hold R, so both outputs rest low. When SAE
+rises, BL above BL\_ pulls R\_ low first, and OUT, the inverter of R\_, goes high. OUT\_ is the
+inverter of R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Gate
+     - W/L (um)
+   * - NTA, NTB, tail NMOS
+     - SAE
+     - 1.26/0.15
+   * - NIA, NIB, input NMOS
+     - BL, BL\_
+     - 1.26/0.15
+   * - NLA, NLB, latch NMOS
+     - R, R\_
+     - 1.26/0.15
+   * - PLA, PLB, latch PMOS
+     - R, R\_
+     - 0.42/0.15
+   * - PRA1, PRA2, PRB1, PRB2, reset PMOS
+     - SAE
+     - 0.42/0.15
+   * - NOA, NOB, output inverter NMOS
+     - R\_, R
+     - 0.42/0.15
+   * - POA, POB, output inverter PMOS
+     - R\_, R
+     - 2.0/0.15
+
+The amplifier of commit 50f6a04 had a tail of its own on each side. Its tails set the current and
+its inputs gave little gain, so its offset sigma came to between 118 and 231 mV, measured during the
+design of commit 8c24273, and it was replaced. The offset section of the bench guide (Benches) gives
+the offset of the present amplifier.
+
+Each input gate is taken down over its own channel on metal 1 to the track under the NMOS chain, and
+along it to a via on its bitline (see Leaf cell layout, Periphery rows). The two tail drains are
+joined on the lowest level of the channel, and the SAE bar runs between the bars of R and R\_ to
+keep the two latch nodes alike (see Leaf cell layout, Read rows). The leaf has two SAE vias, at
+0.860 and 4.300 um, so the SAE line at 4.300 um meets a via in both placements. The leaf cell
+``sense`` is the same row, 5.160 um wide and 7.285 um high (generator at commit 4a81593), and is
+signed off on its own.
+
+Output latch
+~~~~~~~~~~~~
+
+``olatch`` is the write latch clocked by SP, with sizes of its own, and is transparent while SP is
+high. As drawn, its row holds D, the pass gate, Q, the feedback inverter, the rail, the forward
+inverter and Q\_, then the clock inverter that makes SP\_. D sits under the line of its amplifier's
+true output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Gate
+     - W/L (um)
+   * - TN, pass gate NMOS
+     - SP
+     - 0.42/0.15
+   * - TP, pass gate PMOS
+     - SP\_
+     - 2.0/0.15
+   * - FN, forward inverter NMOS
+     - Q
+     - 0.84/0.15
+   * - FP, forward inverter PMOS
+     - Q
+     - 1.26/0.15
+   * - KN, KP, feedback inverter
+     - Q\_
+     - 0.42/0.9
+   * - CN, CP, clock inverter
+     - SP
+     - 0.42/0.15
+
+The feedback inverter stays on while SP is high, so the output PMOS of the amplifier must write a
+one into Q through the pass gate against the feedback NMOS. On the schematic at sf_low_cold, a pass
+PMOS of 1.26 um, feedback channels of 0.45 um and an output PMOS of 0.42 um could not write that
+one. The pass PMOS and the output PMOS are therefore 2.0 um wide, and the feedback channels 0.9 um
+long. The forward inverter is wider than that of the write latch because Q\_ drives the large gates
+of the C-element.
+
+The leaf cell ``olatch`` is the same latch on its own, 3.870 um wide and 6.445 um high (generator at
+commit 4a81593), and is signed off on its own.
+
+C-element
+~~~~~~~~~
+
+The C-element drives Q to the complement of Q0\_ when Q0\_ and Q1\_ agree. While they differ,
+neither stack conducts and the keeper holds Q. CFN and CFP make QK from Q, and the keeper drives Q
+back from QK. Because the two halves share no node, a strike on one amplifier or one output latch
+can disturb only one input of the C-element, which then holds Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Gate
+     - W/L (um)
+   * - CNA, CNB, NMOS stack
+     - Q0\_, Q1\_
+     - 0.84/0.15
+   * - CPA, CPB, PMOS stack
+     - Q0\_, Q1\_
+     - 3.0/0.15
+   * - CFN, CFP, forward inverter
+     - Q
+     - 0.42/0.15
+   * - CKN, CKP, keeper
+     - QK
+     - 0.42/1.0
+
+The stacks and the keeper are sized against each other. With a PMOS stack of 2.0 um, the extracted
+column did not overturn the keeper in time at ss_low_hot and sf_low_cold. With keeper channels of
+2.0 um, a strike on one input let the node between the devices of a stack share its charge onto Q
+and flip it at ss_low_hot and sf_low_cold, on the schematic.
+
 Vertical lines
 --------------
 
-Every vertical line is on metal 2. The table gives the centre of each line from the left edge.
+Every vertical line is on metal 2. The table gives the centre of each line from the left edge,
+from the generator at commit 4a81593.
 
 .. list-table::
    :header-rows: 1
@@ -101,33 +274,60 @@ Every vertical line is on metal 2. The table gives the centre of each line from 
      - Runs through
    * - BL
      - 0.280
-     - the whole height
+     - the bottom edge to its input via in sense0
+   * - Q
+     - 0.325
+     - celement to the top edge
+   * - A1
+     - 0.760
+     - sense1 to olatch1
    * - WE
      - 1.240
      - the driver rows
+   * - Q0\_
+     - 1.300
+     - olatch0 to celement
    * - VDD strap
      - 1.770
      - the whole height
+   * - Q1\_
+     - 2.175
+     - olatch1 to celement
    * - BL\_
      - 2.300
-     - the whole height
+     - the bottom edge to its input via in sense0
    * - BL1
      - 2.860
-     - the whole height
+     - the bottom edge to its input via in sense1
+   * - VSS strap
+     - 3.330
+     - the read rows
    * - D
      - 3.510
      - the driver rows
+   * - A0
+     - 3.800
+     - sense0 to olatch0
    * - VSS strap
      - 3.980
-     - the whole height
+     - the bottom edge to the read rows
+   * - SAE
+     - 4.300
+     - the top edge to sense0
    * - GCLK
      - 4.455
      - the driver rows
+   * - SP
+     - 4.750
+     - the top edge to olatch1
    * - BL1\_
      - 4.880
-     - the whole height
+     - the bottom edge to its input via in sense1
 
-Each strap has a via on every rail of its net. Every driver row lands D, GCLK and WE at the same x.
+Each strap has a via on every rail of its net. The two pieces of the VSS strap meet on the VSS rail
+between cell row 7 and sense0, where the strap moves clear of the read lines. Every driver row lands
+D, GCLK and WE at the same x. A read line that joins two rows ends at a via in each, and the
+generator refuses a line that misses one of its vias.
 
 Ports
 -----
@@ -161,6 +361,18 @@ The ports are listed in the order of the netlist.
      - input
      - metal 2
      - write data
+   * - SAE
+     - input
+     - metal 2
+     - sense enable, active high
+   * - SP
+     - input
+     - metal 2
+     - output latch enable. The output latches are transparent while SP is high.
+   * - Q
+     - output
+     - metal 2
+     - read data
    * - BL, BL\_, BL1, BL1\_
      - inout
      - metal 2
@@ -170,7 +382,8 @@ The ports are listed in the order of the netlist.
      - metal 2
      - supply straps
 
-The metal-2 ports are pinned at the bottom edge.
+GCLK, WE, D, the bitlines and the supplies are pinned at the bottom edge, and SAE, SP and Q at the
+top edge.
 
 Latch copies
 ------------
@@ -228,11 +441,45 @@ A write takes one 5 ns cycle. D settles while GCLK is high and is held through t
 
 The latches hold from GCLK falling at 2.8 ns until the next cycle.
 
+Read cycle
+----------
+
+A read also takes one 5 ns cycle. The edges below are those of the strike_read bench, with which the
+read path is signed off. Each edge takes 50 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time in the cycle (ns)
+     - Signal
+     - Effect
+   * - 0 to 3.2
+     - PRE_N low
+     - the bitlines are precharged
+   * - 3.3 to 4.0
+     - word line of the read row high
+     - the bitlines split
+   * - 3.8 to 4.45
+     - SAE high
+     - the amplifiers resolve
+   * - 4.05 to 4.35
+     - SP high
+     - the output latches pass A0 and A1, and Q follows
+
+SP opens only after both amplifiers have resolved and closes before SAE falls. It opens 0.25 ns
+after SAE rises, not 0.1 ns, because the amplifiers of the extracted column took up to 0.2 ns to
+resolve at ss_low_hot. It stays open for 0.3 ns because the output latch of the extracted column
+took more than 0.2 ns to take a one at sf_low_cold, and SAE is held for 0.1 ns after SP falls. These
+edges differ from those of the section "A cycle" of "isobit architecture", where SAE is high from
+3.8 to 4.3 ns and SP from 3.9 to 4.2 ns and the edges may move during design. The output latches and
+Q hold from SP falling at 4.35 ns. The strike_read section of the bench guide (Benches) gives the
+margins measured at each corner.
+
 Labelled nets
 -------------
 
-Every net that a bench drives or judges inside the column is labelled on metal 1 in the top cell.
-Under a layout fault, signoff finds inner nets only where the top cell labels them.
+Every net that a bench drives or judges inside the column is labelled in the top cell. Under a
+layout fault, signoff finds inner nets only where the top cell labels them.
 
 .. list-table::
    :header-rows: 1
@@ -247,15 +494,45 @@ Under a layout fault, signoff finds inner nets only where the top cell labels th
      - ``xcell<r>_x0``, ``xcell<r>_x0_``, ``xcell<r>_x1``, ``xcell<r>_x1_``
      - ``v(xdut.xcell7.x0)``
 
-``tests/test_column.py`` checks that all 48 storage nodes are labelled, and that every inner net
-named by a bench of the column is labelled.
+The write latch nodes are labelled on metal 1 and the cell nodes as their cell labels them. The
+nets of the read path are labelled as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Label in the top cell
+     - Labelled on
+     - Bench probe
+   * - Q0\_, Q1\_ (output latch nodes)
+     - their metal-2 lines
+     - ``v(xdut.q0_)``, ``v(xdut.q1_)``
+   * - A0, A1 (true amplifier outputs)
+     - their metal-2 lines
+     - ``v(xdut.a0)``, ``v(xdut.a1)``
+   * - A0\_, A1\_ (unused amplifier outputs)
+     - the metal-2 pad of their via
+     - ``v(xdut.a0_)``, ``v(xdut.a1_)``
+   * - Q0, Q1 (true output latch nodes)
+     - metal 1 of the node
+     - ``v(xdut.q0)``, ``v(xdut.q1)``
+
+The labels of Q0\_, Q1\_, A0 and A1 sit at the upper end of their lines. Q, SAE and SP are ports and
+carry their pin labels at the top edge. ``tests/test_column.py`` checks that all 48 storage nodes
+and every read net above are labelled, that every inner net named by a bench of the column is
+labelled, and that SAE, SP and Q reach the top edge on their lines.
+
+The true node of each output latch is named Q0 or Q1 so that the extracted netlist keeps the names
+Q0\_ and Q1\_. The extraction drops a trailing underscore from a net name unless the name without it
+also exists. This is a behaviour of the extraction tool, seen on the net SP\_ inside ``olatch``,
+which the extracted column names ``xol0_sp``.
 
 Bitline capacitance
 -------------------
 
 The pex step of signoff extracts the column with parasitics ``c``. The wiring capacitance of each
 bitline below is the sum of the capacitors on its net in the netlist that ``signoff run`` extracted
-at commit af7290f.
+at commit af7290f, before the read rows were added, when every bitline still ran the whole height
+of the column.
 
 .. list-table::
    :header-rows: 1
@@ -271,9 +548,9 @@ at commit af7290f.
    * - BL1\_
      - 17.5
 
-The difference comes mainly from coupling. BL\_ and BL1 run side by side over the whole height and
-couple 7.7 fF to each other, and BL\_ couples another 9.0 fF to VDD. The write bench runs on the
-extracted column, so the write drivers see these loads.
+The difference comes mainly from coupling. BL\_ and BL1 ran side by side over the whole height and
+coupled 7.7 fF to each other, and BL\_ coupled another 9.0 fF to VDD. The write bench runs on the
+extracted column, so the write drivers see the loads of the column as it now stands.
 
 Clock complement under a strike
 -------------------------------
@@ -292,8 +569,16 @@ corner. On the extracted column every case wrote at every corner of the table an
 the crossing study, and the last written node crossed half the supply at least 0.438 ns before the
 word line closed (ss_low_hot).
 
+Read under a strike
+-------------------
+
+The strike_read section of the bench guide (Benches) gives the cases and the figures at each corner.
+On the extracted column at commit 4a81593, every case read right, flipped its struck output latch,
+wrote row 7 in the next cycle and kept Q on its side of half the supply to the end of the 10 us of
+idle time, at every corner.
+
 sg13g2
 ------
 
-The sg13g2 column is not drawn yet. Its netlists are written, and its rows stand in
-``signoff/pending``.
+The sg13g2 column is not drawn yet. Its netlists are written, the read path included, and its rows
+stand in ``signoff/pending``.

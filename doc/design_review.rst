@@ -3,12 +3,13 @@ Design review
 
 The plan of ``dice8x8`` went through a design review before any design work, made by reading and
 hand calculation, and was reviewed again as it grew. Each finding changed the plan, and no
-requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 22,
-which the issues and ``signoff/pending`` cite. The last column of each table names the test or
-sign-off run that checks the fix. Where the part that carries that test is not built yet, the row
-says so. This holds for findings 3, 5 to 9, 12 to 17 and 19 to 21. Until such a part is built, its
-specification rows stand in ``signoff/pending``, one row for each item. When you build it, name its
-test or run in the row.
+requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 22, which
+the issues and ``signoff/pending`` cite. The last column of each table names the test or sign-off
+run that checks the fix. Where the part that carries that test is not built yet, the row says so.
+Findings 3, 7 to 9, 12 to 16, 19 and 20 still name only that part, and findings 5, 6 and 21 name a
+test for the part of their fix that is built. Until such a part is built, its specification rows
+stand in ``signoff/pending``, one row for each item. When you build it, name its test or run in the
+row.
 
 First review of the plan
 ------------------------
@@ -83,8 +84,11 @@ reading of the change that finding 11 made to the write driver.
        failure.
      - Both orders of previous data are cases, and a stale Q is an error. The sizer holds the split
        at SAE above the strike's disturbance of the bitline plus the amplifier offset at ss_low_hot.
-     - Not built yet. The strike bench on ``dice_col`` at every corner and a sizer test of the read
-       bound will carry it.
+     - In part. strike_read in ``signoff run`` on the sky130 configuration starts each read with Q
+       and both output latches at the opposite value, so a C-element that kept the old Q fails its
+       read check. The case "Q read late" of ``test_errors_count_the_failed_cases`` in
+       ``tests/test_strike_read.py`` tests that check. The strike bench on ``dice_col`` at every
+       corner and a sizer test of the read bound, not built yet, will carry the rest.
    * - 6
      - SAE and SP shared both edges.
      - medium
@@ -92,9 +96,13 @@ reading of the change that finding 11 made to the write driver.
        closed while the amplifier reset. Both copies could take the same wrong level, and the
        C-element would then drive it onto Q.
      - SAE is high from 3.8 to 4.3 ns and SP from 3.9 to 4.2 ns. Both margins are checked at every
-       corner and stated in the datasheet.
-     - Not built yet. The pattern bench on ``dice8x8`` at every corner and the timing table of the
-       datasheet will carry it.
+       corner and stated in the datasheet. The timing of the extracted column has since moved the
+       edges to 3.8 to 4.45 ns for SAE and 4.05 to 4.35 ns for SP (see The column, Read cycle).
+     - In part. strike_read in ``signoff run`` on the sky130 configuration measures both margins at
+       every corner on the extracted column and counts a negative one as an error, which
+       ``test_open_margin_is_the_least_over_the_cases`` and
+       ``test_close_margin_counts_below_zero`` in ``tests/test_strike_read.py`` test just past
+       zero. The timing table of the datasheet waits for the datasheet, which is not written yet.
    * - 7
      - The CI budget left out the bisections and fault re-runs, and assumed that decks run in
        parallel.
@@ -104,8 +112,9 @@ reading of the change that finding 11 made to the write driver.
        after another.
      - One bisection for each struck node kind, polarity and corner, on a 0.5 ns window. The budget
        is counted on 2 cores with both kits side by side, and measured minutes are recorded.
-     - The README records the sign-off minutes measured under ``taskset -c 0,1``. The strike,
-       pattern and fault budgets wait for their benches, which are not built yet.
+     - The README records the sign-off minutes measured under ``taskset -c 0,1``, and the minutes of
+       strike_write, strike_read and the offset run at five corners. The strike and pattern budgets
+       and that of the bl_tied_bl1 re-runs wait for their benches, which are not built yet.
    * - 8
      - The sg13g2 read-time stretch row cannot be met with SAE at 3.8 ns.
      - medium
@@ -167,7 +176,8 @@ reading of the change that finding 11 made to the write driver.
        nodes without ``uic``. Each fault re-run has its own budget line, and one strike_write case
        and one pattern run are timed before their rows are fixed.
      - As for finding 7. The README records the sign-off minutes measured under ``taskset -c 0,1``.
-       The strike, pattern and fault budgets wait for their benches, which are not built yet.
+       The strike and pattern budgets and that of the bl_tied_bl1 re-runs wait for their benches,
+       which are not built yet.
 
 Second review of the plan
 -------------------------
@@ -210,7 +220,9 @@ takes.
        deviations of the sense amplifier offset. The offset is measured over mismatch samples on the
        extracted column at each corner.
      - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
-       reason of the strike row in ``signoff/pending`` names this case.
+       reason of the strike row in ``signoff/pending`` names this case. As built, the offset is
+       measured on the extracted ``sense`` leaf at each corner and not on the extracted column, by
+       the fix of finding 21, and the mc_offset row records it.
    * - 16
      - 3
      - A checkerboard holds only two words. An array in which RS[i] drives word line i mod 2, or in
@@ -228,8 +240,11 @@ takes.
      - After each latch upset SP stays low, and the run goes on through a full write cycle and then
        at least 10 us of idle time with long time steps. The case fails if Q crosses half the supply
        at any time.
-     - Not built yet. The rule is in the strike_read section of the bench guide (Benches), and
-       the reason of the strike_read row in ``signoff/pending`` names this case.
+     - strike_read in ``signoff run`` on the sky130 configuration at every corner, whose cases run
+       through a write cycle and 10 us of idle time after the upset. The cases of
+       ``test_errors_count_the_failed_cases`` in ``tests/test_strike_read.py`` that leak Q across
+       half the supply just before or just after the end of the hold, or move it past half the
+       supply during the write, test the check of Q. The sg13g2 column is not drawn yet.
 
 Third review of the plan
 ------------------------
@@ -299,8 +314,11 @@ fixed.
      - The offset is measured on the signed-off ``sense`` leaf, outside the fault re-runs, and
        compared once inside the column. Each new run has its own budget line, and the reference
        block has its own configuration at tt and two extremes.
-     - Not built yet. The read half of the column will carry it, through the offset run on the
-       signed-off ``sense`` leaf, and its minutes will be recorded in the README as for finding 7.
+     - In part. The mc_offset row of ``signoff run`` on both configurations runs the offset bench
+       on the ``sense`` leaf (extracted on sky130, the schematic on sg13g2), outside the fault
+       re-runs, and ``test_column_spread_matches_the_leaf`` in ``tests/test_offset.py`` compares it
+       once with SA0 inside the schematic column at tt. Its minutes are recorded in the README.
+       The reference block and its configuration are not built yet.
    * - 22
      - Six standard deviations from 40 samples can pass by chance.
      - medium

@@ -105,29 +105,115 @@ area stretch row for the periphery.
 Periphery rows
 --------------
 
-The write latch ``wlatch``, the write driver rows and the precharge row of ``dice_col`` are drawn by
-a row generator. A row lies between VSS with the substrate tap along its bottom edge and VDD with
-the n-well tap along its top edge. NMOS chains sit at the bottom and PMOS chains at the top. A chain
-is a run of diffusion in which contacts alternate with gates, with one contact more than gates. A
-gate is either one poly line through both chains, or split into an NMOS gate and a PMOS gate of
-different nets, as the pass gate of the latch is (GCLK and GCLK\_).
+The leaf cells ``wlatch``, ``olatch`` and ``sense`` and every row of ``dice_col`` other than the
+cell rows are drawn by a row generator. A row lies between VSS with the substrate tap along its
+bottom edge and VDD with the n-well tap along its top edge. NMOS chains sit at the bottom and PMOS
+chains at the top. A chain is a run of diffusion in which contacts alternate with gates, with one
+contact more than gates. A gate is either one poly line through both chains, or split into an NMOS
+gate and a PMOS gate of different nets, as the pass gate of the latch is (GCLK and GCLK\_).
 
 The channel between the NMOS and PMOS chains holds horizontal levels. Each gate has a poly contact
 on the level given for its net, and a bar on the local layer (li1 on sky130) joins the contacts of
 that net along the level. A vertical strip on the track layer (met1) joins the NMOS and PMOS
 contacts of a column and reaches every level of its net, with a contact onto the bar there. A
-supply contact runs its local strip down or up to the tap of its rail instead.
+supply contact runs its local strip down or up to the tap of its rail instead. A contact between two
+devices in series whose node joins nothing else is internal and gets no first metal. It can be
+internal on one side only (``internal="n"`` or ``internal="p"``). In the amplifier, the NMOS nodes
+between the tail, input and latch devices are internal, while the PMOS contacts above them carry R,
+R\_ or VDD.
+
+The contact of an internal node can name a bridge level. Its local strip then runs from its chain to
+that level, above an NMOS chain or below a PMOS chain, and the bar on the level joins it to the
+other contacts of its net. A row can also carry stubs, each of which runs a level's bar on to an x
+where its net has no contact.
 
 A net that leaves the row is given a landing. That is a local pad on a level with a contact to the
 track layer, and where needed a via up to the bitline layer (met2). The driver rows land D, GCLK
-and WE with vias, and the precharge row lands each bitline. A row planned with a jog also has a
-track under its NMOS chain, which carries a stack output sideways to a via on its bitline.
+and WE with vias, and the precharge row lands each bitline. A landing can put its via at another
+x on its level, which is how the read rows meet the lines of the column. A row planned with a jog
+also has a track under its NMOS chain, which carries a stack output sideways to a via on its
+bitline.
+
+A gate jog brings a bitline to a gate. The NMOS gate is taken from its pad down over its own
+channel on the track layer to the track under the NMOS chain, and along that track to a via at the
+bitline. The net must have exactly one gate pad. The generator refuses a gate jog that would pass
+first metal of the columns beside it, which is why the NMOS contacts on both sides of each
+amplifier input are internal.
+
+A row drawn with via pads covers each of its vias with a pad on the bitline layer (met2), long
+enough for the via's end enclosure and the least area of that metal. The ``sense`` leaf needs them
+because it is signed off on its own, where no line of the column covers its vias. The pads stay in
+the column, and the pad of each unused amplifier output carries its label (A0\_, A1\_).
 
 Rows that must line up share one plan, which fixes the NMOS height, the PMOS height and the number
 of levels. The generator refuses two nets that meet on one level, a device wider than its row, a
 split gate whose two levels leave no room for both contacts, a pinned chain that overlaps the chain
 before it, and a chain that does not have one contact more than gates. The floorplan of the column
 is given in the column guide (The column).
+
+Read rows
+---------
+
+The read rows of ``dice_col`` are two sense rows, two output latch rows and the C-element row. A
+sense row holds the amplifier chain of six gates, with a latch, an input and a tail device on each
+side of the middle VSS contact, and then the two output inverters, centred on the right SAE via. An
+output latch row holds the latch from D to Q\_ and then its clock inverter, with D pinned under the
+line of its amplifier's true output. The C-element row holds the two stacks and the keeper on one
+diffusion, whose node between the stacks is internal on both sides, and then the forward inverter
+that makes QK.
+
+The channel of a sense row has five levels. From the bottom they carry the tail node S, the inputs,
+R, SAE and R\_. The two tail drains sit on either side of the middle VSS contact and are joined by a
+bridge on the lowest level, on the local layer. The SAE bar lies between the bars of R and R\_, so
+that its edge couples into both alike. With both latch bars on one side of it, the extracted leaf
+read about 120 mV of offset toward the nearer latch node, and with the bar between them the nominal
+extracted offset fell to about -6 mV, both measured during the design of commit 8c24273. The output
+inverters are centred on the right SAE via, so that the via's pad lies as near the R\_ gate as the R
+gate, and stubs run the bars of R and R\_ on under OUT\_ as they run under OUT, so that both latch
+nodes carry the same load. OUT lands on the level of R\_ and OUT\_ on the level of the inputs.
+
+The read rows land their nets on lines of the column whose places depend on the kit. The kit module
+gives these places in ``READ_PLAN``, in um, and the generator refuses to draw ``sense`` or the read
+rows on a kit without it. sg13g2 has none yet. Each x below is from the left edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Place
+     - sky130 (um)
+   * - ``sense_vias`` SAE
+     - the two SAE vias of ``sense``
+     - 0.860, 4.300
+   * - ``sense_vias`` OUT
+     - the OUT via of ``sense``
+     - 3.800
+   * - ``sense_vias`` OUT\_
+     - the OUT\_ via of ``sense``
+     - 4.400
+   * - ``lines`` SAE
+     - the SAE line
+     - 4.300
+   * - ``lines`` SP
+     - the SP line
+     - 4.750
+   * - ``lines`` Q0\_
+     - the Q0\_ line
+     - 1.300
+   * - ``lines`` Q1\_
+     - the Q1\_ line
+     - 2.175
+   * - ``lines`` VSS
+     - the VSS strap in the read rows
+     - 3.330
+   * - ``olatch0_clock``
+     - the SP\_ contact of the clock inverter of olatch0, in the column
+     - 0.560
+
+The vias of ``sense`` are given in the leaf's own frame. In sense1, which is mirrored left to right,
+each lies at the column width less that x, so the OUT\_ via falls at 0.760 um on the A1 line and
+the first SAE via at 4.300 um on the SAE line. The A0 and A1 lines take their places from these
+vias, and the Q line from the Q contact of the C-element row.
 
 Modules
 -------
@@ -150,6 +236,7 @@ without it draws the two bit cells only, as sg13g2 does so far.
    * - ``rows``
      - the row generator of periphery devices
    * - ``periphery``
-     - ``wlatch``, the write driver rows and the precharge row
+     - ``wlatch``, ``olatch``, ``sense``, the write driver rows, the precharge row and the read rows
    * - ``tiler``
-     - ``dice_col``, stacked from the driver rows, the precharge row and eight ``dice_cell`` rows
+     - ``dice_col``, stacked from the driver rows, the precharge row, eight ``dice_cell`` rows
+       and the read rows, with its lines, straps and labels

@@ -17,7 +17,7 @@ make test       # install, build, unit tests, then signoff run on both configura
 
 ## Sign-off
 
-Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/dice8x8_sg13g2.toml`. Each includes the locked limits file of its name, copied from the project's shared lock by `scripts/copy_lock`, and lists the six cells of the block. A cell whose layout is not drawn yet has `layout = ""`, and the rows that wait for it stand in `signoff/pending`, one row for each item with its reason. `signoff lock` compares the copies with the lock.
+Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/dice8x8_sg13g2.toml`. Each includes the locked limits file of its name, copied from the project's shared lock by `scripts/copy_lock`, and lists the seven cells of the block. A cell whose layout is not drawn yet has `layout = ""`, and the rows that wait for it stand in `signoff/pending`, one row for each item with its reason. `signoff lock` compares the copies with the lock.
 
 `make test` runs the unit tests and then `scripts/signoff_all`, which starts `signoff run` on both configurations side by side and fails when either ends in FAIL or ERROR. `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 
@@ -34,8 +34,11 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | read_margin (stretch) | sg13g2 | 0.092 V | fs_high_hot | at least 0 V |
 | mc_read_margin, 40 samples (stretch) | sg13g2 | 0.138 V | tt, sample 14 | at least 0 V |
 | strike_write | sky130 | 0 cases | every corner | at most 0 cases |
+| strike_read | sky130 | 0 cases | every corner | at most 0 cases |
+| mc_offset, sigma of 40 samples (stretch) | sky130 | 44.8 mV | fs_high_hot | none |
+| mc_offset, sigma of 40 samples (stretch, schematic) | sg13g2 | 32.5 mV | see the bench guide | none |
 
-Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The read rows are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The strike_read and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` at commit 4a81593, on the extracted `dice_col` and the extracted `sense` leaf. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
@@ -49,6 +52,8 @@ Measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf
 | `signoff run signoff/dice8x8_sg13g2.toml` alone | 1.18 |
 | `signoff sim signoff/dice8x8_sky130.toml strike_write` (the strike_write row at five corners on the extracted column, at commit af7290f) | 0.93 |
 | `signoff run signoff/dice8x8_sky130.toml --only faults` (the write_latch re-run of strike_write at five corners, with its rebuild, at commit af7290f) | 2.49 |
+| `taskset -c 0 signoff sim signoff/dice8x8_sky130.toml strike_read` (the strike_read row with its 10 us hold at five corners on the extracted column, one core, at commit 4a81593) | 1.68 |
+| `taskset -c 0 signoff sim signoff/dice8x8_sky130.toml offset` (the mc_offset row, 40 samples at five corners on the extracted `sense`, one core, at commit 4a81593) | 2.41 |
 | `isobit size --kit sky130` (2702 runs of its default bound of 2900) | 14.5 |
 | `isobit size --kit sg13g2` (744 runs of its default bound of 1500) | 6.5 |
 
