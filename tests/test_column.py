@@ -269,3 +269,20 @@ def test_straps_need_room_between_the_lines(column):
         built.bitlines = saved
     straps = built.strap_places()
     assert straps["VDD"] < built.width // 2 < straps["VSS"]
+
+
+def test_a_bridge_across_another_bar_is_refused():
+    size = (420, 150)
+    print("checking that a bridge strip that crosses another net's bar below its level is refused")
+
+    def row(bridge, other):
+        chain = rows.Chain([rows.Contact("S", "A", internal="n", bridge=bridge), rows.Contact("VSS", "VDD"),
+                            rows.Contact("S", "B", internal="n", bridge=bridge)],
+                           [rows.Gate(("G", size, other), ("G", size, other)),
+                            rows.Gate(("H", size, 3), ("H", size, 3))])
+        return rows.Row(sky130, "case", [chain], rows.Plan(420, 420, 4))
+
+    with pytest.raises(LayoutError, match="bridge of S"):
+        row(bridge=2, other=1).draw()
+    row(bridge=0, other=1).draw()
+

@@ -479,6 +479,21 @@ class Row:
                 if second[0] - first[1] < m.local_space:
                     raise LayoutError(f"{self.name}: {net} and {other} meet on level {level}")
 
+        # Refuse a bridge strip that crosses a bar of another net on its way to its own level
+        for key, site in self.sites.items():
+            if isinstance(key, str) or site.contact.bridge is None:
+                continue
+            for side in ("n", "p"):
+                if not site.contact.inner(side):
+                    continue
+                net, bridge = site.contact.net(side), site.contact.bridge
+                crossed = range(bridge) if side == "n" else range(bridge + 1, self.plan.levels)
+                for (other, level), (left, right) in self.bars.items():
+                    reach = m.strip // 2 + m.local_space
+                    if other != net and level in crossed and left - reach < site.x < right + reach:
+                        raise LayoutError(f"{self.name}: the bridge of {net} at {site.x} nm crosses {other} on "
+                                          f"level {level}")
+
     def draw_landings(self):
         r, m = self.r, self.m
         length = r.up(max(m.pad + 2 * r("{track}_{step}_enclosure_end") - 2 * r("{track}_{step}_enclosure"),
