@@ -36,16 +36,18 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | strike_write | sky130 | 0 cases | every corner | at most 0 cases |
 | strike_read | sky130 | 0 cases | every corner | at most 0 cases |
 | mc_offset, sigma of 40 samples (stretch) | sky130 | 44.8 mV | fs_high_hot | none |
-| mc_offset, sigma of 40 samples (stretch, schematic) | sg13g2 | 32.5 mV | see the bench guide | none |
+| mc_offset, sigma of 40 samples (stretch, schematic) | sg13g2 | 32.5 mV | fs_high_hot | none |
 
 Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The strike_read and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` at commit 4a81593, on the extracted `dice_col` and the extracted `sense` leaf. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
-Measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
+The first two rows were measured with `taskset -c 0,1` at commit ec7abc1, and the strike_read and offset rows on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
+| `.ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit ec7abc1, with the read half of the sky130 column | 16.2 |
+| the unit tests alone within that run (553 passed, 1 listed expected failure) | 6.6 |
 | `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 5.55 |
 | `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 3.69 |
 | `signoff run signoff/dice8x8_sky130.toml` alone | 2.46 |
