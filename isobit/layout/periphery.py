@@ -30,22 +30,20 @@ def nm(rules, size):
     return rules.units(size.w), rules.units(size.l)
 
 
-def latch_chains(rules, sizes, clock="GCLK", nets=("D", "Q", "Q_")):
+def latch_chains(rules, sizes):
     def size(key):
         return nm(rules, sizes[key])
 
     # Forward and feedback inverters and the pass gate share one diffusion, the clock inverter its own
-    data, true, complement = nets
     latch = Chain(
-        [Contact(complement, complement, "s0"), Contact("VSS", "VDD", "s1"), Contact(true, true, "s2"),
-         Contact(data, data, "s3")],
-        [Gate((true, size("forward_n"), TRUE), (true, size("forward_p"), TRUE)),
-         Gate((complement, size("feedback_n"), COMPLEMENT), (complement, size("feedback_p"), COMPLEMENT)),
-         Gate((clock, size("pass_n"), CLOCK), (f"{clock}_", size("pass_p"), CLOCK_BAR))])
-    inverter = Chain(
-        [Contact(f"{clock}_", f"{clock}_", "b0"), Contact("VSS", "VDD", "b1")],
-        [Gate((clock, size("clock_n"), CLOCK), (clock, size("clock_p"), CLOCK))])
-    return [latch, inverter]
+        [Contact("Q_", "Q_", "s0"), Contact("VSS", "VDD", "s1"), Contact("Q", "Q", "s2"), Contact("D", "D", "s3")],
+        [Gate(("Q", size("forward_n"), TRUE), ("Q", size("forward_p"), TRUE)),
+         Gate(("Q_", size("feedback_n"), COMPLEMENT), ("Q_", size("feedback_p"), COMPLEMENT)),
+         Gate(("GCLK", size("pass_n"), CLOCK), ("GCLK_", size("pass_p"), CLOCK_BAR))])
+    clock = Chain(
+        [Contact("GCLK_", "GCLK_", "b0"), Contact("VSS", "VDD", "b1")],
+        [Gate(("GCLK", size("clock_n"), CLOCK), ("GCLK", size("clock_p"), CLOCK))])
+    return [latch, clock]
 
 
 def plan(rules, design):
@@ -62,14 +60,6 @@ def wlatch(design):
     row = Row(design.kit, "wlatch", latch_chains(rules, design.block("wlatch")), plan(rules, design),
               landings=[Landing("GCLK", CLOCK, "b0", beside=1)], ports=netlist.PORTS["wlatch"])
     return row
-
-
-def olatch(design):
-    """The output latch leaf: the write latch's plan, clocked by SP"""
-    rules = Rules(design.kit)
-    sizes = design.block("olatch")
-    return Row(design.kit, "olatch", latch_chains(rules, sizes, "SP"), latch_plan(rules, sizes),
-               landings=[Landing("SP", CLOCK, "b0", beside=1)], ports=netlist.PORTS["olatch"])
 
 
 def latch_plan(rules, sizes):
@@ -186,18 +176,16 @@ def sense(design, name="sense"):
     return row
 
 
-def olatch_chains(rules, sizes, nets=("D", "Q", "Q_"), clock_at=None):
+def olatch_chains(rules, sizes, clock_at=None):
     """The output latch: the write latch's devices from D to Q_, and its clock inverter"""
     def size(key):
         return nm(rules, sizes[key])
 
-    data, true, complement = nets
     latch = Chain(
-        [Contact(data, data, "d"), Contact(true, true, "q"), Contact("VSS", "VDD", "s"),
-         Contact(complement, complement, "qb")],
+        [Contact("D", "D", "d"), Contact("Q", "Q", "q"), Contact("VSS", "VDD", "s"), Contact("Q_", "Q_", "qb")],
         [Gate(("SP", size("pass_n"), CLOCK), ("SP_", size("pass_p"), CLOCK_BAR)),
-         Gate((complement, size("feedback_n"), COMPLEMENT), (complement, size("feedback_p"), COMPLEMENT)),
-         Gate((true, size("forward_n"), TRUE), (true, size("forward_p"), TRUE))])
+         Gate(("Q_", size("feedback_n"), COMPLEMENT), ("Q_", size("feedback_p"), COMPLEMENT)),
+         Gate(("Q", size("forward_n"), TRUE), ("Q", size("forward_p"), TRUE))])
     inverter = Chain(
         [Contact("VSS", "VDD", "c"), Contact("SP_", "SP_", "cb")],
         [Gate(("SP", size("clock_n"), CLOCK), ("SP", size("clock_p"), CLOCK))],
