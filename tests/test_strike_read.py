@@ -143,7 +143,7 @@ def test_margins_are_the_least_over_the_cases(chosen, capacitor_run):
     found = cases(folder)
     report(found, figures)
 
-    # Check the stand-in amplifier's 90 % point and the source edges by hand
+    # Check the stand-in amplifier's 90 % point and the source edges against their RC and PWL figures
     resolve = (1e3 + SENSE_SWITCH) * SENSE_FARADS * math.log(10) * 1e9
     print(f"hand calculation: resolved {resolve:.4f} ns after SAE, close margin 0.06 ns")
     for case in found.values():
