@@ -62,10 +62,15 @@ def wlatch(design):
     return row
 
 
-def latch_plan(rules, sizes):
-    n_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_n"))
+def heights(rules, sizes):
+    """Widest NMOS and widest PMOS of a table, a key ending in _p being a PMOS"""
+    n_height = max(rules.units(size.w) for key, size in sizes.items() if not key.endswith("_p"))
     p_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_p"))
-    return Plan(n_height, p_height, 4)
+    return n_height, p_height
+
+
+def latch_plan(rules, sizes):
+    return Plan(*heights(rules, sizes), 4)
 
 
 def driver(design, copy, bitline_xs, width, name=None):
@@ -158,8 +163,6 @@ def sense(design, name="sense"):
     sizes = design.block("sense")
     width, bitline_xs = column_frame(design)
     vias = read_plan(design)["sense_vias"]
-    n_height = max(rules.units(size.w) for key, size in sizes.items() if not key.endswith("_p"))
-    p_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_p"))
     landings = [Landing("SAE", ENABLE, "m1", via=True, via_x=vias["SAE"][0]),
                 Landing("SAE", ENABLE, "o1", via=True, via_x=vias["SAE"][1]),
                 Landing("OUT", LATCH_BAR, "o0", via=True, via_x=vias["OUT"]),
@@ -167,7 +170,7 @@ def sense(design, name="sense"):
     # Centre the output inverters on the right SAE via, so that its pad lies as near the R_ gate as the R gate
     chains = sense_chains(rules, sizes)
     chains[1].at = ("o1", vias["SAE"][1])
-    row = Row(design.kit, name, chains, Plan(n_height, p_height, 5), width=width, landings=landings,
+    row = Row(design.kit, name, chains, Plan(*heights(rules, sizes), 5), width=width, landings=landings,
               gate_jogs=[("BL", bitline_xs[0]), ("BL_", bitline_xs[1])], ports=netlist.PORTS["sense"], via_pads=True)
 
     # Run the bars of R and R_ on under OUT_ as they run under OUT, to load both latch nodes alike
@@ -252,10 +255,8 @@ def celement(design):
     forward = Chain(
         [Contact("QK", "QK", "k"), Contact("VSS", "VDD", "f")],
         [Gate(("Q", size("forward_n"), 1), ("Q", size("forward_p"), 1))])
-    n_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_n"))
-    p_height = max(rules.units(size.w) for key, size in sizes.items() if key.endswith("_p"))
     landings = [Landing("Q1_", 0, "mid", via=True, via_x=lines["Q1_"]),
                 Landing("Q0_", 2, "rail", via=True, via_x=lines["Q0_"]),
                 Landing("Q", 3, "q", via=True)]
-    return Row(design.kit, "celement", [stacks, forward], Plan(n_height, p_height, 4), width=width,
+    return Row(design.kit, "celement", [stacks, forward], Plan(*heights(rules, sizes), 4), width=width,
                landings=landings)
