@@ -120,6 +120,7 @@ if $failed = 0
   set cases = 0
   set errors = 0
   set unflipped = 0
+  set lates = 0
   set slack = 1e3
   foreach data 1 0
     alterparam data = $data
@@ -183,6 +184,10 @@ if $failed = 0
       end
       let crossing_ns = crossing * 1e9
 
+      * Count a write that reaches its value only after the word line closes as late
+      * The cell then settles from its own nodes, not from the bitlines that should write it.
+      let late = written and crossing_ns gt 4
+
       * Count the case
       let cases = $cases + 1
       set cases = "$&cases"
@@ -191,7 +196,11 @@ if $failed = 0
         let unflipped = $unflipped + 1
         set unflipped = "$&unflipped"
       end
-      if loaded = 0 or flipped = 0 or written = 0
+      if late
+        let lates = $lates + 1
+        set lates = "$&lates"
+      end
+      if loaded = 0 or flipped = 0 or written = 0 or late
         let errors = $errors + 1
         set errors = "$&errors"
       else
@@ -210,6 +219,7 @@ if $failed = 0
   echo charge_p_fc = $charge_p
   echo errors = $errors
   echo unflipped = $unflipped
+  echo late = $lates
   if $errors = 0 and $cases = 16
     echo write_slack_ns = $slack
   end

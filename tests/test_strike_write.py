@@ -1,5 +1,6 @@
 """Write latch strike bench"""
 
+import math
 import re
 from pathlib import Path
 
@@ -10,7 +11,7 @@ from isobit import design, netlist, sim
 TESTS = Path(__file__).resolve().parent
 BENCH = TESTS.parent / "benches" / "strike_write.sp"
 STUBS = TESTS / "cases" / "strike_write_stubs.spice"
-FIGURES = ("qcrit_latch_n_fc", "qcrit_latch_p_fc", "charge_n_fc", "charge_p_fc", "errors", "unflipped",
+FIGURES = ("qcrit_latch_n_fc", "qcrit_latch_p_fc", "charge_n_fc", "charge_p_fc", "errors", "unflipped", "late",
            "write_slack_ns")
 CRITICAL = FIGURES[:2]
 CASE = re.compile(r"^case data (\d) copy (\d) loaded (\S+) latch (\S+) flipped (\S+) written (\S+) "
@@ -102,7 +103,7 @@ def test_strike_moves_a_capacitor_by_its_charge(chosen, capacitor_run):
         target = chosen.kit.VDD * (1 - data)
         print(f"  data {data} copy {copy}: latch {case['latch']:.4f} V at 3.3 ns, expected {target:.4f} V")
         assert case["latch"] == pytest.approx(target, abs=0.01)
-    assert figures["errors"] == 0 and figures["unflipped"] == 0
+    assert figures["errors"] == 0 and figures["unflipped"] == 0 and figures["late"] == 0
 
 
 # Leaf against the copies in the column
@@ -225,10 +226,11 @@ def test_errors_count_the_failed_cases(chosen, tmp_path, variant, edits, failed,
     figures = run(chosen, cells, tmp_path / "run", FIGURES[:-1])
     found = cases(tmp_path / "run")
     bad = {key for key, case in found.items() if not (case["loaded"] and case["flipped"] and case["written"])}
-    print(f"  failed cases {sorted(bad)}, errors = {figures['errors']:g}, unflipped = {figures['unflipped']:g}")
+    print(f"  failed cases {sorted(bad)}, errors = {figures['errors']:g}, unflipped = {figures['unflipped']:g}, "
+          f"late = {figures['late']:g}")
     assert bad == failed
     assert {key for key, case in found.items() if not case["flipped"]} == unflipped
-    assert figures["errors"] == len(failed) and figures["unflipped"] == len(unflipped)
+    assert figures["errors"] == len(failed) and figures["unflipped"] == len(unflipped) and figures["late"] == 0
     assert "write_slack_ns" not in figures
 
 
@@ -243,4 +245,72 @@ def test_slack_is_the_least_over_the_cases(chosen, tmp_path, copy):
     print(f"  latest crossing {found[latest]['crossing']:.5f} ns in case {latest}, "
           f"write_slack_ns = {figures['write_slack_ns']:.5f}")
     assert latest[1] == copy
+    assert figures["errors"] == 0 and figures["late"] == 0
     assert figures["write_slack_ns"] == pytest.approx(4 - found[latest]["crossing"], abs=1e-5)
+
+
+# Late writes
+
+# Stand-in switch and cell node, and the times the word line of row 7 passes half the supply on its way up and down
+SWITCH_OHMS = 1e3
+NODE_FARADS = 1e-15
+OPEN_NS = 3.325
+SHUT_NS = 4.025
+
+# Count a crossing after the word line starts to fall at 4 ns as late, as the bench does
+LIMIT_NS = 4.0
+
+# Allow 2 ps between the bench and the crossing worked out from the RC. The stand-in switch takes its state at the
+# end of each solver step, so a write starts up to one step before the word line reaches half the supply, and the
+# steps there are a few ps long.
+CROSSING_TOLERANCE_NS = 2e-3
+
+# Leave X1 of row 7 out of the cases that strike copy 4 or 5 with data 1, where the bench takes it for the node
+# that the flipped latch pulls low
+SPARED = {(1, 4), (1, 5)}
+
+
+def loaded_row_run(chosen, folder, farads, figures):
+    # Load X1 of row 7 and work out when it crosses half the supply through the 1k switch
+    crossing = OPEN_NS + SWITCH_OHMS * (NODE_FARADS + farads) * math.log(2) * 1e9
+    assert crossing < SHUT_NS, "the word line closes before X1 crosses, so the case would not be written"
+    cells = [stub_latch(folder), stub_column(folder, lines=[f"CLOAD xcell7.x1 VSS {farads:g}"])]
+    print(f"stand-in column with {farads * 1e15:g} fF more on X1 of row 7, which crosses half the supply "
+          f"at {crossing:.5f} ns by hand")
+    figures = run(chosen, cells, folder / "run", figures)
+    found = cases(folder / "run")
+
+    # Check every case against the hand figure, except those where the bench leaves X1 out
+    for key, case in sorted(found.items()):
+        print(f"  data {key[0]} copy {key[1]}: latest crossing {case['crossing']:.5f} ns")
+        assert case["loaded"] and case["flipped"] and case["written"], key
+        if key not in SPARED:
+            assert case["crossing"] == pytest.approx(crossing, abs=CROSSING_TOLERANCE_NS), key
+    return figures, found, crossing
+
+
+def test_a_write_past_the_word_line_is_late(chosen, tmp_path):
+    figures, found, crossing = loaded_row_run(chosen, tmp_path, 980e-15, FIGURES[:-1])
+    late = {key for key, case in found.items() if case["crossing"] > LIMIT_NS}
+    print(f"  {1e3 * (crossing - LIMIT_NS):.2f} ps past {LIMIT_NS:g} ns by hand, late cases {len(late)}, "
+          f"late = {figures['late']:g}, errors = {figures['errors']:g}")
+
+    # Check that every case with X1 in it is late, and counts as an error that holds back the slack
+    assert crossing > LIMIT_NS
+    assert late == set(found) - SPARED
+    assert figures["late"] == len(late) and figures["errors"] == len(late) and figures["unflipped"] == 0
+    assert "write_slack_ns" not in figures
+
+
+def test_a_write_just_inside_the_word_line_passes(chosen, tmp_path):
+    figures, found, crossing = loaded_row_run(chosen, tmp_path, 965e-15, FIGURES)
+    latest = max(case["crossing"] for case in found.values())
+    print(f"  {1e3 * (LIMIT_NS - crossing):.2f} ps short of {LIMIT_NS:g} ns by hand, latest crossing {latest:.5f} ns, "
+          f"late = {figures['late']:g}, write_slack_ns = {figures['write_slack_ns']:.5f}")
+
+    # Check that no case is late, and that the slack is the hand figure's
+    assert crossing < LIMIT_NS and latest < LIMIT_NS
+    assert figures["late"] == 0 and figures["errors"] == 0 and figures["unflipped"] == 0
+    assert figures["write_slack_ns"] > 0
+    assert figures["write_slack_ns"] == pytest.approx(LIMIT_NS - crossing, abs=CROSSING_TOLERANCE_NS)
+    assert figures["write_slack_ns"] == pytest.approx(LIMIT_NS - latest, abs=1e-5)
