@@ -52,13 +52,14 @@ RTEMPERATURE TEMPERATURE 0 1meg
 
 .control
 * Cases: struck node (0 to 3 for X0, X0_, X1 and X1_), stored data, previous read and strike time in ns
-* The first 16 are those of section 3 of the DICE paper at 3.4 ns. The others are the latest
-* failing or least split time of each node and polarity that the strike study found.
+* The first 16 are those of section 3 of the DICE paper at 3.4 ns. The next 8 are the latest failing time
+* of each node and polarity on the clean column in the strike study. The last 18 fail on a column with BL
+* tied to BL1 and pass on the clean one at one corner at least, as six of the first 16 do.
 set names = ( x0 x0_ x1 x1_ )
-set nodes = ( 0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 )
-set datas = ( 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 )
-set previouses = ( 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 )
-set times = ( 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 )
+set nodes = ( 0 0 0 0 1 1 1 1 2 2 2 2 3 3 3 3 0 0 1 1 2 2 3 3 0 0 0 0 0 0 2 2 2 2 2 2 3 3 3 3 3 3 )
+set datas = ( 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 )
+set previouses = ( 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 0 0 0 1 1 1 0 1 0 0 1 1 0 1 0 0 1 1 )
+set times = ( 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.4 3.45 3.55 3.5 3.65 3.45 3.75 3.5 3.8 3.3 3.45 3.5 3.3 3.45 3.5 3.35 3.35 3.3 3.35 3.3 3.35 3.35 3.35 3.3 3.35 3.3 3.35 )
 
 * Offset sigma of the extracted sense leaf at each corner, in mV, from the mc_offset row
 * of signoff run signoff/dice8x8_sky130.toml at commit 4a81593, 40 samples a corner
@@ -85,7 +86,7 @@ if abs(supply - 1.98) lt 1e-3 and abs(temperature - 125) lt 0.5
 end
 set failed = 0
 if $sigma = 0
-  echo strike: no offset is known at $&supply V and $&temperature C, so the split bound is not set
+  echo strike: no offset is known at $&supply V and $&temperature C and the split bound is not set
   set failed = 1
 end
 let bound = 4 * $sigma
@@ -248,10 +249,9 @@ if $failed = 0
     let crossings = floor(mean(changes) * length(changes) + 0.5)
     let first = maximum((time lt at_sp) * index) + 1
     let start_right = above[first] eq $data
-    let end_right = above[n-1] eq $data
     let allowed = 1 - start_right
     let held = (above[first] eq $previous)
-    let read = end_right and (crossings eq allowed) and held and timed
+    let read = (crossings eq allowed) and held and timed
 
     * Judge the struck cell at the end of the cycle
     let upset = 0

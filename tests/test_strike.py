@@ -80,6 +80,11 @@ PRINTED_MV = 0.01
 # at tt), lies far outside.
 AGREEMENT = 0.05
 
+# A strike lasts 200 ps. The word line is high from 3.35 ns of the cycle, and SAE starts to rise at 3.8 ns.
+STRIKE_LENGTH = 200e-12
+WORD_LINE_HIGH = 3.35e-9
+SAE_RISE = 3.8e-9
+
 # The stand-in C-element drives Q through 2k, and each stand-in switch closes on 1k
 Q_OHMS = 2e3
 SWITCH_OHMS = 1e3
@@ -198,8 +203,14 @@ def test_strike_moves_a_capacitor_by_its_charge(chosen, capacitor_run):
     assert figures["charge_p_fc"] == pytest.approx(2 * figures["qcrit_6t_p_fc"], abs=1e-3)
 
     # Check each struck node through the split of its pair, which is the supply less the node's move
-    # when the move is toward the other level, and the supply plus the move when it is away from it
+    # when the move is toward the other level, and the supply plus the move when it is away from it.
+    # Take the strikes that start after the word line has risen and end before SAE. One still running
+    # at SAE has not moved its node by the whole charge, and on this stand-in strikes that start at
+    # 3.25 or 3.3 ns, with an edge of PRE_N or the word line, came out about 0.9 % short.
     for case in cases(folder):
+        if case["at"] * 1e-9 < WORD_LINE_HIGH or case["at"] * 1e-9 + STRIKE_LENGTH > SAE_RISE:
+            print(f"  node {case['node']} struck at {case['at']:g} ns, left out")
+            continue
         high = level(case)
         charge = figures["charge_n_fc"] if high else figures["charge_p_fc"]
         move_mv = charge * 1e-15 / CELL_FARADS * 1e3
@@ -501,22 +512,29 @@ def test_counts_do_not_depend_on_the_order(chosen, tmp_path, order, listed, coun
 
 # Origin of the run
 
-def test_origin_moves_nothing(chosen, capacitor_run, tmp_path):
-    figures, folder = capacitor_run
-    text = BENCH.read_text()
-    assert text.count(".param origin=3n\n") == 1, f"{BENCH.name} does not start its runs at 3 ns"
-    bench = tmp_path / BENCH.name
-    bench.write_text(text.replace(".param origin=3n\n", ".param origin=2.5n\n"))
-    print("bench starting its runs at 2.5 ns of the cycle")
-    moved = run(chosen, [stub_leaf(tmp_path), stub_column(tmp_path)], tmp_path / "run", bench=bench)
+def test_origin_moves_nothing(chosen, tmp_path):
+    # Compare the cases at 3.4 ns, since those at 3.25 and 3.3 ns move on the stand-in with the edges
+    listed = [case for case in CASES if case[3] == 3.4]
+    runs = {}
+    for origin in ("3n", "2.5n"):
+        folder = tmp_path / origin
+        folder.mkdir()
+        text = edited_bench(folder, listed).read_text()
+        assert text.count(".param origin=3n\n") == 1, f"{BENCH.name} does not start its runs at 3 ns"
+        bench = folder / BENCH.name
+        bench.write_text(text.replace(".param origin=3n\n", f".param origin={origin}\n"))
+        print(f"bench starting its runs at {origin}s of the cycle")
+        figures = run(chosen, [stub_leaf(folder), stub_column(folder)], folder / "run", bench=bench)
+        runs[origin] = figures, cases(folder / "run", listed)
 
-    # Compare the figures and the case lines with those of the runs from 3 ns
+    # Compare the figures and the case lines of the runs from 3 ns and from 2.5 ns
+    (late, late_cases), (early, early_cases) = runs["3n"], runs["2.5n"]
     for name in FIGURES:
-        print(f"  {name}: {figures[name]:.6g} from 3 ns, {moved[name]:.6g} from 2.5 ns")
-        assert moved[name] == pytest.approx(figures[name], abs=PRINTED_MV)
-    for early, late in zip(cases(tmp_path / "run"), cases(folder)):
+        print(f"  {name}: {late[name]:.6g} from 3 ns, {early[name]:.6g} from 2.5 ns")
+        assert early[name] == pytest.approx(late[name], abs=PRINTED_MV)
+    for first, second in zip(early_cases, late_cases):
         for name in FIELDS:
-            assert early[name] == pytest.approx(late[name], abs=PRINTED_MV), name
+            assert first[name] == pytest.approx(second[name], abs=PRINTED_MV), name
 
 
 # Corners without an offset
@@ -530,7 +548,7 @@ def test_corner_without_an_offset_prints_nothing(chosen, tmp_path, corner):
     with pytest.raises(sim.SimError, match=r"figure qcrit_6t_n_fc was not printed"):
         run(chosen, cells, tmp_path / "run", corner=corner)
     log = log_of(tmp_path / "run")
-    assert re.search(rf"^strike: no offset is known at {corner.vdd:g} V and {corner.temp:g} C,? so the split "
+    assert re.search(rf"^strike: no offset is known at {corner.vdd:g} V and {corner.temp:g} C and the split "
                      r"bound is not set$", log, re.M)
     for name in FIGURES:
         assert not re.search(rf"^\s*{name}\s*=", log, re.M), f"{name} was printed"
