@@ -26,9 +26,9 @@ prints a zero in its place.
      - pattern, read_time
      - not built yet
    * - strike
-     - ``dice_col``
+     - ``dice_col``, with two ``ref6t`` leaves beside it
      - strike
-     - not built yet
+     - built on sky130
    * - strike_write
      - ``dice_col``, with two ``wlatch`` leaves beside it
      - strike_write
@@ -245,64 +245,166 @@ at tt on the schematic array.
 strike
 ------
 
-Not built yet.
+The bench (``benches/strike.sp``) reads row 7 of ``dice_col`` while one of its storage nodes is
+struck, and checks that the cell recovers and that Q is right. It runs as one ngspice run for each
+corner.
 
-The bench strikes one storage node of a cell in ``dice_col`` while that cell is read. The strike
-current is a fixed PWL shape scaled so that its integral equals the charge. It pulls the struck
-node toward the other rail, down for a node at one (a hit on an NMOS drain) and up for a node at
-zero (a hit on a PMOS drain). At the base strike time of 3.4 ns the pulse peaks 10 ps later and
-has ended by 3.6 ns. A unit test checks the sign and the integral of the written PWL for both
-polarities.
+First it measures the hold critical charge of ``ref6t`` on two leaves placed beside the column, with
+the word line low and both bitlines at the supply. One holds Q at one and takes the n strike on Q,
+the other takes the p strike on Q\_, which is at zero. A bisection of 14 steps over [0, 200] fC
+finds, for each polarity, the least charge that leaves the struck node across half the supply 0.5 ns
+after the strike starts. Both leaves share each run. The search fails, and prints no figure, when a
+leaf flips with no strike or holds against 200 fC. The charge of each polarity is twice its critical
+charge.
 
-The charge is twice the critical charge of ``ref6t`` for the same polarity. That critical charge is
-measured in hold (word line low) with the same current shape, by a bisection of 14 steps on the
-extracted ``ref6t`` over a 0.5 ns window from the settled state, once for each polarity and corner.
+The strike current has the shape of strike_write: it rises to its peak in 10 ps and falls to zero
+200 ps after it starts, so a charge of Q fC peaks at Q times 10 uA. It is written with a point every
+10 ps on its fall. In runs of this deck at tt on three cases at 3.4 ns, with its step and the points
+of the strike changed, the split at SAE moved by up to 12 mV between steps of 5 ps and of 1 ps with
+the two points of the straight line, and by up to 5 mV with the points every 10 ps. The strike pulls
+a node at one down (polarity n) and lifts a node at zero (polarity p).
 
-Each case starts from the held state, set with ``.ic`` on the labelled storage nodes and solved at
-the operating point (no ``uic``). It reads the cell once, then reads it again with the strike on one
-node. The cases are the four nodes, with the cell holding zero and one, and with the first read
-returning the same data and the opposite data. The case of section 3 of "SEU-hardened SRAM design
-based on the DICE cell" (X0\_ struck while the cell holds a zero) is one of them.
-
-The strike time is swept on the clean extracted column from RS rising to SP falling, at every
-corner. For each node and polarity, the worst time found (the one that leaves the smallest split at
-SAE in the right sense) is added to the bench beside 3.4 ns, whether or not a tied column differs at
-that time. Times that the strike study finds to separate a tied column from a clean one are added
-as well.
+Each case starts row 7 on its data and the other rows on the opposite, by ``.ic`` on the labelled
+nodes without ``uic``. The previous read is set the same way. Q0, Q0\_, Q1, Q1\_ and Q start as a
+read of the previous data left them, since the amplifiers reset and the bitlines precharge before the
+next read, and nothing else of the earlier read remains. The run then reads row 7 with the edges of
+the column cycle (see below) and strikes one node. It starts at 3 ns of the cycle, since until then
+no source moves and the operating point gives the precharged bitlines, and it ends at 5 ns, when the
+next precharge starts. Every time in the deck and in this guide is a time in the cycle.
 
 A case fails in any of these events:
 
-* the cell holds the wrong value after the cycle (an upset)
-* Q of the struck read is wrong at any time from SP rising to the next precharge, including a Q held
-  from a read of different data (a read error)
-* the split of either bitline pair at SAE rising, in the right sense, is below four standard
-  deviations of the sense amplifier offset (a read error)
+* a node of row 7 is on the wrong side of half the supply at 5 ns (an upset)
+* Q does not hold the previous read when SP rises through half the supply, crosses half the supply
+  between then and 5 ns other than once toward the data where the previous read was the other value,
+  or ends wrong (a read error). A Q held from a read of the other data is wrong.
+* the lesser of the two splits at SAE rising through half the supply, BL against BL\_ and BL1
+  against BL1\_, each taken in the sense of the data, is below four standard deviations of the
+  amplifier offset at that corner (a read error)
 
-The offset is the standard deviation of the mc_offset row, measured over 40 mismatch samples on the
-extracted ``sense`` leaf at each corner (see offset below). The cases themselves run with matched
-devices, on which even a small split reads right, so this bound stands in for the offset of a real
-amplifier.
+The offsets are those of the mc_offset row on the extracted ``sense`` leaf (see offset below), written
+once in the deck with the run that measured them. The deck finds its corner by the supply and the
+temperature of the run, and a run at a point that the table does not hold prints a message and no
+figure. The cases run with matched amplifiers, on which even a small split reads right, so the bound
+stands in for the offset of a real amplifier.
+
+The bench has 42 cases. The first 16 are those of section 3 of "SEU-hardened SRAM design based on
+the DICE cell": the four nodes struck at 3.4 ns, with the cell at zero and at one, and with the
+previous read the same and the opposite. X0\_ struck while the cell holds zero is the paper's own
+case. The next 8 are, for each node and polarity, the latest time at which a case failed on the
+clean extracted column in the strike study (Design review, Strike study). The last 18, with six of
+the first 16, are the cases that fail on a column with BL tied to BL1 and pass on the clean column
+at one corner at least.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - ``errors``
-     - failed cases
-   * - ``upsets``
-     - cases that left the cell flipped
-   * - ``read_errors``
-     - cases that failed on Q or on the split at SAE
    * - ``qcrit_6t_n_fc``, ``qcrit_6t_p_fc``
      - hold critical charge of ``ref6t`` for each polarity
    * - ``charge_n_fc``, ``charge_p_fc``
-     - charges used
-   * - ``dice_qcrit_fc``
-     - charge at which the DICE cell itself first upsets during an access, printed for study
+     - charges used, twice the critical charges
+   * - ``split_bound_mv``
+     - four standard deviations of the amplifier offset at the corner
+   * - ``least_split_mv``
+     - least split at SAE in the sense of the data, over the cases
+   * - ``cases``
+     - cases run
+   * - ``errors``
+     - failed cases, which the strike row holds to zero
+   * - ``upsets``
+     - cases that left the cell upset
+   * - ``read_errors``
+     - cases that failed on Q or on the split at SAE
 
-The same figure for the conventional DICE cell with shared bitlines is swept outside CI, and the
-two give the comparison of Fig. 9 of "SEU-hardened SRAM design based on the DICE cell".
+Each case also prints a line in the log with both splits, the crossings of Q and its verdicts.
+
+At five corners on the extracted column the row takes 5.8 minutes, about 1.4 s a case, within
+``taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml`` at commit 2abda66.
+
+These are the figures of ``signoff run signoff/dice8x8_sky130.toml`` on the extracted column at
+commit 2abda66. The row fails at every corner, and it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``qcrit_6t_n_fc``
+     - ``qcrit_6t_p_fc``
+     - ``charge_n_fc``
+     - ``charge_p_fc``
+     - ``split_bound_mv``
+     - ``least_split_mv``
+     - ``errors``
+     - ``upsets``
+     - ``read_errors``
+   * - tt
+     - 11.77
+     - 28.94
+     - 23.54
+     - 57.89
+     - 167.92
+     - -327.5
+     - 18
+     - 0
+     - 18
+   * - ss_low_hot
+     - 9.63
+     - 19.41
+     - 19.26
+     - 38.82
+     - 166.36
+     - -240.6
+     - 22
+     - 0
+     - 22
+   * - ff_high_cold
+     - 14.70
+     - 40.37
+     - 29.39
+     - 80.74
+     - 164.12
+     - -2025.5
+     - 21
+     - 16
+     - 21
+   * - sf_low_cold
+     - 8.68
+     - 30.30
+     - 17.36
+     - 60.60
+     - 156.84
+     - -558.1
+     - 29
+     - 8
+     - 28
+   * - fs_high_hot
+     - 14.56
+     - 26.83
+     - 29.13
+     - 53.66
+     - 179.28
+     - -883.3
+     - 6
+     - 2
+     - 6
+
+The charge at which the cell itself first upsets during an access (``dice_qcrit_fc``), and the same
+figure for the conventional DICE cell, come from the strike study outside CI (Design review, Strike
+study), since a search of the charge in every case would not fit the budget of the row.
+
+``tests/test_strike.py`` runs the bench on a stand-in column (``tests/cases/strike_stubs.spice``)
+whose storage nodes are capacitors of 40 fF with nothing to restore them. Each strike must move its
+node by the charge over the capacitance, down from one and up from zero, and stand-in leaves of 10
+and 6 fF must give critical charges of their capacitance times half the supply within two steps of
+the search. The 6T critical charges of the bench on the schematic ``ref6t`` at tt must agree within
+5 % with a second simulation (``tests/cases/strike_sweep.sp``), which raises the charge in steps of
+0.1 fC until the leaf flips. They gave 9.534 and 26.697 fC against 9.6 and 26.7 fC on the schematic
+leaf. The tests move
+the split, Q and each node of row 7 just past each limit and just short of it, give the failing cases
+in both orders, move the origin of the runs, and check that a point without an offset, a search
+without a bound and a missing or garbled figure fail.
 
 strike_write
 ------------

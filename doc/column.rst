@@ -567,7 +567,8 @@ Write cycle under a strike
 The strike_write section of the bench guide (Benches) gives the cases and the figures at each
 corner. On the extracted column every case wrote at every corner of the table and at every point of
 the crossing study, and the last written node crossed half the supply at least 0.438 ns before the
-word line closed (ss_low_hot).
+word line closed (ss_low_hot). strike_write counts a write that reaches its value only after the word
+line closes as an error, which the column with BL tied to BL1 does at four corners.
 
 Read under a strike
 -------------------
@@ -576,6 +577,15 @@ The strike_read section of the bench guide (Benches) gives the cases and the fig
 On the extracted column at commit 4a81593, every case read right, flipped its struck output latch,
 wrote row 7 in the next cycle and kept Q on its side of half the supply to the end of the 10 us of
 idle time, at every corner.
+
+Cell under a strike in a read
+-----------------------------
+
+The strike section of the bench guide (Benches) gives the cases and the figures at each corner. The
+column does not meet the strike row. A strike on a storage node in the first 150 ps of a read can
+upset the cell, and a struck read can leave the split at SAE reversed or under four standard
+deviations of the amplifier offset, so one half reads wrong and the C-element keeps the previous Q.
+The Strike study section of the design review gives the sweep, its findings and the changes tried.
 
 sg13g2
 ------

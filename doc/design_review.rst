@@ -6,8 +6,8 @@ hand calculation, and was reviewed again as it grew. Each finding changed the pl
 requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 22, which
 the issues and ``signoff/pending`` cite. The last column of each table names the test or sign-off
 run that checks the fix. Where the part that carries that test is not built yet, the row says so.
-Findings 3, 7 to 9, 12 to 16, 19 and 20 still name only that part, and findings 5, 6 and 21 name a
-test for the part of their fix that is built. Until such a part is built, its specification rows
+Findings 8, 9, 16, 19 and 20 still name only that part, and findings 5, 6, 7, 13 and 21 name a test
+for the part of their fix that is built. Until such a part is built, its specification rows
 stand in ``signoff/pending``, one row for each item. When you build it, name its test or run in the
 row.
 
@@ -63,8 +63,11 @@ reading of the change that finding 11 made to the write driver.
        case that separates a tied column from a clean one (see `Strike study`_). A second entry,
        bl_tied_bl1_write, applies the same patch to strike_write. An entry that stays uncaught is
        listed as a miss, with the sweep.
-     - Not built yet. The strike study on the schematic ``dice_col`` and the bl_tied_bl1 and
-       bl_tied_bl1_write entries will carry it.
+     - The strike study on the extracted ``dice_col`` (see `Strike study`_), whose 24 cases that
+       only the tied column fails are cases of the strike bench, and the bl_tied_bl1 and
+       bl_tied_bl1_write entries of the sky130 configuration. The strike row fails on the clean
+       column, so bl_tied_bl1 cannot turn it from passing to failing and stands in
+       ``signoff/pending`` as a listed miss.
    * - 4
      - strike_write struck a write latch while it was still transparent.
      - high
@@ -84,11 +87,11 @@ reading of the change that finding 11 made to the write driver.
        failure.
      - Both orders of previous data are cases, and a stale Q is an error. The sizer holds the split
        at SAE above the strike's disturbance of the bitline plus the amplifier offset at ss_low_hot.
-     - In part. strike_read in ``signoff run`` on the sky130 configuration starts each read with Q
-       and both output latches at the opposite value, so a C-element that kept the old Q fails its
-       read check. The case "Q read late" of ``test_errors_count_the_failed_cases`` in
-       ``tests/test_strike_read.py`` tests that check. The strike bench on ``dice_col`` at every
-       corner and a sizer test of the read bound, not built yet, will carry the rest.
+     - In part. The strike bench in ``signoff run`` on the sky130 configuration runs every case
+       with the previous read the same and the opposite, and counts a Q held from the other data as
+       a read error. ``test_read_check`` in ``tests/test_strike.py``
+       tests that check. strike_read also starts each read with Q at the opposite value. The sizer
+       test of the read bound is not built yet (step 8 of the plan).
    * - 6
      - SAE and SP shared both edges.
      - medium
@@ -113,8 +116,8 @@ reading of the change that finding 11 made to the write driver.
      - One bisection for each struck node kind, polarity and corner, on a 0.5 ns window. The budget
        is counted on 2 cores with both kits side by side, and measured minutes are recorded.
      - The README records the sign-off minutes measured under ``taskset -c 0,1``, and the minutes of
-       strike_write, strike_read and the offset run at five corners. The strike and pattern budgets
-       and that of the bl_tied_bl1 re-runs wait for their benches, which are not built yet.
+       strike, strike_write, strike_read, the offset run and the bl_tied_bl1 re-runs at five
+       corners. The pattern budget waits for its bench, which is not built yet.
    * - 8
      - The sg13g2 read-time stretch row cannot be met with SAE at 3.8 ns.
      - medium
@@ -164,7 +167,11 @@ reading of the change that finding 11 made to the write driver.
      - The entry is kept as an expected miss, and the cell-alone runs are no longer cited for it.
        The strike study runs every strike_write case on a tied and a clean schematic column at every
        corner on both kits.
-     - Not built yet. The strike study and the bl_tied_bl1_write entry will carry it.
+     - The strike study (see `Strike study`_) ran every strike_write case on the tied and the
+       clean extracted column at every corner on sky130. The tied column wrote every case, as
+       the finding expects, but four cases at four corners only after the word line closed.
+       strike_write now counts such a late write as an error, and the bl_tied_bl1_write entry of
+       the sky130 configuration fails it. The sg13g2 column is not drawn yet.
    * - 13
      - With 16 strike_write cases, bisections inside the column and three fault re-runs, one kit's
        run came to about 54 minutes against 35.
@@ -176,8 +183,7 @@ reading of the change that finding 11 made to the write driver.
        nodes without ``uic``. Each fault re-run has its own budget line, and one strike_write case
        and one pattern run are timed before their rows are fixed.
      - As for finding 7. The README records the sign-off minutes measured under ``taskset -c 0,1``.
-       The strike and pattern budgets and that of the bl_tied_bl1 re-runs wait for their benches,
-       which are not built yet.
+       The pattern budget waits for its bench, which is not built yet.
 
 Second review of the plan
 -------------------------
@@ -207,8 +213,9 @@ takes.
      - The strike time is swept on the clean extracted column from RS rising to SP falling at every
        corner. The worst time for each node and polarity is added to the bench whether or not a tied
        column differs.
-     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
-       reason of the strike row in ``signoff/pending`` names this case.
+     - The strike study swept the time on the clean extracted column at every corner (see `Strike
+       study`_), and the latest failing time of each node and polarity is a case of the strike
+       bench in ``signoff run`` on the sky130 configuration.
    * - 15
      - 2
      - No row reads with sense amplifier mismatch. pattern and strike run matched devices, so a
@@ -219,10 +226,11 @@ takes.
      - A struck read also fails when the split at SAE in the right sense is below four standard
        deviations of the sense amplifier offset. The offset is measured over mismatch samples on the
        extracted column at each corner.
-     - Not built yet. The rule is in the strike section of the bench guide (Benches), and the
-       reason of the strike row in ``signoff/pending`` names this case. As built, the offset is
-       measured on the extracted ``sense`` leaf at each corner and not on the extracted column, by
-       the fix of finding 21, and the mc_offset row records it.
+     - The strike bench in ``signoff run`` on the sky130 configuration counts a case whose lesser
+       split at SAE in the right sense is below four times the offset sigma of its corner, which
+       the mc_offset row measures on the extracted ``sense`` leaf (by the fix of finding 21), and
+       ``test_split_takes_the_lesser_pair`` in ``tests/test_strike.py`` tests the check just past
+       the bound.
    * - 16
      - 3
      - A checkerboard holds only two words. An array in which RS[i] drives word line i mod 2, or in
@@ -446,8 +454,310 @@ Sizing runs
 Strike study
 ------------
 
-The study sweeps strike cases on a tied and a clean schematic column to find those that separate
-the two, as findings 3 and 12 require. It has not been run yet. The netlists of ``dice_col`` are
-written on both kits, but the strike bench and the bl_tied_bl1 patch that the study needs are not
-built yet. This section will name the run that does it and record its sweep. If no case separates
-the columns, bl_tied_bl1 stays in both configurations and in ``signoff/pending`` as a listed miss.
+``scripts/strike_study`` runs the strike bench case by case on the extracted ``dice_col`` at every
+corner, on the clean column and on a column with BL tied to BL1, as findings 3, 12 and 14 require.
+Both columns come from one extraction. The study joins BL1 to BL at the ports of the column, which
+is the join of the bl_tied_bl1 patch less its 0.12 ohm resistor, and it joins BL\_ to BL1\_ as well
+for the conventional cell. Each read runs the deck of the strike bench with its own case list, the
+charges that the bench found at that corner and the bench's verdicts. Each write strikes a node of
+row 7 during a write of the opposite value (``scripts/strike_study_write.sp``) and fails when the
+cell holds the wrong value at 5 ns. The study was run as follows, the sweep at commit c9e5373 and the
+rest at commit d422c61, whose bench differs only in its case list.
+
+.. code-block:: sh
+
+   signoff extract signoff/dice8x8_sky130.toml dice_col ref6t wlatch
+   scripts/strike_study --netlists build/extracted --out /tmp/study_full --workers 6
+   scripts/strike_study --netlists build/extracted --out /tmp/study_qcrit --workers 4 --skip sweep \
+       --plot doc/strike_qcrit.svg
+
+The sweep covers the four storage nodes, both stored values, both previous reads and 22 strike
+times from 3.30 to 4.35 ns in steps of 0.05 ns, from the word line rising to SP falling, on each
+column at each corner. That is 352 reads and 352 writes a column and corner. In a read the polarity
+is the one that the stored value of the struck node gives, since the other only pushes the node
+further toward its own rail. In a write the node moves between the rails, so both polarities run.
+The charges are twice the 6T critical charges of the bench at each corner (The strike row below).
+
+.. list-table:: Failed cases of the sweep
+   :header-rows: 1
+
+   * - Column
+     - Corner
+     - Reads failed on Q or the split
+     - Reads that left the cell upset
+     - Writes that left the cell wrong
+     - Least split at SAE (mV)
+     - Four sigma of offset (mV)
+   * - clean
+     - tt
+     - 39
+     - 2
+     - 0
+     - -580.5
+     - 167.92
+   * - clean
+     - ss_low_hot
+     - 56
+     - 0
+     - 0
+     - -377.3
+     - 166.36
+   * - clean
+     - ff_high_cold
+     - 5
+     - 34
+     - 0
+     - -2025.5
+     - 164.12
+   * - clean
+     - sf_low_cold
+     - 52
+     - 16
+     - 0
+     - -763.1
+     - 156.84
+   * - clean
+     - fs_high_hot
+     - 8
+     - 4
+     - 0
+     - -1220.5
+     - 179.28
+   * - tied
+     - tt
+     - 12
+     - 0
+     - 0
+     - 28.6
+     - 167.92
+   * - tied
+     - ss_low_hot
+     - 34
+     - 0
+     - 0
+     - -201.7
+     - 166.36
+   * - tied
+     - ff_high_cold
+     - 0
+     - 40
+     - 0
+     - -2022.1
+     - 164.12
+   * - tied
+     - sf_low_cold
+     - 30
+     - 0
+     - 0
+     - -323.9
+     - 156.84
+   * - tied
+     - fs_high_hot
+     - 4
+     - 4
+     - 0
+     - -403.1
+     - 179.28
+
+The clean column fails the strike row at every corner. Every upset falls in the first 150 ps of the
+access (20 at 3.30 ns, 22 at 3.35 ns, 12 at 3.40 ns and 2 at 3.45 ns, over the corners), and the
+read errors run from 3.30 to 3.80 ns. The case of section 3 of the DICE paper, X0\_ struck at 3.4 ns
+while the cell holds zero, leaves no upset at any corner, as the paper finds. Its read fails at tt,
+ss_low_hot and sf_low_cold, where the split of BL\_ and BL at SAE is -93, -241 and -75 mV. No strike
+during a write left the cell wrong, on either column.
+
+The latest failing time of each node and polarity on the clean column, over the corners, became a
+case of the bench. X0 holding zero fails last at 3.45 ns (previous read one), X0 holding one at
+3.55 ns (previous zero), X0\_ at 3.50 and 3.65 ns, X1 at 3.45 and 3.75 ns, and X1\_ at 3.50 and
+3.80 ns, each with the previous read opposite to the data.
+
+The tied column fails 24 read cases at one corner at least where the clean column passes them, at
+strike times from 3.30 to 3.50 ns on X0 holding one, X1 at either value and X1\_ at either value.
+They are cases of the bench, six of them among the 16 of the paper. The other way round, 123 reads
+of a corner fail on the clean column and pass on the tied one, because the tied line carries twice
+the capacitance and so moves less under a strike. No write separates the columns.
+
+``benches/strike_write.sp`` on both columns (the same runs of the study) gives the figures below.
+The tied column writes every case, but at every corner other than fs_high_hot four cases reach the
+written value only after the word line has closed. With the tie, one upset BL copy pulls down both
+X0 and X1, and the cell then settles from its own nodes. strike_write counts such a late write as
+an error, so the bl_tied_bl1_write entry fails strike_write there.
+
+In ``signoff run signoff/dice8x8_sky130.toml`` at commit 2abda66, which builds the patched column
+and extracts it, bl_tied_bl1_write failed strike_write with 4 cases at each of tt, ss_low_hot,
+ff_high_cold and sf_low_cold. bl_tied_bl1 ran the strike row on the patched column with 8, 25, 22,
+18 and 6 errors (tt, ss_low_hot, ff_high_cold, sf_low_cold, fs_high_hot), against 18, 22, 21, 29
+and 6 on the clean column, and signoff lists it as a fault that cannot be caught while the row fails
+without it.
+
+.. list-table:: strike_write on the clean and the tied column
+   :header-rows: 1
+
+   * - Corner
+     - Clean errors
+     - Clean ``write_slack_ns``
+     - Tied errors (all late)
+   * - tt
+     - 0
+     - 0.562
+     - 4
+   * - ss_low_hot
+     - 0
+     - 0.423
+     - 4
+   * - ff_high_cold
+     - 0
+     - 0.620
+     - 4
+   * - sf_low_cold
+     - 0
+     - 0.557
+     - 4
+   * - fs_high_hot
+     - 0
+     - 0.550
+     - 0
+
+Separated and conventional cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For the comparison of Fig. 9 of the DICE paper, the study bisects the least charge that upsets the
+cell in a read at 3.4 ns (``dice_qcrit_fc``), with the previous read opposite, 10 steps over [0, 400]
+fC, for each node and stored value, and keeps the least. The conventional cell is the same
+extracted column with BL joined to BL1 and BL\_ joined to BL1\_, so each of its bitlines carries two
+lines of wiring, about twice the capacitance of a column drawn with one line.
+
+.. list-table:: Least upset charge in a read at 3.4 ns
+   :header-rows: 1
+
+   * - Corner
+     - Separated (fC)
+     - Conventional (fC)
+     - Paper case, separated (fC)
+     - Paper case, conventional (fC)
+     - Strike charges n and p (fC)
+   * - tt
+     - 32.8 (X0 at one)
+     - 51.2 (X0 at one)
+     - 59.4
+     - 64.8
+     - 23.5, 57.9
+   * - ss_low_hot
+     - 49.2 (X0 at one)
+     - 64.1 (X1 at one)
+     - above 400
+     - 95.7
+     - 19.3, 38.8
+   * - ff_high_cold
+     - 29.7 (X0 at one)
+     - 47.3 (X1\_ at one)
+     - above 400
+     - 76.2
+     - 29.4, 80.7
+   * - sf_low_cold
+     - 19.5 (X0\_ at one)
+     - 46.1 (X0 at one)
+     - 19.5
+     - 59.8
+     - 17.4, 60.6
+   * - fs_high_hot
+     - 37.5 (X0 at one)
+     - 48.4 (X0\_ at one)
+     - 46.9
+     - 81.2
+     - 29.1, 53.7
+
+.. image:: strike_qcrit.svg
+   :alt: least upset charge in a read at 3.4 ns of the separated and the conventional cell at each
+         corner, against the lesser strike charge of the corner
+
+The plot (``doc/strike_qcrit.svg``, written by the second command above) shows the separated cell
+in blue and the conventional cell in red, with the lesser strike charge of each corner dashed. The
+comparison of Fig. 9 is not reproduced. On this column the separated cell upsets at less charge
+than the conventional one at every corner, and at ff_high_cold and sf_low_cold at about the strike
+charge itself. The study does not separate the causes. In the conventional cell a floating node at
+zero shares its bitline with its twin, which its own pull-down holds low, and the doubled wiring
+moves less under a strike.
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - No.
+     - Finding
+     - Change
+     - Test or run
+   * - P9
+     - A strike in the first 150 ps of an access upsets the separated cell. The struck node gates
+       the pull-down of a node at zero (X0\_ gates X0, X0 gates X1\_ and so on), which is then held
+       by nothing but its access device, while its bitline is still at the precharge level. The
+       bitline lifts the node past the trip point of the ring within the strike. Later in the
+       access the node's own read current has pulled its bitline down, and the cell holds above
+       400 fC at most corners.
+     - None to the design in this issue. The strike row stands unmet in ``signoff/pending`` with
+       its figures and the attempts below.
+     - The strike bench in ``signoff run`` on the sky130 configuration, whose cases include the
+       latest failing times, and the sweep above.
+   * - P10
+     - A strike during the read leaves the struck half with a reversed or small split at SAE. The
+       struck node stops its own read current, and a neighbour that the strike turns on discharges
+       the bitline that should stay high. At sf_low_cold the cell recovers slowly in the access, so
+       a strike at 3.3 ns still reverses the split at SAE 0.5 ns later. The amplifier, whose inputs
+       are NMOS gates, also resolves late when both bitlines have fallen.
+     - As P9.
+     - As P9.
+   * - P11
+     - BL\_ and BL1 run side by side for the whole column, 0.56 um apart on met2, with 7.9 fF of
+       coupling out of some 25 fF of wiring on BL1. In a read of one, BL\_ falls and drags BL1,
+       which should stay high, by up to a third of its step, and a strike in one half reaches the
+       other half in the same way.
+     - None yet. Placing the two complement lines side by side (BL, BL\_, BL1\_, BL1) would keep
+       the coupling within lines that move together.
+     - The extracted ``dice_col`` of ``signoff extract signoff/dice8x8_sky130.toml dice_col``.
+
+Attempts at the strike row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three changes were tried on the extracted column with the study's own options, each on the clean
+column at every corner and every strike time, reads only. None passes the row at any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Attempt
+     - Command (each with ``--netlists build/extracted --columns clean --skip writes --skip latches
+       --skip qcrit``)
+     - Outcome
+   * - SAE and SP 0.2 ns later (SAE from 4.0 ns, SP from 4.25 to 4.55 ns), at commit 9efcde8
+     - ``scripts/strike_study --out /tmp/attempt_sae --sae-delay 0.2``
+     - Read errors fall at tt, ss_low_hot and fs_high_hot (20, 18 and 0 of 352) and rise at
+       sf_low_cold (55). Upsets stay (2, 0, 34, 14 and 4). The split is frozen when the word line
+       closes, and an early strike at sf_low_cold still reverses it then.
+   * - Weaker access and pull-up devices (P 0.42/0.35 um, A 0.42/0.6 um, N as drawn), at commit
+       d422c61
+     - ``scripts/strike_study --out /tmp/attempt_size --resize P=0.42/0.35,A=0.42/0.6``
+     - The study edits the sizes in the extracted netlist and keeps the drawn wiring and
+       diffusions. The schematic cell still writes (write margin 0.438 V at ss_low_hot, the least).
+       Upsets fall to 0 at every corner but sf_low_cold (20), and read errors rise to 64, 102, 46,
+       54 and 64 (tt, ss_low_hot, ff_high_cold, sf_low_cold, fs_high_hot), since the weaker access
+       device builds less split by SAE.
+   * - More capacitance on every storage node of the column, 10 fF and 20 fF, with ``ref6t`` and so
+       the charges unchanged, at commit d422c61
+     - ``scripts/strike_study --out /tmp/attempt_cap --node-cap 10``, and the same with ``--out
+       /tmp/attempt_cap20 --node-cap 20`` without ``--skip latches``
+     - With 10 fF every read of the sweep passes at tt, ff_high_cold and fs_high_hot, and 2 reads
+       fail at ss_low_hot and 15 reads and 6 upsets at sf_low_cold. With 20 fF every read of the
+       sweep passes at every corner, the least split being 301 mV at ss_low_hot. The writes are then
+       late: strike_write on that column reaches the written value only after the word line closes
+       in 14 cases at ss_low_hot and 10 at sf_low_cold, up to 4.22 ns, and its slack falls to
+       0.133 ns at tt.
+
+The capacitors are added in the netlist only, so this is a direction and not a design. It changes
+the cell, whose twelve transistors of three sizes the plan fixes, and it needs stronger pull-ups or
+access devices to write the heavier nodes in the word line, which the sizer must hold with the
+write margin. A hardened cell with storage node capacitance, sized by the sizer with the strike in
+its criteria, is the change that this study points to.

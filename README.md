@@ -35,10 +35,11 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | mc_read_margin, 40 samples (stretch) | sg13g2 | 0.138 V | tt, sample 14 | at least 0 V |
 | strike_write | sky130 | 0 cases | every corner | at most 0 cases |
 | strike_read | sky130 | 0 cases | every corner | at most 0 cases |
+| strike, unmet | sky130 | 29 cases of 42 | sf_low_cold | at most 0 cases |
 | mc_offset, sigma of 40 samples (stretch) | sky130 | 44.8 mV | fs_high_hot | none |
 | mc_offset, sigma of 40 samples (stretch, schematic) | sg13g2 | 32.5 mV | fs_high_hot | none |
 
-Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The strike_read and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` at commit 4a81593, on the extracted `dice_col` and the extracted `sense` leaf. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The strike_read and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` at commit 4a81593, on the extracted `dice_col` and the extracted `sense` leaf. The strike row is `strike.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit 2abda66. It fails at every corner, with 18 to 29 failed cases of 42 and 6 at fs_high_hot, and stands in `signoff/pending`. The bench guide gives its figures at each corner, and the Strike study section of the design review gives the sweep behind its cases and the changes tried. In the same run strike_write, which now also counts a write that completes only after the word line closes, passed at every corner, and its write_latch and bl_tied_bl1_write fault entries were caught. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
@@ -46,6 +47,14 @@ The first two rows were measured with `taskset -c 0,1` at commit ec7abc1, and th
 
 | run | minutes |
 |---|---|
+| `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, with the strike row and three fault entries | 12.5 |
+| the strike row within it, 42 cases at five corners on the extracted column | 5.8 |
+| the faults check within it, whose three re-runs go side by side | 5.9 |
+| the bl_tied_bl1 re-run of the strike row at five corners, with its rebuild | 5.9 |
+| the bl_tied_bl1_write re-run of strike_write at five corners, with its rebuild | 2.6 |
+| the write_latch re-run of strike_write at five corners, with its rebuild | 2.75 |
+| `scripts/strike_study` on 6 workers at commit c9e5373, the sweep of both columns and strike_write on both (outside CI) | 37 |
+| `scripts/strike_study --skip sweep` on 4 workers at commit d422c61, the upset charge search of both cells and strike_write on both (outside CI) | 12.5 |
 | `.ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit ec7abc1, with the read half of the sky130 column | 16.2 |
 | the unit tests alone within that run (553 passed, 1 listed expected failure) | 6.6 |
 | `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 5.55 |
@@ -67,6 +76,6 @@ The first two rows were measured with `taskset -c 0,1` at commit ec7abc1, and th
 | `designs/KIT.toml` | device sizes of each kit: the cell's, written by `isobit size`, and the periphery's, which it keeps |
 | `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `scripts/` | the lock copy and the side-by-side sign-off runs |
+| `scripts/` | the lock copy, the side-by-side sign-off runs, and the studies run outside CI (the column at the crossings, the offset estimate, the strike study) |
 | `doc/` | the project's design review, the bench guide, the layout guide, the column guide, the crossing study and the sizing guide with its reports |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` and the planted faults of the `[[fault]]` entries in `tests/faults/` |
