@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from isobit import design, sim
+from benchtests import BAD_ERRORS_LINES, check_bad_errors_line, check_good_figures, log_of, stand_in_column
 
 TESTS = Path(__file__).resolve().parent
 BENCH = TESTS.parent / "benches" / "strike_read.sp"
@@ -58,15 +59,7 @@ def stub_latch(folder, lines=(), farads=STUB_FARADS):
 
 
 def stub_column(folder, edits=(), lines=()):
-    # Write the stand-in column with some lines replaced and some added
-    text = STUBS.read_text()
-    for old, new in edits:
-        assert text.count(old) == 1, f"{STUBS.name} does not hold {old!r} once"
-        text = text.replace(old, new)
-    text = text.replace(".ends dice_col", "\n".join([*lines, ".ends dice_col"]))
-    path = Path(folder) / "dice_col_stub.spice"
-    path.write_text(text)
-    return path
+    return stand_in_column(STUBS, folder, edits, lines)
 
 
 def edited_bench(folder, old, new):
@@ -81,12 +74,6 @@ def edited_bench(folder, old, new):
 def run(chosen, cells, folder, figures=FIGURES, bench=BENCH):
     print(f"running {Path(bench).name} on {', '.join(Path(cell).name for cell in cells)}")
     return sim.run_bench(chosen, bench, cells, "tt", folder, figures=figures)
-
-
-def log_of(folder):
-    path = Path(folder) / "run.log"
-    assert path.is_file(), f"{path} was not written"
-    return path.read_text(errors="replace")
 
 
 def cases(folder):
@@ -174,26 +161,15 @@ def test_search_without_a_bound_prints_nothing(chosen, tmp_path, case, lines, fa
 
 # Figures
 
-@pytest.mark.parametrize("fault, message", [
-    ("missing", r"figure errors was not printed"),
-    ("garbled", r"figure errors = '1x' is not one finite number"),
-    ("repeated", r"figure errors was printed with 2 different values"),
-])
-def test_bad_figure_fails(capacitor_run, fault, message):
+@pytest.mark.parametrize("fault", [name for name, _, _ in BAD_ERRORS_LINES])
+def test_bad_figure_fails(capacitor_run, fault):
     _, folder = capacitor_run
-    text = log_of(folder)
-    assert re.search(r"^errors = 0$", text, re.M)
-    edit = {"missing": "", "garbled": "errors = 1x", "repeated": "errors = 0\nerrors = 1"}[fault]
-    print(f"reading the figures of the bench with its errors line {fault}")
-    with pytest.raises(sim.SimError, match=message):
-        sim.read_figures(re.sub(r"^errors = 0$", edit, text, flags=re.M), FIGURES, folder / "run.log")
+    check_bad_errors_line(log_of(folder), FIGURES, folder / "run.log", fault)
 
 
 def test_good_figures_are_read(capacitor_run):
     _, folder = capacitor_run
-    figures = sim.read_figures(log_of(folder), FIGURES, folder / "run.log")
-    print(figures)
-    assert set(FIGURES) <= set(figures)
+    check_good_figures(log_of(folder), FIGURES, folder / "run.log")
 
 
 def test_unlabelled_node_fails(chosen, tmp_path):
