@@ -461,22 +461,28 @@ is the join of the bl_tied_bl1 patch less its 0.12 ohm resistor, and it joins BL
 for the conventional cell. Each read runs the deck of the strike bench with its own case list, the
 charges that the bench found at that corner and the bench's verdicts. Each write strikes a node of
 row 7 during a write of the opposite value (``scripts/strike_study_write.sp``) and fails when the
-cell holds the wrong value at 5 ns. The study was run as follows, the sweep at commit c9e5373 and the
-rest at commit d422c61, whose bench differs only in its case list.
+cell holds the wrong value at 5 ns. The study was run as follows.
 
 .. code-block:: sh
 
    signoff extract signoff/dice8x8_sky130.toml dice_col ref6t wlatch
    scripts/strike_study --netlists build/extracted --out /tmp/study_full --workers 6
    scripts/strike_study --netlists build/extracted --out /tmp/study_qcrit --workers 4 --skip sweep \
-       --plot doc/strike_qcrit.svg
+       --plot /tmp/study_qcrit/strike_qcrit.svg
+
+The first command ran at commit c9e5373 and gave the sweep. It stopped in the search of the upset
+charge, on a fault of the script that the next commits mended, so the second command ran that search
+and strike_write on both columns again at commit d422c61. Its plot is ``doc/strike_qcrit.svg``. The
+bench of d422c61 differs from that of c9e5373 in its case list, which the study replaces, in a
+message, and in dropping a term of the read check that the others imply, so every verdict of the
+sweep stands.
 
 The sweep covers the four storage nodes, both stored values, both previous reads and 22 strike
 times from 3.30 to 4.35 ns in steps of 0.05 ns, from the word line rising to SP falling, on each
 column at each corner. That is 352 reads and 352 writes a column and corner. In a read the polarity
 is the one that the stored value of the struck node gives, since the other only pushes the node
 further toward its own rail. In a write the node moves between the rails, so both polarities run.
-The charges are twice the 6T critical charges of the bench at each corner (The strike row below).
+The charges are twice the 6T critical charges that the bench finds at each corner (Benches, strike).
 
 .. list-table:: Failed cases of the sweep
    :header-rows: 1
@@ -577,7 +583,7 @@ They are cases of the bench, six of them among the 16 of the paper. The other wa
 of a corner fail on the clean column and pass on the tied one, because the tied line carries twice
 the capacitance and so moves less under a strike. No write separates the columns.
 
-``benches/strike_write.sp`` on both columns (the same runs of the study) gives the figures below.
+``benches/strike_write.sp`` on both columns (the second command above) gives the figures below.
 The tied column writes every case, but at every corner other than fs_high_hot four cases reach the
 written value only after the word line has closed. With the tie, one upset BL copy pulls down both
 X0 and X1, and the cell then settles from its own nodes. strike_write counts such a late write as
@@ -671,7 +677,7 @@ lines of wiring, about twice the capacitance of a column drawn with one line.
    :alt: least upset charge in a read at 3.4 ns of the separated and the conventional cell at each
          corner, against the lesser strike charge of the corner
 
-The plot (``doc/strike_qcrit.svg``, written by the second command above) shows the separated cell
+The plot (``doc/strike_qcrit.svg``, from the second command above) shows the separated cell
 in blue and the conventional cell in red, with the lesser strike charge of each corner dashed. The
 comparison of Fig. 9 is not reproduced. On this column the separated cell upsets at less charge
 than the conventional one at every corner, and at ff_high_cold and sf_low_cold at about the strike

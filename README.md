@@ -43,7 +43,7 @@ Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the ext
 
 ### Run times
 
-The first two rows were measured with `taskset -c 0,1` at commit ec7abc1, and the strike_read and offset rows on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
+The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit fc618d0, and the strike_read and offset rows on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
@@ -55,8 +55,8 @@ The first two rows were measured with `taskset -c 0,1` at commit ec7abc1, and th
 | the write_latch re-run of strike_write at five corners, with its rebuild | 2.75 |
 | `scripts/strike_study` on 6 workers at commit c9e5373, the sweep of both columns and strike_write on both (outside CI) | 37 |
 | `scripts/strike_study --skip sweep` on 4 workers at commit d422c61, the upset charge search of both cells and strike_write on both (outside CI) | 12.5 |
-| `.ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit ec7abc1, with the read half of the sky130 column | 16.2 |
-| the unit tests alone within that run (553 passed, 1 listed expected failure) | 6.6 |
+| `.ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit fc618d0, with the strike row and the tie entries | 24.5 |
+| the unit tests alone within that run (604 passed, 1 listed expected failure) | 7.7 |
 | `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 5.55 |
 | `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 3.69 |
 | `signoff run signoff/dice8x8_sky130.toml` alone | 2.46 |
