@@ -41,7 +41,7 @@ CELL_FARADS = 40e-15
 # The write deck's strike charges, unequal so that a swap of the polarities shows
 WRITE_CHARGES = (20.0, 12.0)
 
-# Allow 2 mV on the move of a struck capacitor, about 0.5 % of the least move of the write cases
+# Allow 2 mV on the move of a struck capacitor, some 0.7 % of the least move of the write cases
 MOVE_MV = 2.0
 
 # Sweep the upset charge in steps of 2 fC, five runs centred on the bisection's figure
@@ -496,12 +496,12 @@ def test_resize_count_needs_every_device(tmp_path, cell, pattern, resize, fails)
 
 def test_resize_changes_sizes_written_in_capitals(chosen, tmp_path):
     leaf = netlist.write(chosen, tmp_path / "schematic", cells=("ref6t",))[0]
-    storage = lambda net: net.lower() in ("q", "q_")
-    text, changed = study.resized(leaf.read_text(), {name: (size.w, size.l) for name, size in chosen.cell.items()},
-                                  {"P": (0.42, 0.35), "N": (0.52, 0.15), "A": (0.57, 0.15)}, storage)
+    present = {name: (size.w, size.l) for name, size in chosen.cell.items()}
+    text, changed = study.resized(leaf.read_text(), present, dict(present, P=(0.42, 0.35)),
+                                  lambda net: net.lower() in ("q", "q_"))
     print(f"schematic ref6t: {changed} devices counted as resized")
     assert changed == 2
-    assert all("W=0.42 L=0.35" in line for line in text.splitlines() if " pfet" in line or "pfet_" in line)
+    assert all("W=0.42 L=0.35" in line for line in text.splitlines() if "pfet" in line)
 
 
 def test_node_cap_adds_one_capacitor_a_storage_node(tmp_path):
@@ -632,8 +632,8 @@ def test_qcrit_finds_each_threshold():
     # Draw a threshold for each key, and set a few at the edges of the search
     draw = random.Random(11)
     thresholds = {key: round(draw.uniform(1.0, 399.0), 3) for key in keys}
-    edges = {keys[0]: 400.0, keys[5]: 400.01, keys[9]: 450.0, keys[14]: 200.0, keys[20]: 0.05, keys[27]: 399.9}
-    thresholds.update(edges)
+    limits = {keys[0]: 400.0, keys[5]: 400.01, keys[9]: 450.0, keys[14]: 200.0, keys[20]: 0.05, keys[27]: 399.9}
+    thresholds.update(limits)
     assert len(set(thresholds.values())) == len(keys)
     print(f"{len(keys)} keys, thresholds from {min(thresholds.values()):g} to {max(thresholds.values()):g} fC")
 
