@@ -99,7 +99,7 @@ def wlatch(design):
 
 
 # The output latch is the write latch clocked by SP
-OLATCH = [tuple("SP" if net == "GCLK" else "SP_" if net == "GCLK_" else net for net in row) for row in WLATCH]
+OLATCH = [tuple("SP" if net == "GCLK" else "SPB" if net == "GCLK_" else net for net in row) for row in WLATCH]
 
 
 def olatch(design):

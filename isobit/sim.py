@@ -160,6 +160,9 @@ def body(deck):
     for line in lines:
         if END.match(line):
             break
+
+        # Name the project's root as signoff does, for the scripts that a deck runs
+        line = line.replace("$ROOT", str(ROOT))
         for what, pattern in OWNED.items():
             if pattern.match(line):
                 raise SimError(f"{path}: the deck sets its own {what} ({line.strip()}), which the run header gives")

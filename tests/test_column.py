@@ -141,7 +141,7 @@ def test_read_ports_reach_the_top_edge(column):
 
 def test_every_read_net_is_labelled(column):
     found = labels(column[1])
-    nets = ["q", "q0", "q0_", "q1", "q1_", "a0", "a0_", "a1", "a1_", "sae", "sp"]
+    nets = ["q", "q0", "q0_", "q1", "q1_", "a0", "a0_", "a1", "a1_", "sae", "sp", "xol0/spb", "xol1/spb"]
     print(f"checking the labels of {', '.join(nets)}")
     missing = [net for net in nets if net not in found]
     assert not missing, f"unlabelled read nets: {missing}"

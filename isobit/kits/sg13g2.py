@@ -42,6 +42,11 @@ def model_lines(process="tt", mismatch=False):
     return [f".lib {model_library()} {section}"]
 
 
+# ngspice name of the model instance inside a device, and its threshold shift parameter
+INNER_DEVICE = {NMOS: "n.{path}.n" + NMOS, PMOS: "n.{path}.n" + PMOS}
+THRESHOLD_SHIFT = "delvto"
+
+
 def spiceinit():
     # The PSP models are compiled OSDI modules, so every run folder loads them
     # from its own .spiceinit. A sky130 run must never see these lines.

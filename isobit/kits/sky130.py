@@ -52,6 +52,11 @@ def spiceinit():
     return ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 
+# ngspice name of the model instance inside a device, and its threshold shift parameter
+INNER_DEVICE = {NMOS: "m.{path}.m" + NMOS, PMOS: "m.{path}.m" + PMOS}
+THRESHOLD_SHIFT = "delvto"
+
+
 # GDS layers as (layer, datatype), named as in the kit's KLayout layer properties
 LAYERS = {
     "nwell": (64, 20),

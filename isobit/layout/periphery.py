@@ -186,11 +186,11 @@ def olatch_chains(rules, sizes, clock_at=None):
 
     latch = Chain(
         [Contact("D", "D", "d"), Contact("Q", "Q", "q"), Contact("VSS", "VDD", "s"), Contact("Q_", "Q_", "qb")],
-        [Gate(("SP", size("pass_n"), CLOCK), ("SP_", size("pass_p"), CLOCK_BAR)),
+        [Gate(("SP", size("pass_n"), CLOCK), ("SPB", size("pass_p"), CLOCK_BAR)),
          Gate(("Q_", size("feedback_n"), COMPLEMENT), ("Q_", size("feedback_p"), COMPLEMENT)),
          Gate(("Q", size("forward_n"), TRUE), ("Q", size("forward_p"), TRUE))])
     inverter = Chain(
-        [Contact("VSS", "VDD", "c"), Contact("SP_", "SP_", "cb")],
+        [Contact("VSS", "VDD", "c"), Contact("SPB", "SPB", "cb")],
         [Gate(("SP", size("clock_n"), CLOCK), ("SP", size("clock_p"), CLOCK))],
         at=None if clock_at is None else ("cb", clock_at))
     return latch, inverter

@@ -270,6 +270,10 @@ class Column:
             x, y = placed.drawing.net_place("Q")
             self.label("track", true, placed.x(x), placed.y(y))
 
+            # Label the latch's inverted clock, which closes its PMOS pass device
+            x, y = placed.drawing.net_place("SPB")
+            self.label("track", f"Xol{half_index}/SPB", placed.x(x), placed.y(y))
+
         # Storage nodes of every latch copy and every cell
         for copy, placed in enumerate(self.drivers()):
             true, complement = netlist.latch_nets(copy)
