@@ -765,6 +765,49 @@ commit 8c24273, before the amplifier's NMOS were widened to 1.26 um, it gave lea
 62.1 mV, a ratio of 1.067. At commit 4a81593 the test gave leaf 45.2 mV and column 46.6 mV, a
 ratio of 1.032.
 
+You can compare a threshold shift on the leaf and inside the column with ``scripts/shift_offset``,
+which raises the ``delvto`` of the BL input device by 167.92 mV (four sigmas at tt) and bisects the
+offset with and without it, on the leaf with this bench and on SA0 and SA1 with
+``benches/offset_column.sp``, where the word lines, WE, GCLK and SP are low, the precharge is off and
+the four bitlines are driven from sources. It fails when a shifted offset in the column lies more
+than 10 % from the leaf's, and it gives SA1, whose BL input sits on BL1\_, as BL1\_ minus BL1. The
+table comes from ``taskset -c 6,7 scripts/shift_offset`` (9 s) at tt on the extracted netlists of
+``signoff run signoff/dice8x8_sky130.toml --only drc,lvs,pex`` at commit 9e93972. The shift adds
+191.29 mV on the leaf, 13.9 % more than itself, so a ``delvto`` shift of four sigmas stands for 4.56
+sigmas of offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier
+     - Shifted input
+     - Offset without shift (mV)
+     - Offset with shift (mV)
+     - Added (mV)
+     - Added over the leaf's
+     - Shifted offset over the leaf's
+   * - leaf
+     - BL
+     - -9.09
+     - 182.19
+     - 191.29
+     - 1.000
+     - 1.000
+   * - SA0
+     - BL
+     - -28.26
+     - 166.69
+     - 194.95
+     - 1.019
+     - 0.915
+   * - SA1
+     - BL1\_
+     - 2.50
+     - 190.86
+     - 188.35
+     - 0.985
+     - 1.048
+
 The other tests of ``tests/test_offset.py`` run the bench on an ideal comparator
 (``tests/cases/offset_comparator.spice``). The bench must find its offset within half a step at 37.3
 mV, -261.7 mV and 1 mV inside either bound, and must fail just past either bound or when the outputs

@@ -76,6 +76,6 @@ The first eight rows come from the strike bench, its fault entries and its study
 | `designs/KIT.toml` | device sizes of each kit: the cell's, written by `isobit size`, and the periphery's, which it keeps |
 | `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `scripts/` | the lock copy, the side-by-side sign-off runs, and the studies run outside CI (the column at the crossings, the offset estimate, the strike study) |
+| `scripts/` | the lock copy, the side-by-side sign-off runs, and the studies run outside CI (the column at the crossings, the offset estimate, the shift comparison, the strike study) |
 | `doc/` | the project's design review, the bench guide, the layout guide, the column guide, the crossing study and the sizing guide with its reports |
 | `tests/` | unit tests, with project-written inputs in `tests/cases/` and the planted faults of the `[[fault]]` entries in `tests/faults/` |
