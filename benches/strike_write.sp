@@ -1,6 +1,6 @@
 * strike on a write latch during a write of dice_col
 * The run header sets vdd for the corner. A .param vdd here would override it.
-.param data=1
+.param data=1 wordline=1
 
 * Write row 7 of the column, with the read path idle (SAE and SP low)
 Xdut VSS VSS VSS VSS VSS VSS VSS WL7 PRE_N GCLK WE D VSS VSS Q BL BL_ BL1 BL1_ VDD VSS dice_col
@@ -10,7 +10,7 @@ VD D 0 PWL(0 {vdd*(1-data)} 1n {vdd*(1-data)} 1.05n {vdd*data})
 VGCLK GCLK 0 PWL(0 {vdd} 2.8n {vdd} 2.85n 0)
 VPRE PRE_N 0 PWL(0 0 3.2n 0 3.25n {vdd})
 VWE WE 0 PWL(0 0 3.2n 0 3.25n {vdd} 4.2n {vdd} 4.25n 0)
-VWL WL7 0 PWL(0 0 3.3n 0 3.35n {vdd} 4n {vdd} 4.05n 0)
+VWL WL7 0 PWL(0 0 3.3n 0 3.35n {vdd*wordline} 4n {vdd*wordline} 4.05n 0)
 
 * Strike each latch copy from a source that the control loop sets
 Istrike0 xdut.w0 0 PWL(0 0 10n 0)
@@ -122,9 +122,15 @@ if $failed = 0
   set unflipped = 0
   set lates = 0
   set slack = 1e3
+  set held = 0
+  set pull_lates = 0
+  set pull_slack = 1e3
   foreach data 1 0
     alterparam data = $data
+    alterparam wordline = 1
     reset
+    set removed = ( )
+    set failed_copies = ( )
     if $data = 1
       let peak = $charge_n * 1e-5
     else
@@ -162,6 +168,7 @@ if $failed = 0
       let written = 1
       let crossing = 0
       let position = 0
+      let removes = 0
       foreach node x0 x0_ x1 x1_
         let level = v(xdut.xcell7.$node)
         let right = $data
@@ -169,6 +176,7 @@ if $failed = 0
           let right = 1 - $data
         end
         let struck = position eq floor($copy / 2)
+        let removes = removes or (struck and (right eq 0))
         let position = position + 1
         let above = level gt half
         let change = above[1,n-1] ne above[0,n-2]
@@ -203,25 +211,99 @@ if $failed = 0
       if loaded = 0 or flipped = 0 or written = 0 or late
         let errors = $errors + 1
         set errors = "$&errors"
+        set failed_copies = ( $failed_copies $copy )
       else
         let case_slack = 4 - crossing_ns
         if case_slack lt $slack
           set slack = "$&case_slack"
         end
       end
+      if removes
+        set removed = ( $removed $copy )
+      end
+    end
+
+    * Repeat each case that removes a pull-down with the word line held low
+    * With the word line open, a cell already written from the other three bitlines pulls the line down
+    * itself through its access device, so only this run judges the remaining copy alone.
+    alterparam wordline = 0
+    reset
+    foreach copy $removed
+      foreach other 0 1 2 3 4 5 6 7
+        alter istrike$other pwl = [ 0 0 10n 0 ]
+      end
+      alter istrike$copy pwl = [ 0 0 3n 0 3.01n $peak 3.2n 0 ]
+      tran 10p 4.05n
+      let n = length(time)
+      let tenth = v(vdd)[0] / 10
+
+      * Pick the bitline of the struck copy
+      let position = 0
+      foreach name bl bl_ bl1 bl1_
+        if position = floor($copy / 2)
+          set line = $name
+        end
+        let position = position + 1
+      end
+
+      * Time the last crossing of a tenth of the supply
+      * Mark the case late before reading the line, so that a line that ends above a tenth, never crossed it
+      * or is missing from the run leaves the fall unmeasured and the case failed.
+      set fall = none
+      let slow = 1
+      let level = v($line)
+      let above = level gt tenth
+      let change = above[1,n-1] ne above[0,n-2]
+      let index = maximum(change * (vector(n-1) + 1))
+      if above[n-1] = 0 and index > 0
+        let fall_ns = 1e9 * (time[index-1] + (tenth - level[index-1]) * (time[index] - time[index-1]) / (level[index] - level[index-1]))
+        set fall = "$&fall_ns"
+        let slow = fall_ns gt 4
+      end
+
+      * Count the case once in errors, though it may also have failed with the word line open
+      set counted = 0
+      foreach other $failed_copies
+        if $other = $copy
+          set counted = 1
+        end
+      end
+      let held = $held + 1
+      set held = "$&held"
+      echo case data $data copy $copy held bitline $line fall_ns $fall late $&slow
+      if slow
+        let pull_lates = $pull_lates + 1
+        set pull_lates = "$&pull_lates"
+        if $counted = 0
+          let errors = $errors + 1
+          set errors = "$&errors"
+        end
+      else
+        let case_slack = 4 - fall_ns
+        if case_slack lt $pull_slack
+          set pull_slack = "$&case_slack"
+        end
+      end
     end
   end
 
-  * Print the figures, and the slack only when all 16 cases wrote
+  * Print the figures, and both slacks only when every case passed
+  * A wrong count of runs leaves errors unprinted, so the row fails rather than pass on cases never run.
   echo qcrit_latch_n_fc = $high_n
   echo qcrit_latch_p_fc = $high_p
   echo charge_n_fc = $charge_n
   echo charge_p_fc = $charge_p
-  echo errors = $errors
+  if $cases = 16 and $held = 8
+    echo errors = $errors
+  else
+    echo strike_write: $cases cases and $held runs with the word line held low where 16 and 8 are due
+  end
   echo unflipped = $unflipped
   echo late = $lates
-  if $errors = 0 and $cases = 16
+  echo pull_down_late = $pull_lates
+  if $errors = 0 and $cases = 16 and $held = 8
     echo write_slack_ns = $slack
+    echo pull_down_slack_ns = $pull_slack
   end
 end
 .endc
