@@ -12,11 +12,14 @@ from benchtests import BAD_ERRORS_LINES, check_bad_errors_line, check_good_figur
 TESTS = Path(__file__).resolve().parent
 BENCH = TESTS.parent / "benches" / "strike_write.sp"
 STUBS = TESTS / "cases" / "strike_write_stubs.spice"
-FIGURES = ("qcrit_latch_n_fc", "qcrit_latch_p_fc", "charge_n_fc", "charge_p_fc", "errors", "unflipped", "late",
-           "write_slack_ns")
+SLACKS = ("write_slack_ns", "pull_down_slack_ns")
+COUNTS = ("qcrit_latch_n_fc", "qcrit_latch_p_fc", "charge_n_fc", "charge_p_fc", "errors", "unflipped", "late",
+          "pull_down_late")
+FIGURES = COUNTS + SLACKS
 CRITICAL = FIGURES[:2]
 CASE = re.compile(r"^case data (\d) copy (\d) loaded (\S+) latch (\S+) flipped (\S+) written (\S+) "
                   r"crossing_ns (\S+)$", re.M)
+HELD = re.compile(r"^case data (\d) copy (\d) held bitline (\S+) fall_ns (\S+) late (\S+)$", re.M)
 
 # Stand-in latch of 10 fF, which a strike flips at 10 fF times half the supply
 STUB_FARADS = 10e-15
@@ -63,6 +66,29 @@ def cases(folder):
     return found
 
 
+def held_cases(folder):
+    found = {}
+    for match in HELD.finditer(log_of(folder)):
+        fall = None if match[4] == "none" else float(match[4])
+        found[(int(match[1]), int(match[2]))] = {"bitline": match[3], "fall": fall, "late": float(match[5])}
+    assert len(found) == 8, f"{len(found)} case lines with the word line held low, not 8"
+    return found
+
+
+def removed_pull_downs():
+    # List the cases whose struck copy drives its stack for the data, with that copy's bitline
+    found = {}
+    for data in (0, 1):
+        for copy, (bitline, node) in enumerate(netlist.COPIES):
+            if (1 - data if node else data) == 1:
+                found[(data, copy)] = bitline.lower()
+    return found
+
+
+def no_slack(figures):
+    return not any(name in figures for name in SLACKS)
+
+
 @pytest.fixture(scope="module")
 def capacitor_run(chosen, tmp_path_factory):
     folder = tmp_path_factory.mktemp("capacitor")
@@ -91,6 +117,7 @@ def test_strike_moves_a_capacitor_by_its_charge(chosen, capacitor_run):
         print(f"  data {data} copy {copy}: latch {case['latch']:.4f} V at 3.3 ns, expected {target:.4f} V")
         assert case["latch"] == pytest.approx(target, abs=0.01)
     assert figures["errors"] == 0 and figures["unflipped"] == 0 and figures["late"] == 0
+    assert figures["pull_down_late"] == 0
 
 
 # Leaf against the copies in the column
@@ -199,7 +226,7 @@ FIRST, LAST = (1, 0), (0, 7)
 def test_errors_count_the_failed_cases(chosen, tmp_path, variant, edits, failed, unflipped):
     cells = [stub_latch(tmp_path), stub_column(tmp_path, edits)]
     print(f"stand-in column with {variant}")
-    figures = run(chosen, cells, tmp_path / "run", FIGURES[:-1])
+    figures = run(chosen, cells, tmp_path / "run", COUNTS)
     found = cases(tmp_path / "run")
     bad = {key for key, case in found.items() if not (case["loaded"] and case["flipped"] and case["written"])}
     print(f"  failed cases {sorted(bad)}, errors = {figures['errors']:g}, unflipped = {figures['unflipped']:g}, "
@@ -207,7 +234,7 @@ def test_errors_count_the_failed_cases(chosen, tmp_path, variant, edits, failed,
     assert bad == failed
     assert {key for key, case in found.items() if not case["flipped"]} == unflipped
     assert figures["errors"] == len(failed) and figures["unflipped"] == len(unflipped) and figures["late"] == 0
-    assert "write_slack_ns" not in figures
+    assert figures["pull_down_late"] == 0 and no_slack(figures)
 
 
 @pytest.mark.parametrize("copy", [0, 7])
@@ -266,7 +293,7 @@ def loaded_row_run(chosen, folder, farads, figures):
 
 
 def test_a_write_past_the_word_line_is_late(chosen, tmp_path):
-    figures, found, crossing = loaded_row_run(chosen, tmp_path, 980e-15, FIGURES[:-1])
+    figures, found, crossing = loaded_row_run(chosen, tmp_path, 980e-15, COUNTS)
     late = {key for key, case in found.items() if case["crossing"] > LIMIT_NS}
     print(f"  {1e3 * (crossing - LIMIT_NS):.2f} ps past {LIMIT_NS:g} ns by hand, late cases {len(late)}, "
           f"late = {figures['late']:g}, errors = {figures['errors']:g}")
@@ -275,7 +302,7 @@ def test_a_write_past_the_word_line_is_late(chosen, tmp_path):
     assert crossing > LIMIT_NS
     assert late == set(found) - SPARED
     assert figures["late"] == len(late) and figures["errors"] == len(late) and figures["unflipped"] == 0
-    assert "write_slack_ns" not in figures
+    assert figures["pull_down_late"] == 0 and no_slack(figures)
 
 
 def test_a_write_just_inside_the_word_line_passes(chosen, tmp_path):
@@ -290,3 +317,225 @@ def test_a_write_just_inside_the_word_line_passes(chosen, tmp_path):
     assert figures["write_slack_ns"] > 0
     assert figures["write_slack_ns"] == pytest.approx(LIMIT_NS - crossing, abs=CROSSING_TOLERANCE_NS)
     assert figures["write_slack_ns"] == pytest.approx(LIMIT_NS - latest, abs=1e-5)
+
+
+# Pull-down of one copy, with the word line held low
+
+# Stand-in stack (two 1k switches and its 1k resistor) and bitline, and the time WE and PRE_N pass half the supply
+STACK_OHMS = 3e3
+LINE_FARADS = 60e-15
+START_NS = 3.225
+
+# Allow 2 ps between the bench and the fall worked out from the RC, as for the write crossing above. A slack off by a
+# factor of 2, or a fall timed through 90 % of the supply, misses the hand figure by more than 0.3 ns.
+FALL_TOLERANCE_NS = 2e-3
+
+
+def fall_by_hand(ohms=STACK_OHMS, farads=LINE_FARADS):
+    return START_NS + ohms * farads * math.log(10) * 1e9
+
+
+def held_run(chosen, folder, edits=(), lines=(), figures=COUNTS):
+    cells = [stub_latch(folder), stub_column(folder, edits, lines)]
+    figures = run(chosen, cells, folder / "run", figures)
+    found = held_cases(folder / "run")
+    for (data, copy), case in sorted(found.items()):
+        fall = "none" if case["fall"] is None else f"{case['fall']:.5f} ns"
+        print(f"  data {data} copy {copy}: {case['bitline']} through a tenth at {fall}, late {case['late']:g}")
+    return figures, found
+
+
+def test_held_cases_are_the_lost_pull_downs(capacitor_run):
+    _, folder = capacitor_run
+    found = held_cases(folder)
+    expected = removed_pull_downs()
+    print(f"cases that remove a pull-down, from the copies of the netlister: {sorted(expected.items())}")
+    assert {key: case["bitline"] for key, case in found.items()} == expected
+
+
+def test_pull_down_slack_agrees_with_the_rc(chosen, capacitor_run):
+    figures, folder = capacitor_run
+    found = held_cases(folder)
+    fall = fall_by_hand()
+    print(f"one 3k stack on 60 fF falls through a tenth of the supply at {fall:.5f} ns by hand, "
+          f"pull_down_slack_ns = {figures['pull_down_slack_ns']:.5f}")
+
+    # Check every fall and the slack against the hand figure
+    for key, case in sorted(found.items()):
+        print(f"  data {key[0]} copy {key[1]}: {case['fall']:.5f} ns")
+        assert case["late"] == 0 and case["fall"] == pytest.approx(fall, abs=FALL_TOLERANCE_NS), key
+    assert figures["pull_down_slack_ns"] == pytest.approx(LIMIT_NS - fall, abs=FALL_TOLERANCE_NS)
+    assert figures["pull_down_slack_ns"] == pytest.approx(LIMIT_NS - max(case["fall"] for case in found.values()),
+                                                          abs=1e-5)
+
+
+@pytest.mark.parametrize("target, late", [(4.005, True), (3.995, False)], ids=["just past", "just inside"])
+def test_pull_down_at_the_word_line_close(chosen, tmp_path, target, late):
+    # Load every bitline so that one stack brings it through a tenth of the supply 5 ps from 4.0 ns
+    farads = (target - START_NS) * 1e-9 / (STACK_OHMS * math.log(10))
+    fall = fall_by_hand(farads=farads)
+    lines = [f"CMORE{index} {bitline} VSS {farads - LINE_FARADS:g}" for index, bitline in enumerate(netlist.BITLINES)]
+    print(f"stand-in bitlines of {farads * 1e15:.3f} fF, which one stack brings through a tenth at {fall:.5f} ns "
+          "by hand")
+    figures, found = held_run(chosen, tmp_path, lines=lines, figures=COUNTS if late else FIGURES)
+    print(f"  errors = {figures['errors']:g}, pull_down_late = {figures['pull_down_late']:g}, "
+          f"pull_down_slack_ns = {figures.get('pull_down_slack_ns', 'not printed')}")
+
+    # Check each fall against the hand figure, and the verdict on each side of 4.0 ns
+    for key, case in found.items():
+        assert case["fall"] == pytest.approx(fall, abs=FALL_TOLERANCE_NS), key
+        assert case["late"] == late and (case["fall"] > LIMIT_NS) == late, key
+    if late:
+        assert figures["pull_down_late"] == 8 and figures["errors"] == 8 and figures["late"] == 0
+        assert no_slack(figures)
+    else:
+        assert figures["pull_down_late"] == 0 and figures["errors"] == 0
+        assert 0 < figures["pull_down_slack_ns"] == pytest.approx(LIMIT_NS - fall, abs=FALL_TOLERANCE_NS)
+
+
+@pytest.mark.parametrize("weak, slow", [(3, (1, 2)), (4, (0, 5))], ids=["first run slow", "last run slow"])
+def test_pull_down_slack_is_the_least(chosen, tmp_path, weak, slow):
+    # Weaken one copy's stack, which then pulls alone when the other copy of its bitline is struck
+    old = f"Xstack{weak} {netlist.COPIES[weak][0]} WE W{weak}{netlist.COPIES[weak][1]} VSS stub_stack"
+    print(f"stand-in column with the stack of copy {weak} 1k weaker")
+    figures, found = held_run(chosen, tmp_path, edits=[(old, old + " r=2k")], figures=FIGURES)
+    latest = max(found, key=lambda key: found[key]["fall"])
+    print(f"  latest fall in case {latest}, pull_down_slack_ns = {figures['pull_down_slack_ns']:.5f}")
+
+    # Check that the slow case sets the slack, at the hand figure of its weaker stack
+    assert latest == slow and figures["errors"] == 0 and figures["pull_down_late"] == 0
+    assert found[slow]["fall"] == pytest.approx(fall_by_hand(ohms=STACK_OHMS + 1e3), abs=FALL_TOLERANCE_NS)
+    for key, case in found.items():
+        if key != slow:
+            assert case["fall"] == pytest.approx(fall_by_hand(), abs=FALL_TOLERANCE_NS), key
+    assert figures["pull_down_slack_ns"] == pytest.approx(LIMIT_NS - found[slow]["fall"], abs=1e-5)
+
+
+def stacks_off(copies):
+    edits = []
+    for copy in copies:
+        bitline, node = netlist.COPIES[copy]
+        edits.append((f"Xstack{copy} {bitline} WE W{copy}{node} VSS", f"Xstack{copy} {bitline} WE VSS VSS"))
+    return edits
+
+
+@pytest.mark.parametrize("variant, edits, lines, failed", [
+    ("no stack on BL_", stacks_off((2, 3)), (), {(1, 2), (1, 3)}),
+    ("BL1 tied low through 1 ohm", (), ("RLOW BL1 VSS 1",), {(0, 4), (0, 5)}),
+])
+def test_a_bitline_with_no_fall_fails(chosen, tmp_path, variant, edits, lines, failed):
+    print(f"stand-in column with {variant}")
+    figures, found = held_run(chosen, tmp_path, edits, lines)
+    print(f"  errors = {figures['errors']:g}, pull_down_late = {figures['pull_down_late']:g}")
+
+    # Check that a line that never passes a tenth of the supply fails its case, and leaves both slacks unprinted
+    assert {key for key, case in found.items() if case["late"]} == failed
+    assert all(found[key]["fall"] is None for key in failed)
+    assert figures["pull_down_late"] == len(failed) and figures["errors"] == len(failed)
+    assert no_slack(figures)
+
+
+def test_a_case_failing_both_ways_counts_once(chosen, tmp_path):
+    edits = [("Xcell7 D WL7", "Xcell7 W7 WL7"), *stacks_off((6,))]
+    print("stand-in column with row 7 written from copy 7 and no stack on copy 6")
+    figures, found = held_run(chosen, tmp_path, edits)
+    written = cases(tmp_path / "run")
+    print(f"  errors = {figures['errors']:g}, pull_down_late = {figures['pull_down_late']:g}")
+
+    # Check that case (1, 7) fails both ways and counts once, beside case (0, 7) which fails the write only
+    assert {key for key, case in written.items() if not case["written"]} == {(1, 7), (0, 7)}
+    assert {key for key, case in found.items() if case["late"]} == {(1, 7)}
+    assert figures["errors"] == 2 and figures["pull_down_late"] == 1
+    assert no_slack(figures)
+
+
+def edited_bench(folder, old, new):
+    text = BENCH.read_text()
+    assert text.count(old) == 1, f"{BENCH.name} does not hold {old!r} once"
+    path = Path(folder) / BENCH.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_a_missing_bitline_trace_fails(chosen, tmp_path):
+    # Probe a bitline that the deck does not have
+    deck = edited_bench(tmp_path, "foreach name bl bl_ bl1 bl1_", "foreach name bl bl_ blx bl1_")
+    cells = [stub_latch(tmp_path), stub_column(tmp_path)]
+    print("bench probing blx for BL1")
+    with pytest.raises(sim.SimError, match=r"ngspice error"):
+        sim.run_bench(chosen, deck, cells, "tt", tmp_path / "run", figures=FIGURES)
+
+    # Check that the deck also fails the two cases on BL1 by itself, apart from the voided run
+    found = held_cases(tmp_path / "run")
+    print("  late cases " + ", ".join(f"{key}" for key, case in sorted(found.items()) if case["late"]))
+    assert {key for key, case in found.items() if case["late"]} == {(0, 4), (0, 5)}
+    assert found[(0, 4)]["fall"] is None and found[(0, 5)]["fall"] is None
+    log = log_of(tmp_path / "run")
+    assert re.search(r"^pull_down_late = 2$", log, re.M) and re.search(r"^errors = 2$", log, re.M)
+    assert not re.search(r"^\s*(write_slack_ns|pull_down_slack_ns)\s*=", log, re.M)
+
+
+def test_no_held_run_prints_no_errors(chosen, tmp_path):
+    # Take no case for one that removes a pull-down
+    deck = edited_bench(tmp_path, "let removes = removes or (struck and (right eq 0))", "let removes = 0")
+    cells = [stub_latch(tmp_path), stub_column(tmp_path)]
+    print("bench that repeats no case with the word line held low")
+    with pytest.raises(sim.SimError, match=r"figure errors was not printed"):
+        sim.run_bench(chosen, deck, cells, "tt", tmp_path / "run", figures=FIGURES)
+    log = log_of(tmp_path / "run")
+    assert re.search(r"^strike_write: 16 cases and 0 runs with the word line held low where 16 and 8 are due$", log, re.M)
+    assert not re.search(r"^\s*(errors|write_slack_ns|pull_down_slack_ns)\s*=", log, re.M)
+
+
+@pytest.mark.parametrize("figure", ["pull_down_late", "pull_down_slack_ns"])
+@pytest.mark.parametrize("fault, edit, message", [
+    ("missing", "", r"was not printed"),
+    ("garbled", "{figure} = 0.3x", r"is not one finite number"),
+    ("repeated", "{figure} = 0.3\n{figure} = 0.4", r"was printed with 2 different values"),
+])
+def test_bad_pull_down_figure_fails(capacitor_run, figure, fault, edit, message):
+    _, folder = capacitor_run
+    text = log_of(folder)
+    line = re.compile(rf"^{figure} = \S+$", re.M)
+    assert len(line.findall(text)) == 1
+    print(f"reading the figures of the bench with its {figure} line {fault}")
+    with pytest.raises(sim.SimError, match=rf"figure {figure}.*{message}"):
+        sim.read_figures(line.sub(edit.format(figure=figure), text), FIGURES, folder / "run.log")
+
+
+# Both stacks of BL_ off in the schematic column
+
+@pytest.fixture(scope="module")
+def stackless_runs(chosen, netlists, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stackless")
+
+    # Tie the data gates of both BL_ stacks to VSS in a copy of the column
+    text = netlists["dice_col"].read_text()
+    for copy in (2, 3):
+        old = f"XDN{copy} S{copy} W{copy} VSS VSS"
+        assert text.count(old) == 1, f"the schematic column does not hold {old!r} once"
+        text = text.replace(old, f"XDN{copy} S{copy} VSS VSS VSS")
+    column = folder / "dice_col.spice"
+    column.write_text(text)
+    cells = [column if name == "dice_col" else path for name, path in netlists.items()]
+
+    corners = ("tt", "ff_high_cold")
+    print(f"running {BENCH.name} on the schematic column with both BL_ stacks off at {', '.join(corners)}")
+    jobs = [sim.bench_job(chosen, BENCH, cells, corner, folder / corner, figures=COUNTS) for corner in corners]
+    return {corner: (figures, folder / corner) for corner, figures in zip(corners, sim.run_all(jobs, workers=2))}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_high_cold"])
+def test_both_stacks_off_fail_the_held_check(stackless_runs, corner):
+    figures, folder = stackless_runs[corner]
+    found = held_cases(folder)
+    print(f"{corner}: errors = {figures['errors']:g}, pull_down_late = {figures['pull_down_late']:g}")
+    for key, case in sorted(found.items()):
+        print(f"  data {key[0]} copy {key[1]}: {case['bitline']} fall {case['fall']}, late {case['late']:g}")
+
+    # Check that BL_ never falls when either of its copies is struck, while every other bitline does in time
+    assert {key for key, case in found.items() if case["late"]} == {(1, 2), (1, 3)}
+    assert found[(1, 2)]["fall"] is None and found[(1, 3)]["fall"] is None
+    assert all(case["fall"] < LIMIT_NS for key, case in found.items() if key not in {(1, 2), (1, 3)})
+    assert figures["pull_down_late"] == 2 and figures["errors"] >= 2
+    assert no_slack(figures)

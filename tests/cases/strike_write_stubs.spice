@@ -34,6 +34,13 @@ C3 X1_ VSS 1f
 S3 X1_ D_ WL VSS stub_switch
 .ends stub_cell
 
+* Pull a bitline down while WE and the latch node are both high, through the two switches and r
+.subckt stub_stack BL WE G VSS r=1k
+S1 BL A WE VSS stub_switch
+R1 A B {r}
+S2 B VSS G VSS stub_switch
+.ends stub_stack
+
 .subckt dice_col WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 PRE_N GCLK WE D SAE SP Q BL BL_ BL1 BL1_ VDD VSS
 Xlatch0 D GCLK W0 W0_ VDD VSS stub_latch
 Xlatch1 D GCLK W1 W1_ VDD VSS stub_latch
@@ -51,8 +58,21 @@ Xcell4 D WL4 VDD VSS stub_cell
 Xcell5 D WL5 VDD VSS stub_cell
 Xcell6 D WL6 VDD VSS stub_cell
 Xcell7 D WL7 VDD VSS stub_cell
-RBL BL VDD 1k
-RBLB BL_ VDD 1k
-RBL1 BL1 VDD 1k
-RBL1B BL1_ VDD 1k
+* Bitlines of 60 fF, precharged while PRE_N is low, each pulled down by the stacks of its two copies
+CBL BL VSS 60f
+CBLB BL_ VSS 60f
+CBL1 BL1 VSS 60f
+CBL1B BL1_ VSS 60f
+SPRE BL VDD VDD PRE_N stub_switch
+SPREB BL_ VDD VDD PRE_N stub_switch
+SPRE1 BL1 VDD VDD PRE_N stub_switch
+SPRE1B BL1_ VDD VDD PRE_N stub_switch
+Xstack0 BL WE W0_ VSS stub_stack
+Xstack1 BL WE W1_ VSS stub_stack
+Xstack2 BL_ WE W2 VSS stub_stack
+Xstack3 BL_ WE W3 VSS stub_stack
+Xstack4 BL1 WE W4_ VSS stub_stack
+Xstack5 BL1 WE W5_ VSS stub_stack
+Xstack6 BL1_ WE W6 VSS stub_stack
+Xstack7 BL1_ WE W7 VSS stub_stack
 .ends dice_col
