@@ -432,12 +432,25 @@ with twice the leaf's critical charge of its polarity. The word line of row 7 is
 two pull-downs of a bitline that must fall, and half add a pull-down to a bitline that must stay
 high.
 
+Each case that removes a pull-down is run again to 4.05 ns with the word line of row 7 held low, so
+that the other copy of the struck bitline pulls it down alone. With the word line open, a cell
+already written from the other three bitlines discharges that line itself through its access
+device, and the stored value then shows a lost pull-down only where the cell cannot be written from
+three bitlines. The fall is timed where the line last crosses a tenth of the supply, and a line that
+never crosses it, or ends above it, is not timed and fails its case.
+
 A case fails in any of these events:
 
 * a latch has not taken D by 2.95 ns
 * the struck latch no longer holds the flipped value at 3.3 ns, when the word line rises (also
   counted in ``unflipped``)
 * any of the four nodes of the written cell is on the wrong side of half the supply at 5.0 ns
+* the last written node crosses half the supply after 4.0 ns, when the word line starts to close
+  (also counted in ``late``)
+* with the word line held low, the struck copy's bitline is still above a tenth of the supply at
+  4.0 ns (also counted in ``pull_down_late``)
+
+A case that fails both with the word line open and with it held low counts once in ``errors``.
 
 .. list-table::
    :header-rows: 1
@@ -452,13 +465,25 @@ A case fails in any of these events:
      - failed cases, which the strike_write row holds to zero
    * - ``unflipped``
      - cases whose struck latch did not stay flipped
+   * - ``late``
+     - cases whose written cell reaches its value only after 4.0 ns
+   * - ``pull_down_late``
+     - cases whose bitline, with the word line held low, is still above a tenth of the supply at
+       4.0 ns
    * - ``write_slack_ns``
      - 4.0 ns minus the latest time at which a written node crossed half the supply, least over the
        16 cases, printed only when every case passed. The node on a bitline that a flipped latch
        wrongly pulls low is left out, because it can recover only after the word line closes.
+   * - ``pull_down_slack_ns``
+     - 4.0 ns minus the time at which the struck copy's bitline fell through a tenth of the supply
+       with the word line held low, least over the 8 cases that remove a pull-down. Like
+       ``write_slack_ns``, it is printed only when every case passed.
 
-These are the figures of ``signoff run signoff/dice8x8_sky130.toml`` on the extracted column at
-commit af7290f. Every case passed at every corner.
+If the deck has not run all 16 cases and all 8 cases with the word line held low, it prints a
+message in place of ``errors``, so the row fails.
+
+These are the figures of ``taskset -c 4 signoff sim signoff/dice8x8_sky130.toml strike_write`` on
+the extracted column at commit f6a692d. The charges are the same for the write_latch fault below.
 
 .. list-table::
    :header-rows: 1
@@ -468,37 +493,82 @@ commit af7290f. Every case passed at every corner.
      - ``qcrit_latch_p_fc``
      - ``charge_n_fc``
      - ``charge_p_fc``
-     - ``write_slack_ns``
    * - tt
      - 8.380
      - 17.120
      - 16.760
      - 34.241
-     - 0.569
    * - ss_low_hot
      - 7.355
      - 11.810
      - 14.710
      - 23.621
-     - 0.438
    * - ff_high_cold
      - 9.857
      - 24.469
      - 19.714
      - 48.938
-     - 0.622
    * - sf_low_cold
      - 6.799
      - 17.792
      - 13.599
      - 35.584
-     - 0.564
    * - fs_high_hot
      - 9.698
      - 16.089
      - 19.397
      - 32.178
-     - 0.558
+
+The slacks and errors below come from the same run for the clean column. For the write_latch fault
+they come from ``taskset -c 5 signoff sim signoff/dice8x8_sky130.toml strike_write`` in a clone at
+commit f6a692d, after ``tests/faults/write_latch.patch`` was applied and ``python3 -m isobit build
+--kit sky130`` was run. A slack that the deck did not print is marked "none". In the faulted runs ``pull_down_late`` equals ``errors`` at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clean ``write_slack_ns``
+     - Clean ``pull_down_slack_ns``
+     - Clean ``errors``
+     - write_latch ``write_slack_ns``
+     - write_latch ``pull_down_slack_ns``
+     - write_latch ``errors``
+   * - tt
+     - 0.562
+     - 0.552
+     - 0
+     - none
+     - none
+     - 1
+   * - ss_low_hot
+     - 0.423
+     - 0.398
+     - 0
+     - none
+     - none
+     - 1
+   * - ff_high_cold
+     - 0.620
+     - 0.628
+     - 0
+     - none
+     - none
+     - 1
+   * - sf_low_cold
+     - 0.557
+     - 0.578
+     - 0
+     - 0.044
+     - 0.222
+     - 0
+   * - fs_high_hot
+     - 0.550
+     - 0.503
+     - 0
+     - none
+     - none
+     - 1
 
 The copies are not loaded alike. The node Wk of copies 2, 3, 6 and 7 also drives the gate of their
 own stack, so on the schematic at tt its critical charge is 31 % above the leaf's for polarity n and
@@ -508,15 +578,26 @@ which the ``unflipped`` count checks. ``tests/test_strike_write.py`` compares th
 and copy 2 inside the column at tt within 10 %, and keeps the copy 2 comparison as a listed miss.
 
 The write_latch fault (``tests/faults/write_latch.patch``) drives both BL\_ stacks from copy 2, so
-a strike on copy 2 during a write of one leaves BL\_ high. On the extracted column the cell still
-writes with BL\_ high at four corners, and the fault is caught only at ss_low_hot, by that one case.
-At sf_low_cold the faulted write completes only after the word line has closed (``write_slack_ns``
-of -0.034 ns), so a cell written from three bitlines is close to failing there as well.
+a strike on copy 2 during a write of one leaves BL\_ with no pull-down. The cell is still written
+from the other three bitlines except at ss_low_hot. With the word line held low, BL\_ never falls
+at tt, ss_low_hot, ff_high_cold and fs_high_hot, so that case fails there.
+
+The fault is not caught at sf_low_cold. Under the fault the node of copy 2 also carries the second
+stack's gate and the strap to it, and there the strike leaves it at 0.710 V at 3.3 ns, under half
+the supply (0.81 V), so the case counts as flipped. The latch then recovers and turns both stacks back on, and BL\_ falls
+through a tenth of the supply at 3.778 ns with the word line held low. A separate run of that case
+alone on the same extracted netlist, printing the node, found it at 0.36 V at 3.2 ns and back at
+1.31 V at 4.0 ns. The struck node also ends well short of the rail at the other corners (0.09 to
+0.69 V at 3.3 ns, against 0.03 V or less in the clean column), but there BL\_ stays above a tenth
+of the supply to the end of the run with the word line held low.
 
 ``tests/test_strike_write.py`` also replaces the latch by a 10 fF capacitor and checks that both
 critical charges come out at 9.0 fC, which catches a wrong sign, a wrong integral or a swapped
 polarity of the strike current, and it checks that the search fails without its bounds and that a
-missing or garbled figure fails.
+missing or garbled figure fails. Its stand-in column has a precharge and a switched stack for each
+copy, so the fall with the word line held low is checked against an RC calculation, on both sides
+of 4.0 ns. On the schematic column with both BL\_ stacks switched off, the check fails at tt and
+ff_high_cold.
 
 strike_read
 -----------

@@ -43,7 +43,7 @@ Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the ext
 
 ### Run times
 
-The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit fc618d0, and the strike_read and offset rows on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
+The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit fc618d0, and the strike_read and offset rows on one core at commit 4a81593. The strike_write row was measured on one core at commit f6a692d. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
@@ -61,7 +61,7 @@ The first eight rows come from the strike bench, its fault entries and its study
 | `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 3.69 |
 | `signoff run signoff/dice8x8_sky130.toml` alone | 2.46 |
 | `signoff run signoff/dice8x8_sg13g2.toml` alone | 1.18 |
-| `signoff sim signoff/dice8x8_sky130.toml strike_write` (the strike_write row at five corners on the extracted column, at commit af7290f) | 0.93 |
+| `taskset -c 4 signoff sim signoff/dice8x8_sky130.toml strike_write` (the strike_write row at five corners on the extracted column, with the eight runs a corner that hold the word line low, one core, at commit f6a692d) | 3.2 |
 | `signoff run signoff/dice8x8_sky130.toml --only faults` (the write_latch re-run of strike_write at five corners, with its rebuild, at commit af7290f) | 2.49 |
 | `taskset -c 0 signoff sim signoff/dice8x8_sky130.toml strike_read` (the strike_read row with its 10 us hold at five corners on the extracted column, one core, at commit 4a81593) | 1.68 |
 | `taskset -c 0 signoff sim signoff/dice8x8_sky130.toml offset` (the mc_offset row, 40 samples at five corners on the extracted `sense`, one core, at commit 4a81593) | 2.41 |
