@@ -17,8 +17,8 @@ VORIGIN ORIGIN 0 {origin*1e9}
 RORIGIN ORIGIN 0 1meg
 VPRE PRE_N 0 PWL(0 0 {3.2n-origin} 0 {3.25n-origin} {vdd} {5n-origin} {vdd} {5.05n-origin} 0)
 VWL WL7 0 PWL(0 0 {3.3n-origin} 0 {3.35n-origin} {vdd} {4n-origin} {vdd} {4.05n-origin} 0)
-VSAE SAE 0 PWL(0 0 {3.8n-origin} 0 {3.85n-origin} {vdd} {4.45n-origin} {vdd} {4.5n-origin} 0)
-VSP SP 0 PWL(0 0 {4.05n-origin} 0 {4.1n-origin} {vdd} {4.35n-origin} {vdd} {4.4n-origin} 0)
+VSAE SAE 0 PWL(0 0 {3.8n-origin} 0 {3.85n-origin} {vdd} {4.75n-origin} {vdd} {4.8n-origin} 0)
+VSP SP 0 PWL(0 0 {4.15n-origin} 0 {4.2n-origin} {vdd} {4.65n-origin} {vdd} {4.7n-origin} 0)
 
 * Strike each storage node of row 7 from a source that the control loop sets
 Istrike0 xdut.xcell7.x0 0 PWL(0 0 10n 0)

@@ -246,6 +246,11 @@ if $failed = 0
         let position = position + 1
       end
 
+      * Check that the struck latch still holds the flipped value when the word line would close
+      * A latch that turns back over restores the pull-down that the case removes, so the case fails.
+      let close = maximum((time le 4n) * vector(n))
+      let kept = (v(xdut.w$copy)[close] gt 5 * tenth) ne $data
+
       * Time the last crossing of a tenth of the supply
       * Mark the case late before reading the line, so that a line that ends above a tenth, never crossed it
       * or is missing from the run leaves the fall unmeasured and the case failed.
@@ -270,10 +275,12 @@ if $failed = 0
       end
       let held = $held + 1
       set held = "$&held"
-      echo case data $data copy $copy held bitline $line fall_ns $fall late $&slow
+      echo case data $data copy $copy held bitline $line fall_ns $fall late $&slow kept $&kept
       if slow
         let pull_lates = $pull_lates + 1
         set pull_lates = "$&pull_lates"
+      end
+      if slow or kept = 0
         if $counted = 0
           let errors = $errors + 1
           set errors = "$&errors"

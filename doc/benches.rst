@@ -202,19 +202,24 @@ bench, and one timing serves every corner.
    * - 3.3 to 4.0
      - RS high, bitlines split
      - RS high, bitlines driven
-   * - 3.8 to 4.45
+   * - 3.8 to 4.75
      - SAE high
      -
-   * - 4.05 to 4.35
+   * - 4.15 to 4.65
      - SP high, then Q held
      -
    * - 4.2
      -
      - WE low
 
-The read edges are those of strike_read. They differ from the section "A cycle" of "isobit
-architecture", which has SAE high from 3.8 to 4.3 ns and SP from 3.9 to 4.2 ns, and the column
-guide (The column, Read cycle) gives the reasons.
+The read edges are those of strike_read, and strike uses the same ones. They differ from the section
+"A cycle" of "isobit architecture", which has SAE high from 3.8 to 4.3 ns and SP from 3.9 to 4.2 ns.
+SP opens 0.35 ns after SAE rises, because an extracted amplifier whose offset is four standard
+deviations against the split resolves up to 0.22 ns after SAE at ss_low_hot. SP stays open 0.5 ns,
+because the extracted output latch takes up to 0.45 ns from SP opening to settle at ss_low_hot.
+SAE falls 0.1 ns after SP, so that each amplifier holds its output until the latch's own inverted
+clock has closed the pass PMOS. Each edge is 50 ps long. The margins that set these edges are in
+strike_read below.
 
 pattern
 -------
@@ -437,7 +442,9 @@ that the other copy of the struck bitline pulls it down alone. With the word lin
 already written from the other three bitlines discharges that line itself through its access
 device, and the stored value then shows a lost pull-down only where the cell cannot be written from
 three bitlines. The fall is timed where the line last crosses a tenth of the supply, and a line that
-never crosses it, or ends above it, is not timed and fails its case.
+never crosses it, or ends above it, is not timed and fails its case. The struck latch must also still
+hold the flipped value at 4.0 ns in that run, because a latch that turns back over during the write
+restores the pull-down that the case means to remove.
 
 A case fails in any of these events:
 
@@ -448,7 +455,7 @@ A case fails in any of these events:
 * the last written node crosses half the supply after 4.0 ns, when the word line starts to close
   (also counted in ``late``)
 * with the word line held low, the struck copy's bitline is still above a tenth of the supply at
-  4.0 ns (also counted in ``pull_down_late``)
+  4.0 ns (also counted in ``pull_down_late``), or the struck latch has turned back by 4.0 ns
 
 A case that fails both with the word line open and with it held low counts once in ``errors``.
 
@@ -483,7 +490,8 @@ If the deck has not run all 16 cases and all 8 cases with the word line held low
 message in place of ``errors``, so the row fails.
 
 These are the figures of ``taskset -c 4 signoff sim signoff/dice8x8_sky130.toml strike_write`` on
-the extracted column at commit f6a692d. The charges are the same for the write_latch fault below.
+the extracted column at commit 6e87d24 with the check of the flip at 4.0 ns added. The charges are
+the same for the write_latch fault below.
 
 .. list-table::
    :header-rows: 1
@@ -520,9 +528,10 @@ the extracted column at commit f6a692d. The charges are the same for the write_l
      - 32.178
 
 The slacks and errors below come from the same run for the clean column. For the write_latch fault
-they come from ``taskset -c 5 signoff sim signoff/dice8x8_sky130.toml strike_write`` in a clone at
-commit f6a692d, after ``tests/faults/write_latch.patch`` was applied and ``python3 -m isobit build
---kit sky130`` was run. A slack that the deck did not print is marked "none". In the faulted runs ``pull_down_late`` equals ``errors`` at every corner.
+they come from ``taskset -c 5 signoff sim signoff/dice8x8_sky130.toml strike_write`` in a clone of
+the same commit, after ``tests/faults/write_latch.patch`` was applied and ``python3 -m isobit build
+--kit sky130`` was run. A slack that the deck did not print is marked "none". The Cause column
+names the check that failed the one faulted case, copy 2 with data one.
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +543,7 @@ commit f6a692d, after ``tests/faults/write_latch.patch`` was applied and ``pytho
      - write_latch ``write_slack_ns``
      - write_latch ``pull_down_slack_ns``
      - write_latch ``errors``
+     - Cause
    * - tt
      - 0.562
      - 0.552
@@ -541,6 +551,7 @@ commit f6a692d, after ``tests/faults/write_latch.patch`` was applied and ``pytho
      - none
      - none
      - 1
+     - BL\_ above a tenth at 4.0 ns
    * - ss_low_hot
      - 0.423
      - 0.398
@@ -548,6 +559,7 @@ commit f6a692d, after ``tests/faults/write_latch.patch`` was applied and ``pytho
      - none
      - none
      - 1
+     - BL\_ above a tenth at 4.0 ns
    * - ff_high_cold
      - 0.620
      - 0.628
@@ -555,13 +567,15 @@ commit f6a692d, after ``tests/faults/write_latch.patch`` was applied and ``pytho
      - none
      - none
      - 1
+     - BL\_ above a tenth at 4.0 ns
    * - sf_low_cold
      - 0.557
      - 0.578
      - 0
-     - 0.044
-     - 0.222
-     - 0
+     - none
+     - none
+     - 1
+     - latch turned back by 4.0 ns
    * - fs_high_hot
      - 0.550
      - 0.503
@@ -569,6 +583,10 @@ commit f6a692d, after ``tests/faults/write_latch.patch`` was applied and ``pytho
      - none
      - none
      - 1
+     - BL\_ above a tenth at 4.0 ns
+
+The clean column keeps every struck latch flipped to 4.0 ns in all 40 runs with the word line held
+low. The write_latch entry is therefore caught at every corner.
 
 The copies are not loaded alike. The node Wk of copies 2, 3, 6 and 7 also drives the gate of their
 own stack, so on the schematic at tt its critical charge is 31 % above the leaf's for polarity n and
@@ -582,29 +600,33 @@ a strike on copy 2 during a write of one leaves BL\_ with no pull-down. The cell
 from the other three bitlines except at ss_low_hot. With the word line held low, BL\_ never falls
 at tt, ss_low_hot, ff_high_cold and fs_high_hot, so that case fails there.
 
-The fault is not caught at sf_low_cold. Under the fault the node of copy 2 also carries the second
-stack's gate and the strap to it, and there the strike leaves it at 0.710 V at 3.3 ns, under half
-the supply (0.81 V), so the case counts as flipped. The latch then recovers and turns both stacks back on, and BL\_ falls
-through a tenth of the supply at 3.778 ns with the word line held low. A separate run of that case
-alone on the same extracted netlist, printing the node, found it at 0.36 V at 3.2 ns and back at
-1.31 V at 4.0 ns. The struck node also ends well short of the rail at the other corners (0.09 to
-0.69 V at 3.3 ns, against 0.03 V or less in the clean column), but there BL\_ stays above a tenth
-of the supply to the end of the run with the word line held low.
+At sf_low_cold the fault is caught by the check of the flip, not by the bitline. Under the fault
+the node of copy 2 also carries the second stack's gate and the strap to it, and there the strike
+leaves it at 0.710 V at 3.3 ns, under half the supply (0.81 V), so the case counts as flipped at the
+word line's rise. The latch then recovers and turns both stacks back on, and BL\_ falls through a
+tenth of the supply at 3.778 ns with the word line held low. A separate run of that case alone on
+the same extracted netlist, printing the node, found it at 0.36 V at 3.2 ns and back at 1.31 V at
+4.0 ns. Before the check of the flip at 4.0 ns was added, the entry escaped at that corner. The
+struck node also ends well short of the rail at the other corners (0.09 to 0.69 V at 3.3 ns, against
+0.03 V or less in the clean column), but there BL\_ stays above a tenth of the supply to the end of
+the run with the word line held low.
 
 ``tests/test_strike_write.py`` also replaces the latch by a 10 fF capacitor and checks that both
 critical charges come out at 9.0 fC, which catches a wrong sign, a wrong integral or a swapped
 polarity of the strike current, and it checks that the search fails without its bounds and that a
 missing or garbled figure fails. Its stand-in column has a precharge and a switched stack for each
 copy, so the fall with the word line held low is checked against an RC calculation, on both sides
-of 4.0 ns. On the schematic column with both BL\_ stacks switched off, the check fails at tt and
-ff_high_cold.
+of 4.0 ns. A stand-in copy that is pulled back to D just before or just after 4.0 ns fails or
+passes its case with the word line held low. On the schematic column with both BL\_ stacks switched
+off, the check fails at tt and ff_high_cold.
 
 strike_read
 -----------
 
-The bench (``benches/strike_read.sp``) reads row 7 of ``dice_col``, upsets one output latch after SP
-has fallen, and checks that Q holds through the next write cycle and 10 us of idle time. It runs as
-one ngspice run for each corner.
+The bench (``benches/strike_read.sp``) reads row 7 of ``dice_col``, times the read at the output
+latches with and without an amplifier offset, upsets one output latch after SP has fallen, and
+checks that Q holds through the next write cycle and 10 us of idle time. It runs as one ngspice run
+for each corner.
 
 First it measures the critical charge of the output latch on two ``olatch`` leaves placed beside the
 column, with SP low, one holding Q\_ at one and one at zero. The strike is on Q\_, which is the node
@@ -616,27 +638,113 @@ leaf flips with no strike or holds against 300 fC.
 Each case then starts row 7 on the data and the other rows on its opposite, by ``.ic`` on the
 labelled nodes without ``uic``. Q and both output latches start on the opposite of the read, as
 after a read of the other value, so the C-element must overturn its keeper. The first cycle reads
-row 7 with the edges of the column cycle above. At 4.6 ns Q0\_ or Q1\_ is struck with twice the
-leaf's critical charge of its polarity, which pulls the node down where its latch holds one
-(polarity n) and lifts it where it holds zero (polarity p). In the second cycle D, which is the
-opposite of the data, is written into row 7 while SP stays low. The run then idles until 10.01 us
-with time steps of up to 20 ns. The cases are the two latches, each with Q at one and at zero.
+row 7 with the edges of the column cycle above. At 5.0 ns, after SP has fallen and each latch's
+inverted clock has risen, Q0\_ or Q1\_ is struck with twice the leaf's critical charge of its
+polarity, which pulls the node down where its latch holds one (polarity n) and lifts it where it
+holds zero (polarity p). In the second cycle D, which is the opposite of the data, is written into
+row 7 while SP stays low. The run then idles until 10.01 us with time steps of up to 20 ns. The
+cases are the two latches, each with Q at one and at zero.
 
-The read is timed on a run of its own to 4.6 ns, before any strike, in steps of 5 ps at most, once
-for each data value. An amplifier has resolved when the higher of its two outputs passes 90 % of the
-supply, and the later of the two amplifiers sets the read. SP counts as open when it rises through
-10 % of the supply and as closed when it falls through 10 %, and SAE as closing when it falls
-through 90 %.
+Read timing
+~~~~~~~~~~~
+
+The read is timed on runs of its own to 5.4 ns, before any strike, in steps of 5 ps at most: for
+each data value one run with matched amplifiers and one with an offset. Every edge is taken on a
+node of the column, never between two of the bench's sources.
+
+* An amplifier has resolved when the higher of its two outputs passes 90 % of the supply. The later
+  of the two amplifiers sets the read.
+* An output latch is open from SP rising through 10 % of the supply. It starts to close when SP
+  falls through 10 % (the NMOS of its pass gate turns off) or its own inverted clock SPB rises
+  through 90 % (the PMOS turns off), whichever comes first, and is closed when both have happened.
+  SPB of each latch is labelled in the top cell of ``dice_col`` as ``Xol0/SPB`` and ``Xol1/SPB``.
+* Q0\_ and Q1\_ have settled at the last time that each enters the band of 10 % of the supply around
+  the complement of the read data. An output that ends outside the band was captured wrong or froze
+  part way, and leaves the read untimed.
+* Each latch input (A0 or A1) leaves its level at its last departure after the read resolved, below
+  90 % of the supply in a read of one. The latch dips its input for tens of picoseconds by charge
+  sharing when SP opens (at tt A0 falls below 90 % at 4.11 ns with the earlier edges), and the input
+  recovers, so the first departure would time that dip rather than the reset. In a read of zero
+  both inputs stay low through the reset and give no hold figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - From
+     - To
+   * - ``sp_open_margin_ns``
+     - the later amplifier resolving
+     - SP rising through 10 %
+   * - ``capture_margin_ns``
+     - the later of Q0\_ and Q1\_ settling
+     - the first device of either pass gate turning off
+   * - ``sense_hold_margin_ns``
+     - each latch closing whole
+     - its input leaving its level
+
+In the second run of each data value, the threshold of one input device of each amplifier, the one
+on the line that the read leaves high, is raised so that the amplifier's offset opposes the split by
+four standard deviations of the mc_offset figure at that corner. That run gives
+``sp_open_margin_4sigma_ns`` and ``capture_margin_4sigma_ns``. The extracted column is flat and
+renumbers its devices, so ``benches/sense_inputs.py`` finds each input device by its connections
+(an NMOS with its gate on a bitline and a diffusion on a tail node that an NMOS gated by SAE
+switches to VSS) and writes an ngspice command file that the bench sources. The bench then checks
+in every run, just before SAE rises when no tail current flows, that each shifted device's gate
+sits on its intended bitline within 20 mV while the two lines of its pair differ by at least 80 mV,
+and that the threshold at the operating point moved by the shift within 10 %. A run that fails
+these checks counts as an error and prints no shifted margin.
+
+The offset that a threshold shift adds to the leaf is 7 to 25 % larger than the shift, so the bench
+uses the shift that adds four standard deviations at each corner, measured with
+``scripts/shift_offset`` on the extracted ``sense`` leaf at commit cf0210f. ``scripts/shift_offset``
+also measures the same shift inside the extracted column with the bitlines driven from sources
+(see offset below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Four sigma (mV)
+     - Threshold shift (mV)
+     - Offset added on the leaf (mV)
+   * - tt
+     - 41.98
+     - 167.92
+     - 147.41
+     - 168.21
+   * - ss_low_hot
+     - 41.59
+     - 166.36
+     - 144.04
+     - 166.75
+   * - ff_high_cold
+     - 41.03
+     - 164.12
+     - 148.19
+     - 164.18
+   * - sf_low_cold
+     - 39.21
+     - 156.84
+     - 146.34
+     - 156.86
+   * - fs_high_hot
+     - 44.82
+     - 179.28
+     - 144.04
+     - 180.17
 
 A case fails in any of these events:
 
-* Q, Q0\_ or Q1\_ is on the wrong side of half the supply at 4.6 ns, just before the strike (a wrong
+* Q, Q0\_ or Q1\_ is on the wrong side of half the supply at 5.0 ns, just before the strike (a wrong
   read)
-* the struck latch has not turned over by 5 ns, or turns back before the end of the run (also
+* the struck latch has not turned over by 5.4 ns, or turns back before the end of the run (also
   counted in ``unflipped``)
 * row 7 does not hold the written value at the end of the run
-* Q crosses half the supply at any time from 4.6 ns to the end of the run
-* the read could not be timed, or either margin below is negative
+* Q crosses half the supply at any time from 5.0 ns to the end of the run
+* a timing run of its data value could not be timed, captured the wrong value, failed the checks
+  of its shifted devices, or gave a negative margin
 
 .. list-table::
    :header-rows: 1
@@ -647,21 +755,30 @@ A case fails in any of these events:
      - critical charge of the leaf's node Q\_ for each polarity
    * - ``charge_n_fc``, ``charge_p_fc``
      - charges used, twice the critical charges
+   * - ``input_shift_mv``
+     - threshold shift of the offset runs
    * - ``errors``
      - failed cases, which the strike_read row holds to zero
    * - ``unflipped``
      - cases whose struck latch did not stay flipped
-   * - ``sp_open_margin_ns``
-     - SP rising through 10 % of the supply minus the time at which the later amplifier resolved,
-       least over the cases
-   * - ``sae_close_margin_ns``
-     - SAE falling through 90 % of the supply minus SP falling through 10 %, least over the cases
+   * - ``sp_open_margin_ns``, ``capture_margin_ns``
+     - least over the matched runs
+   * - ``sense_hold_margin_ns``
+     - least over every timing run and both latches
+   * - ``sp_open_margin_4sigma_ns``, ``capture_margin_4sigma_ns``
+     - least over the runs with offset
 
-The two margins are printed only when every case timed its read. Each case also prints a line in
-the log with its read time and the least and greatest level of Q from 4.6 ns to the end of the run.
+The margins are printed only when every timing run was timed, and the shifted ones only when every
+shift passed its checks. Each timing run prints a ``timing`` line in the log, and each case a
+``case`` line with the least and greatest level of Q from the strike to the end of the run.
 
-These are the figures of ``signoff run signoff/dice8x8_sky130.toml`` on the extracted column at
-commit 4a81593. Every case passed at every corner, and ``unflipped`` was 0.
+Results
+~~~~~~~
+
+These are the figures of ``signoff sim signoff/dice8x8_sky130.toml strike_read`` on the extracted
+column, with the edges of the column cycle above, at commit CURRENT_COMMIT. Every case passed at every
+corner, and ``unflipped`` was 0. The critical charges are those of the leaf and did not change with
+the edges.
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +792,7 @@ commit 4a81593. Every case passed at every corner, and ``unflipped`` was 0.
      - 80.75
      - 80.99
      - 161.50
-     - 161.98
+     - 161.97
    * - ss_low_hot
      - 172.41
      - 61.14
@@ -693,62 +810,61 @@ commit 4a81593. Every case passed at every corner, and ``unflipped`` was 0.
      - 147.66
    * - fs_high_hot
      - 104.37
-     - 81.77
+     - 81.78
      - 208.74
      - 163.55
 
-The read times below run from SAE rising through half the supply to the later amplifier resolving.
-The ranges of Q are taken over the cases of each value.
-
-.. list-table::
+.. list-table:: Read timing margins (ns)
    :header-rows: 1
 
    * - Corner
-     - Read of a zero (ns)
-     - Read of a one (ns)
-     - ``sp_open_margin_ns``
-     - ``sae_close_margin_ns``
-     - Q in the cases at zero (V)
-     - Q in the cases at one (V)
+     - SP open
+     - SP open, 4 sigma
+     - Capture
+     - Capture, 4 sigma
+     - Hold
    * - tt
-     - 0.116
-     - 0.137
-     - 0.093
-     - 0.060
-     - -0.147 to 0.166
-     - 1.799 to 2.078
+     - 0.193
+     - 0.166
+     - 0.225
+     - 0.225
+     - 0.098
    * - ss_low_hot
-     - 0.162
-     - 0.198
-     - 0.032
-     - 0.060
-     - -0.136 to 0.555
-     - 1.539 to 1.783
+     - 0.132
+     - 0.095
+     - 0.096
+     - 0.096
+     - 0.117
    * - ff_high_cold
-     - 0.079
-     - 0.100
-     - 0.130
-     - 0.060
-     - -0.141 to 0.111
-     - 1.977 to 2.295
+     - 0.230
+     - 0.224
+     - 0.291
+     - 0.291
+     - 0.086
    * - sf_low_cold
-     - 0.139
-     - 0.171
-     - 0.059
-     - 0.060
-     - -0.137 to 0.287
-     - 1.404 to 1.620
+     - 0.159
+     - 0.117
+     - 0.141
+     - 0.141
+     - 0.094
    * - fs_high_hot
-     - 0.106
-     - 0.129
-     - 0.101
-     - 0.060
-     - -0.182 to 0.149
-     - 1.979 to 2.304
+     - 0.201
+     - 0.189
+     - 0.247
+     - 0.247
+     - 0.099
 
-The open margin is least at ss_low_hot. The close margin is set by the bench's own edges, SAE
-passing 90 % at 4.455 ns and SP passing 10 % at 4.395 ns, so it is the same at every corner. Q came
-closest to half the supply in a case at zero at ss_low_hot, at 0.555 V against 0.81 V.
+The least open margin with offset is 0.095 ns and the least capture margin 0.096 ns, both at
+ss_low_hot, and the least hold margin 0.086 ns at ff_high_cold. The offset delays the later
+amplifier by up to 0.042 ns (sf_low_cold) but leaves the capture margin as it is, since the output
+latch settles well after the amplifiers have resolved.
+
+With the earlier edges (SAE from 3.8 to 4.45 ns, SP from 4.05 to 4.35 ns) the same bench at commit
+ce41887 gave a capture margin of -0.105 ns at ss_low_hot and -0.054 ns at sf_low_cold, and an open
+margin with four sigma of shift (then 4 x sigma, before the shift was calibrated) of -0.015 ns at
+ss_low_hot. The output latch of the extracted column is still writing at ss_low_hot when SP falls
+0.3 ns after it opens, and its inverted clock rises through 90 % 0.12 ns after SP falls through
+10 %. The edges above were chosen from those figures. Neither a device nor a charge was changed.
 
 One finding is listed here. The n figure at ss_low_hot is about twice that of tt. With its 0.9 um
 feedback channels, the struck latch turns over slowly at that corner, and the 0.5 ns window
@@ -756,19 +872,38 @@ counts a slow flip as a hold, so the bisection reads high there. The bench strik
 figure, which flips the latch, as the ``unflipped`` count shows. The leaf's figure has not been
 compared with the same bisection inside the column.
 
-``tests/test_strike_read.py`` runs the bench on a stand-in column
-(``tests/cases/strike_read_stubs.spice``) with the latch replaced by a 10 fF capacitor. It checks
-that both critical charges come out at 10 fF times half the supply and that the doubled charge moves
-each struck node across the whole supply, and it checks the read time of the stand-in amplifier
-against a hand calculation. Each check of a case is set off by variants of the stand-in, most of
-them one just past its limit and one just short of it: a struck node too stiff to flip, Q leaking or
-pushed across half the supply just before or just after the end of the hold, a Q that turns too late
-for the read check, swapped amplifier inputs and a row that ignores the write. The open and close
-margins are moved just below and just above zero. The tests also check that a search without a
-bound, an amplifier that never resolves, an unlabelled net and a missing or garbled figure fail.
+Tests
+~~~~~
 
-At five corners on the extracted column, the bench takes 1.68 minutes on one core
-(``taskset -c 0 signoff sim signoff/dice8x8_sky130.toml strike_read`` at commit 4a81593).
+``tests/test_strike_read.py`` runs the bench on a stand-in column
+(``tests/cases/strike_read_stubs.spice``) with the latch replaced by a 10 fF capacitor behind a
+switch that SP and its own RC-delayed inverted clock SPB control, and an amplifier that decides on
+the bitlines and carries an unused pair of kit input devices on an SAE tail for the finder. It
+checks that both critical charges come out at 10 fF times half the supply and that the doubled
+charge moves each struck node across the whole supply, and it checks every timing run's resolution,
+open, capture and hold times against a hand calculation from the stand-in's RC figures and the
+bench's edges. Each check of a case is set off by variants of the stand-in, most of them one just
+past its limit and one just short of it: a struck node too stiff to flip, Q leaking or pushed across
+half the supply just before or just after the end of the hold, a Q that turns too late for the read
+check, swapped amplifier inputs and a row that ignores the write. The open margin is moved 8 ps
+below and above zero on each amplifier output in turn, which also checks that the least is taken
+over the reads in both orders. SP is closed 5 ps before and after the stand-in latch settles, and
+the inverted clock of each latch is slowed so that it closes 5 ps before and after its input leaves.
+A 300 ps clock inverter corrupts the read. A copy of the finder with the deliberate bug of
+``tests/cases/sense_inputs_swapped.patch`` must fail the gate check, and a column without an SAE
+tail or without SPB must fail the run. The tests also check that a search without a bound, an
+amplifier that never resolves, an unlabelled net and a missing or garbled figure fail.
+
+``test_margins_match_the_waveforms_of_the_column`` runs the bench on the schematic column at tt with
+each timing run's waveforms written to a raw file, and reads every edge again from them in Python.
+The two agree within 1 fs, and each shifted amplifier resolves 3.5 to 4.0 ps later than the matched
+one, which shows that the shift opposes the split. ``tests/test_sense_inputs.py`` checks the finder
+on the schematic column, on a cut-down column in the shape of the extraction
+(``tests/cases/sense_inputs_flat.spice``) and on the leaf, and checks that each broken connection
+fails.
+
+At five corners on the extracted column, the bench takes STRIKE_READ_MINUTES minutes on one core
+(``taskset -c 2 signoff sim signoff/dice8x8_sky130.toml strike_read`` at commit CURRENT_COMMIT).
 
 offset
 ------

@@ -190,7 +190,7 @@ Output latch
 
 ``olatch`` is the write latch clocked by SP, with sizes of its own, and is transparent while SP is
 high. As drawn, its row holds D, the pass gate, Q, the feedback inverter, the rail, the forward
-inverter and Q\_, then the clock inverter that makes SP\_. D sits under the line of its amplifier's
+inverter and Q\_, then the clock inverter that makes SPB, the inverted clock. D sits under the line of its amplifier's
 true output.
 
 .. list-table::
@@ -203,7 +203,7 @@ true output.
      - SP
      - 0.42/0.15
    * - TP, pass gate PMOS
-     - SP\_
+     - SPB
      - 2.0/0.15
    * - FN, forward inverter NMOS
      - Q
@@ -459,21 +459,23 @@ read path is signed off. Each edge takes 50 ps.
    * - 3.3 to 4.0
      - word line of the read row high
      - the bitlines split
-   * - 3.8 to 4.45
+   * - 3.8 to 4.75
      - SAE high
      - the amplifiers resolve
-   * - 4.05 to 4.35
+   * - 4.15 to 4.65
      - SP high
      - the output latches pass A0 and A1, and Q follows
 
-SP opens only after both amplifiers have resolved and closes before SAE falls. It opens 0.25 ns
-after SAE rises, not 0.1 ns, because the amplifiers of the extracted column took up to 0.2 ns to
-resolve at ss_low_hot. It stays open for 0.3 ns because the output latch of the extracted column
-took more than 0.2 ns to take a one at sf_low_cold, and SAE is held for 0.1 ns after SP falls. These
-edges differ from those of the section "A cycle" of "isobit architecture", where SAE is high from
-3.8 to 4.3 ns and SP from 3.9 to 4.2 ns and the edges may move during design. The output latches and
-Q hold from SP falling at 4.35 ns. The strike_read section of the bench guide (Benches) gives the
-margins measured at each corner.
+SP opens only after both amplifiers have resolved and closes before SAE falls. It opens 0.35 ns
+after SAE rises, because an extracted amplifier with four standard deviations of offset against the
+split resolves up to 0.22 ns after SAE at ss_low_hot. It stays open for 0.5 ns, because the output
+latch of the extracted column takes up to 0.45 ns from SP opening to settle at ss_low_hot. SAE is
+held for 0.1 ns after SP falls, since the latch's own inverted clock SPB turns off the wide pass
+PMOS about 0.12 ns after SP has turned off the NMOS. These edges differ from those of the section
+"A cycle" of "isobit architecture", where SAE is high from 3.8 to 4.3 ns and SP from 3.9 to 4.2 ns
+and the edges may move during design. The output latches and Q hold from SP falling at 4.65 ns. The
+strike_read section of the bench guide (Benches) gives the capture, hold and SP-open margins
+measured at each corner, with and without the offset.
 
 Labelled nets
 -------------
@@ -515,6 +517,9 @@ nets of the read path are labelled as below.
    * - Q0, Q1 (true output latch nodes)
      - metal 1 of the node
      - ``v(xdut.q0)``, ``v(xdut.q1)``
+   * - Xol0/SPB, Xol1/SPB (inverted clock of each output latch)
+     - metal 1 of the clock inverter's output
+     - ``v(xdut.xol0.spb)``, ``v(xdut.xol1.spb)``
 
 The labels of Q0\_, Q1\_, A0 and A1 sit at the upper end of their lines. Q, SAE and SP are ports and
 carry their pin labels at the top edge. ``tests/test_column.py`` checks that all 48 storage nodes
@@ -523,8 +528,9 @@ labelled, and that SAE, SP and Q reach the top edge on their lines.
 
 The true node of each output latch is named Q0 or Q1 so that the extracted netlist keeps the names
 Q0\_ and Q1\_. The extraction drops a trailing underscore from a net name unless the name without it
-also exists. This is a behaviour of the extraction tool, seen on the net SP\_ inside ``olatch``,
-which the extracted column names ``xol0_sp``.
+also exists. This is a behaviour of the extraction tool, seen on the inverted clock inside
+``olatch`` while it was still named SP\_, which the extracted column called ``xol0_sp``. The net is
+now named SPB, and the extracted column calls it ``xol0_spb`` and ``xol1_spb``.
 
 Bitline capacitance
 -------------------

@@ -3,10 +3,10 @@ Design review
 
 The plan of ``dice8x8`` went through a design review before any design work, made by reading and
 hand calculation, and was reviewed again as it grew. Each finding changed the plan, and no
-requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 22, which
+requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 30, which
 the issues and ``signoff/pending`` cite. The last column of each table names the test or sign-off
 run that checks the fix. Where the part that carries that test is not built yet, the row says so.
-Findings 8, 9, 16, 19 and 20 still name only that part, and findings 5, 6, 7, 13 and 21 name a test
+Findings 8, 9, 16, 19, 20, 29 and 30 still name only that part, and findings 5, 6, 7, 13 and 21 name a test
 for the part of their fix that is built. Until such a part is built, its specification rows
 stand in ``signoff/pending``, one row for each item. When you build it, name its test or run in the
 row.
@@ -339,6 +339,110 @@ fixed.
        worst point.
      - ``tests/test_size.py``, and the sizer's confirmation runs of 300 samples on both kits,
        recorded in the sizing guide (Sizing of the cell).
+
+Fourth review of the plan
+-------------------------
+
+After the sky130 column was signed off, its benches were read against the running design. Three
+figures were found to say less than they seemed (findings 23 to 25), and the fixes went into the
+plan. One reviewer then read the fixes against the landed layout code and benches and found
+findings 26 to 30 in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 26 24 24
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 23
+     - The close margin of the output latch was the bench's own edge spacing.
+     - high
+     - ``sae_close_margin_ns`` ran from SP to SAE at the ports, both PWL sources, so it was 0.060 ns
+       at every corner for any column and could not fail.
+     - Every timing margin is measured on nodes of the column. Capture and hold are taken from the
+       latch's own closing and input.
+     - strike_read in ``signoff run`` on sky130 at every corner, with ``capture_margin_ns`` and
+       ``sense_hold_margin_ns``. ``tests/test_strike_read.py`` slows the stand-in latch's clock
+       inverter until the hold margin goes 5 ps below zero, and
+       ``test_margins_match_the_waveforms_of_the_column`` reads every edge again from the waveforms
+       of the schematic column at tt. With the earlier edges the extracted column gave a capture
+       margin of -0.105 ns at ss_low_hot, and the edges were moved (bench guide, strike_read).
+   * - 24
+     - The SP-open margin was not measured under mismatch.
+     - high
+     - 32 ps at ss_low_hot with matched amplifiers, against an offset of 39 to 45 mV a standard
+       deviation. An amplifier whose offset opposes the split resolves later, SP opens first, and Q
+       can glitch in a read.
+     - The SP-open and capture margins are measured again with one input device of each amplifier
+       shifted to four standard deviations of offset against the split. A negative margin is an
+       error.
+     - strike_read in ``signoff run`` on sky130, with ``sp_open_margin_4sigma_ns`` and
+       ``capture_margin_4sigma_ns`` at every corner. The shift that adds four standard deviations
+       was measured on the extracted leaf at every corner with ``scripts/shift_offset``.
+   * - 25
+     - The write_latch fault was caught at one corner by one case.
+     - medium
+     - The sized cell writes with BL\_ left high at four corners, so removing a BL\_ copy changed the
+       stored value only at ss_low_hot. A later resize could let the fault escape everywhere.
+     - strike_write also judges the remaining copy's pull-down itself (finding 27). The design is
+       not weakened.
+     - The write_latch entry of ``signoff run`` on sky130, caught at every corner, at sf_low_cold by
+       the struck latch turning back before 4.0 ns (bench guide, strike_write).
+   * - 26
+     - The first form of the hold margin could not fail either.
+     - high
+     - Timed from SP at the port to the amplifier output leaving its level after SAE falls, it is
+       0.06 ns plus the amplifier's reset delay for any column, and it ignores the latch's clock
+       inverter, which turns off the wide pass PMOS.
+     - The latch's closing is the later of SP and its own inverted clock, labelled in the top cell,
+       and the margin runs to the latch input leaving its level, with no reference to SAE.
+     - As for finding 23. SPB of each output latch is labelled in the top cell, and
+       ``tests/test_column.py`` checks the labels. In the extracted column SPB rises through 90 %
+       about 0.12 ns after SP falls through 10 %.
+   * - 27
+     - The single-copy pull-down check could be passed by the cell.
+     - high
+     - Under write_latch with copy 2 struck at ff_high_cold, the other three bitlines write the cell,
+       whose pull-down then discharges BL\_ through the access device, about 150 uA on 30 fF, below
+       10 % of the supply well before 4.0 ns.
+     - Each case that removes a pull-down is repeated with the word line held low, and the bitline
+       must pass 10 % of the supply by 4.0 ns.
+     - strike_write in ``signoff run`` on sky130 at every corner, with ``pull_down_slack_ns``.
+       ``tests/test_strike_write.py`` switches off both BL\_ stacks of the schematic column and
+       checks that the case fails at tt and ff_high_cold.
+   * - 28
+     - The offset shift could land on the wrong device.
+     - high
+     - The extracted column is flat and renumbers its devices, so an alter by device number shifts
+       another device after a layout change, the margins stay near the matched ones, and a check on
+       the leaf still passes.
+     - The input device is found by its connections, each run checks the shifted device's gate net
+       and threshold, and the shift is compared once inside the extracted column.
+     - ``benches/sense_inputs.py`` with ``tests/test_sense_inputs.py``, the gate and threshold checks
+       of strike_read in every run, a test with a planted finder bug that the gate check must
+       catch, and ``scripts/shift_offset`` at tt on the extracted leaf and column (bench guide,
+       offset).
+   * - 29
+     - The control lines of the column do not cross its neighbours by abutment.
+     - high
+     - GCLK, WE, SAE and SP run vertically in ``dice_col`` and end at its bottom or top edge. Eight
+       abutted columns give LVS eight nets for each against one in the schematic.
+     - The array joins each across the columns with a horizontal strap above the bitlines, labelled
+       as the port. Only the word lines cross by abutment.
+     - Not built yet. lvs of ``dice8x8`` will carry it.
+   * - 30
+     - The distinct-word pass was budgeted at tt only.
+     - medium
+     - Run at every corner at 90 s it adds about 6 minutes against the plan's lines. Run at tt only,
+       it misses a word-line driver that selects the wrong word at a slow corner.
+     - The pass runs at every corner on the extracted array, its 16 cycles with their own line of
+       45 s a corner, and once at tt on the schematic array.
+     - Not built yet. The pattern bench at every corner, and its minutes in the README, will carry
+       it.
 
 Findings of the project's own runs
 ----------------------------------

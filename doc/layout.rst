@@ -207,7 +207,7 @@ rows on a kit without it. sg13g2 has none yet. Each x below is from the left edg
      - the VSS strap in the read rows
      - 3.330
    * - ``olatch0_clock``
-     - the SP\_ contact of the clock inverter of olatch0, in the column
+     - the SPB contact of the clock inverter of olatch0, in the column
      - 0.560
 
 The vias of ``sense`` are given in the leaf's own frame. In sense1, which is mirrored left to right,

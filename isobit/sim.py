@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = "dice8x8"
 
 # Log text that voids a run
-ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "failed!")
+ERRORS = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "failed!",
+          "is not available or has zero length")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^(\S+)((\s+(targ|trig|from|to|at)=\s*\S+)*)$")

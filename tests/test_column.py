@@ -14,7 +14,7 @@ from isobit.layout import LayoutError, periphery, rows, tiler
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 LABEL_ROLES = ("local", "track", "bitline")
-INNER = re.compile(r"\bxdut\.([a-z0-9_.$]+)", re.IGNORECASE)
+INNER = re.compile(r"\bxdut\.([a-z0-9_.${}]+)", re.IGNORECASE)
 LOOP = re.compile(r"^\s*foreach\s+(\w+)\s+(.+)$", re.MULTILINE)
 
 
@@ -47,19 +47,23 @@ def column_benches():
 
 def inner_nets(text):
     """Inner nets of xdut that a deck names, with the variables of its control loops expanded"""
-    loops = {name: values.split() for name, values in LOOP.findall(text)}
+    # Gather the values of every loop on each variable, leaving out lists that the deck builds as it runs
+    loops = {}
+    for name, values in LOOP.findall(text):
+        loops.setdefault(name, []).extend(value for value in values.split() if not value.startswith("$"))
     names = set()
     for match in INNER.finditer(text):
         pending = [match.group(1).lower()]
         while pending:
             name = pending.pop()
-            variable = re.search(r"\$(\w+)", name)
+            variable = re.search(r"\{\$(\w+)\}|\$(\w+)", name)
             if not variable:
                 names.add(name)
                 continue
-            if variable.group(1) not in loops:
-                raise AssertionError(f"xdut.{name} uses ${variable.group(1)}, which no foreach sets")
-            pending += [name.replace(variable.group(0), value.lower()) for value in loops[variable.group(1)]]
+            key = variable.group(1) or variable.group(2)
+            if key not in loops:
+                raise AssertionError(f"xdut.{name} uses ${key}, which no foreach sets")
+            pending += [name.replace(variable.group(0), value.lower()) for value in loops[key]]
     return names
 
 

@@ -17,8 +17,9 @@ GARBLED = TESTS / "cases" / "offset_garbled.spice"
 COLUMN_CELLS = ("dice_cell", "wlatch", "olatch", "sense", "dice_col")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
-# Four sigmas of the leaf offset at tt, and the agreement that the comparison asks of the shifted offsets
-SHIFT = 167.92
+# Threshold shift that adds four sigmas of offset at tt, and the agreement that the comparison asks of the
+# offsets that it adds
+SHIFT = 147.41
 TOLERANCE = 0.10
 
 
@@ -58,14 +59,14 @@ def test_schematic_shift_matches_the_leaf(netlists, tmp_path):
     code, figures, _ = compare(tmp_path, *arguments(netlists))
     assert code == 0
 
-    # Check the shifted offsets against the leaf's, and that the shift moved each offset the same way
-    leaf = figures["leaf_shifted_offset_mv"]
+    # Check the offsets that the shift adds against the leaf's, and that the shift moved each offset up
+    leaf = figures["leaf_shifted_offset_mv"] - figures["leaf_offset_mv"]
     for amplifier in ("sa0", "sa1"):
-        shifted = figures[f"{amplifier}_shifted_offset_mv"]
-        print(f"{amplifier}: shifted {shifted:.2f} mV against the leaf's {leaf:.2f} mV")
-        assert abs(shifted - leaf) <= TOLERANCE * abs(leaf)
-        assert figures[f"{amplifier}_difference"] == pytest.approx(abs(shifted - leaf) / abs(leaf), abs=1e-4)
-    assert leaf - figures["leaf_offset_mv"] >= SHIFT / 2
+        added = figures[f"{amplifier}_shifted_offset_mv"] - figures[f"{amplifier}_offset_mv"]
+        print(f"{amplifier}: the shift adds {added:.2f} mV against the leaf's {leaf:.2f} mV")
+        assert abs(added - leaf) <= TOLERANCE * abs(leaf)
+        assert figures[f"{amplifier}_difference"] == pytest.approx(abs(added - leaf) / abs(leaf), abs=1e-4)
+    assert leaf >= SHIFT / 2
 
 
 @pytest.mark.parametrize("which", ["leaf", "column"])

@@ -253,3 +253,23 @@ def test_least_refuses_a_figure_that_is_not_finite():
     print("checking that a sample with a nan figure is refused")
     with pytest.raises(sim.SimError, match="not a finite number"):
         sim.least([(1, {"margin_v": 0.4}), (2, {"margin_v": float("nan")})])
+
+
+def test_deck_names_the_root_as_signoff_does(tmp_path):
+    deck = tmp_path / "root.sp"
+    deck.write_text("* root\n.control\nshell python3 $ROOT/benches/sense_inputs.py run.sp xdut inputs.cir\n"
+                    ".endc\n.end\n")
+    print(f"checking that $ROOT becomes {sim.ROOT} in the body of a deck")
+    assert sim.body(deck) == [".control", f"shell python3 {sim.ROOT}/benches/sense_inputs.py run.sp xdut inputs.cir",
+                              ".endc"]
+
+
+def test_missing_vector_voids_the_run(chosen, netlists, tmp_path):
+    deck = tmp_path / "missing.sp"
+    deck.write_text("* missing vector\nXcell BL BL_ BL1 BL1_ WL VDD VSS dice_cell\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
+                    "VWL WL 0 0\nVBL BL 0 {vdd}\nVBLB BL_ 0 {vdd}\nVBL1 BL1 0 {vdd}\nVBL1B BL1_ 0 {vdd}\n"
+                    ".control\nop\nlet level = v(nowhere)\nif level gt 0\n  echo margin_v = 1\nend\n"
+                    "echo margin_v = 0.5\n.endc\n.end\n")
+    print("checking that a vector that ngspice cannot find voids the run rather than reading as false")
+    with pytest.raises(sim.SimError, match="is not available"):
+        sim.run_bench(chosen, deck, netlists, "tt", tmp_path / "run", figures=("margin_v",))

@@ -424,9 +424,9 @@ STALE = [("Xol0 A0 SP Q0 Q0_", "Xol0 A0 VSS Q0 Q0_"), ("Xol1 A1 SP Q1 Q1_", "Xol
     ("Q ending past half the supply from the data", [], pull_q("v(q0_)", 4.6, 6, 0.55), EVERY, "read"),
     ("Q ending short of half the supply from the data", [], pull_q("v(q0_)", 4.6, 6, 0.45), NONE, "read"),
 
-    # A pull toward the data from 3.95 ns to 4.15 ns, across SP rising at 4.075 ns
-    ("Q taking the data before SP rises", [], pull_q("v(a0)", 3.95, 4.15, 0.55), CHANGED, "held"),
-    ("Q moving short of half the supply before SP rises", [], pull_q("v(a0)", 3.95, 4.15, 0.45), NONE, "held"),
+    # A pull toward the data from 4.05 ns to 4.25 ns, across SP rising at 4.175 ns
+    ("Q taking the data before SP rises", [], pull_q("v(a0)", 4.05, 4.25, 0.55), CHANGED, "held"),
+    ("Q moving short of half the supply before SP rises", [], pull_q("v(a0)", 4.05, 4.25, 0.45), NONE, "held"),
 ])
 def test_read_check(chosen, tmp_path, variant, edits, lines, failing, field):
     print(f"stand-in column with {variant}")

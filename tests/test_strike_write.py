@@ -19,7 +19,7 @@ FIGURES = COUNTS + SLACKS
 CRITICAL = FIGURES[:2]
 CASE = re.compile(r"^case data (\d) copy (\d) loaded (\S+) latch (\S+) flipped (\S+) written (\S+) "
                   r"crossing_ns (\S+)$", re.M)
-HELD = re.compile(r"^case data (\d) copy (\d) held bitline (\S+) fall_ns (\S+) late (\S+)$", re.M)
+HELD = re.compile(r"^case data (\d) copy (\d) held bitline (\S+) fall_ns (\S+) late (\S+) kept (\S+)$", re.M)
 
 # Stand-in latch of 10 fF, which a strike flips at 10 fF times half the supply
 STUB_FARADS = 10e-15
@@ -70,7 +70,8 @@ def held_cases(folder):
     found = {}
     for match in HELD.finditer(log_of(folder)):
         fall = None if match[4] == "none" else float(match[4])
-        found[(int(match[1]), int(match[2]))] = {"bitline": match[3], "fall": fall, "late": float(match[5])}
+        found[(int(match[1]), int(match[2]))] = {"bitline": match[3], "fall": fall, "late": float(match[5]),
+                                                 "kept": float(match[6])}
     assert len(found) == 8, f"{len(found)} case lines with the word line held low, not 8"
     return found
 
@@ -391,6 +392,20 @@ def test_pull_down_at_the_word_line_close(chosen, tmp_path, target, late):
     else:
         assert figures["pull_down_late"] == 0 and figures["errors"] == 0
         assert 0 < figures["pull_down_slack_ns"] == pytest.approx(LIMIT_NS - fall, abs=FALL_TOLERANCE_NS)
+
+
+@pytest.mark.parametrize("start, kept", [(3.95, False), (4.01, True)], ids=["back before 4.0 ns", "back after 4.0 ns"])
+def test_latch_turning_back_fails_the_held_case(chosen, tmp_path, start, kept):
+    # Pull the struck copy 3 back to D through a switch from the given time, which turns it over within 20 ps
+    lines = [f"VBACK BACK VSS PWL(0 0 {start}n 0 {start + 0.001:.3f}n {{vdd}})", "SBACK W3 D BACK VSS stub_switch"]
+    print(f"stand-in column whose copy 3 is pulled back to D from {start} ns")
+    figures, found = held_run(chosen, tmp_path, lines=lines)
+    print("  kept: " + ", ".join(f"{key} {case['kept']:g}" for key, case in sorted(found.items())))
+
+    # Check that only the held case of copy 3, which removes a BL_ pull-down for data 1, loses its flip
+    assert {key for key, case in found.items() if not case["kept"]} == (set() if kept else {(1, 3)})
+    assert all(not case["late"] for case in found.values())
+    assert figures["errors"] == (0 if kept else 1) and figures["pull_down_late"] == 0
 
 
 @pytest.mark.parametrize("weak, slow", [(3, (1, 2)), (4, (0, 5))], ids=["first run slow", "last run slow"])

@@ -2,18 +2,30 @@
 .model stub_switch sw(vt={vdd/2} vh=0 ron=1k roff=1e15)
 .model stub_compare sw(vt=0 vh=0 ron=1k roff=1e15)
 
-* Hold Q_ on a capacitor, and pass the complement of D while SP is high
-.subckt stub_olatch D SP Q Q_ VDD VSS c=10f
+* Hold Q_ on a capacitor, and pass the complement of D while SP is high or the inverted clock SPB is low
+* SPB follows SP through an RC of rclock and 1f, which a test can slow.
+.subckt stub_olatch D SP Q Q_ VDD VSS c=10f rclock=1k
 C1 Q_ VSS {c}
 E1 D_ VSS VDD D 1
-S1 Q_ D_ SP VSS stub_switch
+B1 SPI VSS V=v(vdd) - v(sp)
+R1 SPI SPB {rclock}
+C2 SPB VSS 1f
+B2 PASS VSS V=max(v(sp), v(vdd) - v(spb))
+S1 Q_ D_ PASS VSS stub_switch
 E2 Q VSS VDD Q_ 1
 .ends stub_olatch
 
 * Raise OUT through r while SAE is high and BL is above BL_, and OUT_ through rb the other way, and hold the
 * outcome until SAE falls; both outputs rest low
-* Each switch takes one control voltage, because a node between two open switches stalls the time step.
+* The input pair and its tail are kit devices that the decision does not use. They are there for the bench to
+* find by their connections, shift and check. Each switch takes one control voltage, because a node between
+* two open switches stalls the time step.
 .subckt stub_sense BL BL_ SAE OUT OUT_ VDD VSS r=1k rb=1k
+XTAIL S SAE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15
+XINA IA BL S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XINB IB BL_ S VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+RIA IA VDD 10k
+RIB IB VDD 10k
 B1 G1 VSS V=min(v(sae), v(vdd) * u(v(bl) - v(bl_) + v(out) - v(out_)))
 R1 OUT M1 {r}
 S1 M1 VDD G1 VSS stub_switch
