@@ -328,8 +328,12 @@ Each case also prints a line in the log with both splits, the crossings of Q and
 At five corners on the extracted column the row takes 5.8 minutes, about 1.4 s a case, within
 ``taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml`` at commit 2abda66.
 
-These are the figures of ``signoff run signoff/dice8x8_sky130.toml`` on the extracted column at
-commit 2abda66. The row fails at every corner, and it stands in ``signoff/pending``.
+These are the figures of ``signoff run signoff/dice8x8_sky130.toml`` within ``.ci/run`` on a clean
+clone at commit 48de88c, with the read edges of the column cycle above (SAE to 4.75 ns, SP from 4.15
+to 4.65 ns). The row fails at every corner, and it stands in ``signoff/pending``. At commit 2abda66,
+with SAE falling at 4.45 ns and SP open from 4.05 to 4.35 ns, the errors were 18, 22, 21, 29 and 6
+with the same upsets. The later SP removed seven read errors at sf_low_cold and one at tt and
+ff_high_cold.
 
 .. list-table::
    :header-rows: 1
@@ -351,9 +355,9 @@ commit 2abda66. The row fails at every corner, and it stands in ``signoff/pendin
      - 57.89
      - 167.92
      - -327.5
-     - 18
+     - 17
      - 0
-     - 18
+     - 17
    * - ss_low_hot
      - 9.63
      - 19.41
@@ -371,9 +375,9 @@ commit 2abda66. The row fails at every corner, and it stands in ``signoff/pendin
      - 80.74
      - 164.12
      - -2025.5
-     - 21
+     - 20
      - 16
-     - 21
+     - 20
    * - sf_low_cold
      - 8.68
      - 30.30
@@ -381,9 +385,9 @@ commit 2abda66. The row fails at every corner, and it stands in ``signoff/pendin
      - 60.60
      - 156.84
      - -558.1
-     - 29
+     - 22
      - 8
-     - 28
+     - 21
    * - fs_high_hot
      - 14.56
      - 26.83
@@ -490,8 +494,7 @@ If the deck has not run all 16 cases and all 8 cases with the word line held low
 message in place of ``errors``, so the row fails.
 
 These are the figures of ``taskset -c 4 signoff sim signoff/dice8x8_sky130.toml strike_write`` on
-the extracted column at commit 6e87d24 with the check of the flip at 4.0 ns added. The charges are
-the same for the write_latch fault below.
+the extracted column at commit 48de88c. The charges are the same for the write_latch fault below.
 
 .. list-table::
    :header-rows: 1
@@ -619,6 +622,10 @@ copy, so the fall with the word line held low is checked against an RC calculati
 of 4.0 ns. A stand-in copy that is pulled back to D just before or just after 4.0 ns fails or
 passes its case with the word line held low. On the schematic column with both BL\_ stacks switched
 off, the check fails at tt and ff_high_cold.
+
+At five corners on the extracted column, with its eight runs a corner that hold the word line low,
+the bench takes 3.25 minutes on one core (``taskset -c 4 signoff sim signoff/dice8x8_sky130.toml
+strike_write`` at commit 48de88c).
 
 strike_read
 -----------
@@ -775,8 +782,8 @@ shift passed its checks. Each timing run prints a ``timing`` line in the log, an
 Results
 ~~~~~~~
 
-These are the figures of ``signoff sim signoff/dice8x8_sky130.toml strike_read`` on the extracted
-column, with the edges of the column cycle above, at commit CURRENT_COMMIT. Every case passed at every
+These are the figures of ``taskset -c 2 signoff sim signoff/dice8x8_sky130.toml strike_read`` on the
+extracted column, with the edges of the column cycle above, at commit 48de88c. Every case passed at every
 corner, and ``unflipped`` was 0. The critical charges are those of the leaf and did not change with
 the edges.
 
@@ -823,41 +830,49 @@ the edges.
      - Capture
      - Capture, 4 sigma
      - Hold
+     - Hold, 4 sigma
    * - tt
      - 0.193
      - 0.166
      - 0.225
      - 0.225
+     - 0.102
      - 0.098
    * - ss_low_hot
      - 0.132
      - 0.095
      - 0.096
      - 0.096
+     - 0.123
      - 0.117
    * - ff_high_cold
      - 0.230
      - 0.224
      - 0.291
      - 0.291
+     - 0.089
      - 0.086
    * - sf_low_cold
      - 0.159
      - 0.117
      - 0.141
      - 0.141
+     - 0.102
      - 0.094
    * - fs_high_hot
      - 0.201
      - 0.189
      - 0.247
      - 0.247
+     - 0.102
      - 0.099
 
 The least open margin with offset is 0.095 ns and the least capture margin 0.096 ns, both at
-ss_low_hot, and the least hold margin 0.086 ns at ff_high_cold. The offset delays the later
-amplifier by up to 0.042 ns (sf_low_cold) but leaves the capture margin as it is, since the output
-latch settles well after the amplifiers have resolved.
+ss_low_hot, and the least hold margin 0.086 ns at ff_high_cold with offset. ``sense_hold_margin_ns``
+is the least of both hold columns. The offset delays the later amplifier by 0.006 to 0.056 ns, most
+in a read of zero at sf_low_cold, but leaves the capture margin as it is, since the output latch
+settles well after the amplifiers have resolved. The threshold at the operating point moved by 141.5
+to 146.8 mV in the shifted runs, within 4 % of the shift.
 
 With the earlier edges (SAE from 3.8 to 4.45 ns, SP from 4.05 to 4.35 ns) the same bench at commit
 ce41887 gave a capture margin of -0.105 ns at ss_low_hot and -0.054 ns at sf_low_cold, and an open
@@ -902,8 +917,7 @@ on the schematic column, on a cut-down column in the shape of the extraction
 (``tests/cases/sense_inputs_flat.spice``) and on the leaf, and checks that each broken connection
 fails.
 
-At five corners on the extracted column, the bench takes STRIKE_READ_MINUTES minutes on one core
-(``taskset -c 2 signoff sim signoff/dice8x8_sky130.toml strike_read`` at commit CURRENT_COMMIT).
+At five corners on the extracted column, the bench takes 1.87 minutes on one core, in the same run.
 
 offset
 ------
@@ -982,15 +996,14 @@ commit 8c24273, before the amplifier's NMOS were widened to 1.26 um, it gave lea
 ratio of 1.032.
 
 You can compare a threshold shift on the leaf and inside the column with ``scripts/shift_offset``,
-which raises the ``delvto`` of the BL input device by 167.92 mV (four sigmas at tt) and bisects the
-offset with and without it, on the leaf with this bench and on SA0 and SA1 with
-``benches/offset_column.sp``, where the word lines, WE, GCLK and SP are low, the precharge is off and
-the four bitlines are driven from sources. It fails when a shifted offset in the column lies more
-than 10 % from the leaf's, and it gives SA1, whose BL input sits on BL1\_, as BL1\_ minus BL1. The
-table comes from ``taskset -c 6,7 scripts/shift_offset`` (9 s) at tt on the extracted netlists of
-``signoff run signoff/dice8x8_sky130.toml --only drc,lvs,pex`` at commit 9e93972. The shift adds
-191.29 mV on the leaf, 13.9 % more than itself, so a ``delvto`` shift of four sigmas stands for 4.56
-sigmas of offset.
+which raises the ``delvto`` of the BL input device by a given shift (147.41 mV by default, the shift
+that strike_read uses at tt) and bisects the offset with and without it, on the leaf with this bench
+and on SA0 and SA1 with ``benches/offset_column.sp``, where the word lines, WE, GCLK and SP are low,
+the precharge is off and the four bitlines are driven from sources. It fails when the offset that the
+shift adds in the column lies more than 10 % from the offset that it adds on the leaf, and it gives
+SA1, whose BL input sits on BL1\_, as BL1\_ minus BL1. The table comes from ``taskset -c 3
+scripts/shift_offset`` at tt on the extracted netlists of ``signoff run signoff/dice8x8_sky130.toml
+--only drc,lvs,pex``, with the layout of commit ce41887 and the script of commit 48de88c.
 
 .. list-table::
    :header-rows: 1
@@ -1005,24 +1018,32 @@ sigmas of offset.
    * - leaf
      - BL
      - -9.09
-     - 182.19
-     - 191.29
+     - 159.12
+     - 168.21
      - 1.000
      - 1.000
    * - SA0
      - BL
      - -28.26
-     - 166.69
-     - 194.95
-     - 1.019
-     - 0.915
+     - 143.01
+     - 171.27
+     - 1.018
+     - 0.899
    * - SA1
      - BL1\_
      - 2.50
-     - 190.86
-     - 188.35
-     - 0.985
-     - 1.048
+     - 168.03
+     - 165.53
+     - 0.984
+     - 1.056
+
+The offset that the shift adds agrees within 2 % in both amplifiers. The shifted offsets themselves
+differ by up to 10.1 % (SA0), because the matched SA0 inside the column has a systematic offset of
+-28.26 mV against -9.09 mV on the leaf, which the shift does not set. The same runs at the other
+corners, with the shift of each corner, gave added offsets within 2.0 % of the leaf's, and shifted
+offsets of SA0 at 0.862 (ff_high_cold) to 0.928 (ss_low_hot) of the leaf's. A shift of 167.92 mV
+(four sigmas at tt) adds 191.29 mV on the leaf, 13.9 % more than itself, which is why strike_read
+takes its shift from this script at each corner (see strike_read, Read timing).
 
 The other tests of ``tests/test_offset.py`` run the bench on an ideal comparator
 (``tests/cases/offset_comparator.spice``). The bench must find its offset within half a step at 37.3

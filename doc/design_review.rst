@@ -100,12 +100,13 @@ reading of the change that finding 11 made to the write driver.
        C-element would then drive it onto Q.
      - SAE is high from 3.8 to 4.3 ns and SP from 3.9 to 4.2 ns. Both margins are checked at every
        corner and stated in the datasheet. The timing of the extracted column has since moved the
-       edges to 3.8 to 4.45 ns for SAE and 4.05 to 4.35 ns for SP (see The column, Read cycle).
+       edges to 3.8 to 4.75 ns for SAE and 4.15 to 4.65 ns for SP (see The column, Read cycle).
      - In part. strike_read in ``signoff run`` on the sky130 configuration measures both margins at
        every corner on the extracted column and counts a negative one as an error, which
-       ``test_open_margin_is_the_least_over_the_cases`` and
-       ``test_close_margin_counts_below_zero`` in ``tests/test_strike_read.py`` test just past
-       zero. The timing table of the datasheet waits for the datasheet, which is not written yet.
+       ``test_open_margin_is_the_least_over_the_reads``,
+       ``test_capture_margin_counts_below_zero`` and
+       ``test_slow_clock_inverter_sets_the_hold_margin`` in ``tests/test_strike_read.py`` test just
+       past zero (see findings 23 and 26). The timing table of the datasheet waits for the datasheet, which is not written yet.
    * - 7
      - The CI budget left out the bisections and fault re-runs, and assumed that decks run in
        parallel.
@@ -583,7 +584,11 @@ sweep stands.
 
 The sweep covers the four storage nodes, both stored values, both previous reads and 22 strike
 times from 3.30 to 4.35 ns in steps of 0.05 ns, from the word line rising to SP falling, on each
-column at each corner. That is 352 reads and 352 writes a column and corner. In a read the polarity
+column at each corner. SP then fell at 4.35 ns. The read timing has since moved SP's fall to
+4.65 ns, and the strike times from 4.40 to 4.65 ns have not been swept. They come after the word
+line has closed at 4.05 ns, where a strike cannot reach a bitline, and the sweep below found no
+upset later than the first 150 ps of the access and no read error later than 3.8 ns. That is 352
+reads and 352 writes a column and corner. In a read the polarity
 is the one that the stored value of the struck node gives, since the other only pushes the node
 further toward its own rail. In a write the node moves between the rails, so both polarities run.
 The charges are twice the 6T critical charges that the bench finds at each corner (Benches, strike).

@@ -35,15 +35,15 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | mc_read_margin, 40 samples (stretch) | sg13g2 | 0.138 V | tt, sample 14 | at least 0 V |
 | strike_write | sky130 | 0 cases | every corner | at most 0 cases |
 | strike_read | sky130 | 0 cases | every corner | at most 0 cases |
-| strike, unmet | sky130 | 29 cases of 42 | sf_low_cold | at most 0 cases |
+| strike, unmet | sky130 | 22 cases of 42 | ss_low_hot, sf_low_cold | at most 0 cases |
 | mc_offset, sigma of 40 samples (stretch) | sky130 | 44.8 mV | fs_high_hot | none |
 | mc_offset, sigma of 40 samples (stretch, schematic) | sg13g2 | 32.5 mV | fs_high_hot | none |
 
-Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write row is `strike_write.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit af7290f, where the write_latch fault entry was caught at ss_low_hot. The bench guide gives its critical charges, charges and slack at each corner. The strike_read and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` at commit 4a81593, on the extracted `dice_col` and the extracted `sense` leaf. The strike row is `strike.errors` on the extracted sky130 `dice_col`, from `signoff run signoff/dice8x8_sky130.toml` at commit 2abda66. It fails at every corner, with 18 to 29 failed cases of 42 and 6 at fs_high_hot, and stands in `signoff/pending`. The bench guide gives its figures at each corner, and the Strike study section of the design review gives the sweep behind its cases and the changes tried. In the same run strike_write, which now also counts a write that completes only after the word line closes, passed at every corner, and its write_latch and bl_tied_bl1_write fault entries were caught. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write, strike_read, strike and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` within `.ci/run` on a clean clone at commit 48de88c, on the extracted `dice_col` and the extracted `sense` leaf, with the read edges of the column cycle in the bench guide (SAE high from 3.8 to 4.75 ns, SP from 4.15 to 4.65 ns). strike_write now also judges the pull-down that a struck copy leaves with the word line held low, and its write_latch fault entry was caught at every corner, its bl_tied_bl1_write entry at four. strike_read now also measures the capture, hold and SP-open margins at the output latches, with and without four standard deviations of amplifier offset, and the least of them is 0.086 ns. The strike row is `strike.errors`. It fails at every corner, with 17 to 22 failed cases of 42 and 6 at fs_high_hot, and stands in `signoff/pending`. The bench guide gives the figures of each row at each corner, and the Strike study section of the design review gives the sweep behind the strike cases and the changes tried. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
-The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit fc618d0, and the strike_read and offset rows on one core at commit 4a81593. The strike_write row was measured on one core at commit f6a692d. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
+The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit 48de88c, the strike_write and strike_read rows on one core at commit 48de88c, and the offset row on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
@@ -55,15 +55,15 @@ The first eight rows come from the strike bench, its fault entries and its study
 | the write_latch re-run of strike_write at five corners, with its rebuild | 2.75 |
 | `scripts/strike_study` on 6 workers at commit c9e5373, the sweep of both columns and strike_write on both (outside CI) | 37 |
 | `scripts/strike_study --skip sweep` on 4 workers at commit d422c61, the upset charge search of both cells and strike_write on both (outside CI) | 12.5 |
-| `.ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit fc618d0, with the strike row and the tie entries | 24.5 |
-| the unit tests alone within that run (604 passed, 1 listed expected failure) | 7.7 |
+| `.ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit 48de88c | 25.8 |
+| the unit tests alone within that run (738 passed, 1 listed expected failure) | 9.0 |
 | `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 5.55 |
 | `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 3.69 |
 | `signoff run signoff/dice8x8_sky130.toml` alone | 2.46 |
 | `signoff run signoff/dice8x8_sg13g2.toml` alone | 1.18 |
-| `taskset -c 4 signoff sim signoff/dice8x8_sky130.toml strike_write` (the strike_write row at five corners on the extracted column, with the eight runs a corner that hold the word line low, one core, at commit f6a692d) | 3.2 |
+| `taskset -c 4 signoff sim signoff/dice8x8_sky130.toml strike_write` (the strike_write row at five corners on the extracted column, with the eight runs a corner that hold the word line low, one core, at commit 48de88c) | 3.25 |
 | `signoff run signoff/dice8x8_sky130.toml --only faults` (the write_latch re-run of strike_write at five corners, with its rebuild, at commit af7290f) | 2.49 |
-| `taskset -c 0 signoff sim signoff/dice8x8_sky130.toml strike_read` (the strike_read row with its 10 us hold at five corners on the extracted column, one core, at commit 4a81593) | 1.68 |
+| `taskset -c 2 signoff sim signoff/dice8x8_sky130.toml strike_read` (the strike_read row with its four timing runs a corner and its 10 us hold at five corners on the extracted column, one core, at commit 48de88c) | 1.87 |
 | `taskset -c 0 signoff sim signoff/dice8x8_sky130.toml offset` (the mc_offset row, 40 samples at five corners on the extracted `sense`, one core, at commit 4a81593) | 2.41 |
 | `isobit size --kit sky130` (2702 runs of its default bound of 2900) | 14.5 |
 | `isobit size --kit sg13g2` (744 runs of its default bound of 1500) | 6.5 |
