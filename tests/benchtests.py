@@ -27,6 +27,15 @@ def stand_in_column(stubs, folder, edits=(), lines=()):
     return path
 
 
+def edited_copy(source, folder, old, new):
+    """Write a copy of a bench or netlist with one line replaced"""
+    text = Path(source).read_text()
+    assert text.count(old) == 1, f"{Path(source).name} does not hold {old!r} once"
+    path = Path(folder) / Path(source).name
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def log_of(folder):
     path = Path(folder) / "run.log"
     assert path.is_file(), f"{path} was not written"

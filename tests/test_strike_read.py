@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from isobit import design, netlist, sim
-from benchtests import BAD_ERRORS_LINES, check_bad_errors_line, check_good_figures, log_of, stand_in_column
+from benchtests import (BAD_ERRORS_LINES, check_bad_errors_line, check_good_figures, edited_copy, log_of,
+                        stand_in_column)
 
 TESTS = Path(__file__).resolve().parent
 BENCH = TESTS.parent / "benches" / "strike_read.sp"
@@ -77,15 +78,6 @@ def stub_latch(folder, lines=(), farads=STUB_FARADS):
 
 def stub_column(folder, edits=(), lines=()):
     return stand_in_column(STUBS, folder, edits, lines)
-
-
-def edited_bench(folder, old, new):
-    # Write a copy of the bench with one line replaced
-    text = BENCH.read_text()
-    assert text.count(old) == 1, f"{BENCH.name} does not hold {old!r} once"
-    path = Path(folder) / BENCH.name
-    path.write_text(text.replace(old, new))
-    return path
 
 
 def run(chosen, cells, folder, figures=FIGURES, bench=BENCH):
@@ -339,7 +331,8 @@ def slow_sense(margin):
 # The read that each output raises: amplifier 0 raises A0 (its OUT) for data 1, and amplifier 1, which is
 # mirrored, raises A1_ (its OUT) for data 0
 RAISED = {("Xsa0", "r"): 1, ("Xsa0", "rb"): 0, ("Xsa1", "r"): 0, ("Xsa1", "rb"): 1}
-SENSE_PORTS = {"Xsa0": "Xsa0 BL BL_ SAE A0 A0_ VDD VSS stub_sense", "Xsa1": "Xsa1 BL1_ BL1 SAE A1_ A1 VDD VSS stub_sense"}
+SENSE_PORTS = {"Xsa0": "Xsa0 BL BL_ SAE A0 A0_ VDD VSS stub_sense",
+               "Xsa1": "Xsa1 BL1_ BL1 SAE A1_ A1 VDD VSS stub_sense"}
 
 
 @pytest.mark.parametrize("margin", [-0.008e-9, 0.008e-9])
@@ -374,7 +367,7 @@ def test_capture_margin_counts_below_zero(chosen, tmp_path, margin):
     line = "VSP SP 0 PWL(0 0 4.15n 0 4.2n {vdd} 4.65n {vdd} 4.7n 0)"
     settled = 4.16 + LATCH_OHMS * STUB_FARADS * math.log(10) * 1e9
     start = settled + margin - 0.009
-    bench = edited_bench(tmp_path, line, f"VSP SP 0 PWL(0 0 4.155n 0 4.165n {{vdd}} {start:.4f}n {{vdd}} "
+    bench = edited_copy(BENCH, tmp_path, line, f"VSP SP 0 PWL(0 0 4.155n 0 4.165n {{vdd}} {start:.4f}n {{vdd}} "
                                          f"{start + 0.01:.4f}n 0)")
     print(f"bench with SP open from 4.155 ns and falling from {start:.4f} ns, for a capture margin of {margin} ns")
     figures, found = stand_in_run(chosen, tmp_path, bench=bench)
@@ -446,7 +439,7 @@ def test_input_on_the_wrong_line_is_caught(chosen, tmp_path, monkeypatch):
     script = tmp_path / "sense_inputs.py"
     shutil.copy(TESTS.parent / "benches" / "sense_inputs.py", script)
     subprocess.run(["patch", "-s", str(script), str(TESTS / "cases" / "sense_inputs_swapped.patch")], check=True)
-    bench = edited_bench(tmp_path, "shell python3 $ROOT/benches/sense_inputs.py", f"shell python3 {script}")
+    bench = edited_copy(BENCH, tmp_path, "shell python3 $ROOT/benches/sense_inputs.py", f"shell python3 {script}")
     print("bench whose finder swaps the lines of each amplifier's inputs")
     figures, found = stand_in_run(chosen, tmp_path, bench=bench)
     runs = timings(tmp_path / "run")
@@ -540,7 +533,7 @@ def test_margins_match_the_waveforms_of_the_column(chosen, tmp_path):
     # Run the bench on the schematic column at tt with each timing run's waveforms written out
     cells = netlist.write(chosen, tmp_path / "spice")
     write = f"      set filetype = ascii\n      write timing{{$data}}{{$shifted}}.raw time {' '.join(WAVES)}\n"
-    bench = edited_bench(tmp_path, "      tran 5p 5.1n\n", "      tran 5p 5.1n\n" + write)
+    bench = edited_copy(BENCH, tmp_path, "      tran 5p 5.1n\n", "      tran 5p 5.1n\n" + write)
     print("running strike_read on the schematic column at tt, writing the timing waveforms")
     figures = run(chosen, cells, tmp_path / "run", bench=bench)
     runs = timings(tmp_path / "run")

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from isobit import design, netlist, sim
-from benchtests import BAD_ERRORS_LINES, check_bad_errors_line, check_good_figures, log_of, stand_in_column
+from benchtests import (BAD_ERRORS_LINES, check_bad_errors_line, check_good_figures, edited_copy, log_of,
+                        stand_in_column)
 
 TESTS = Path(__file__).resolve().parent
 BENCH = TESTS.parent / "benches" / "strike_write.sp"
@@ -358,7 +359,7 @@ def test_pull_down_slack_agrees_with_the_rc(chosen, capacitor_run):
     figures, folder = capacitor_run
     found = held_cases(folder)
     fall = fall_by_hand()
-    print(f"one 3k stack on 60 fF falls through a tenth of the supply at {fall:.5f} ns by hand, "
+    print(f"one 3k stack on 60 fF falls through a tenth of the supply at {fall:.5f} ns by its RC, "
           f"pull_down_slack_ns = {figures['pull_down_slack_ns']:.5f}")
 
     # Check every fall and the slack against the hand figure
@@ -377,7 +378,7 @@ def test_pull_down_at_the_word_line_close(chosen, tmp_path, target, late):
     fall = fall_by_hand(farads=farads)
     lines = [f"CMORE{index} {bitline} VSS {farads - LINE_FARADS:g}" for index, bitline in enumerate(netlist.BITLINES)]
     print(f"stand-in bitlines of {farads * 1e15:.3f} fF, which one stack brings through a tenth at {fall:.5f} ns "
-          "by hand")
+          "by their RC")
     figures, found = held_run(chosen, tmp_path, lines=lines, figures=COUNTS if late else FIGURES)
     print(f"  errors = {figures['errors']:g}, pull_down_late = {figures['pull_down_late']:g}, "
           f"pull_down_slack_ns = {figures.get('pull_down_slack_ns', 'not printed')}")
@@ -464,17 +465,9 @@ def test_a_case_failing_both_ways_counts_once(chosen, tmp_path):
     assert no_slack(figures)
 
 
-def edited_bench(folder, old, new):
-    text = BENCH.read_text()
-    assert text.count(old) == 1, f"{BENCH.name} does not hold {old!r} once"
-    path = Path(folder) / BENCH.name
-    path.write_text(text.replace(old, new))
-    return path
-
-
 def test_a_missing_bitline_trace_fails(chosen, tmp_path):
     # Probe a bitline that the deck does not have
-    deck = edited_bench(tmp_path, "foreach name bl bl_ bl1 bl1_", "foreach name bl bl_ blx bl1_")
+    deck = edited_copy(BENCH, tmp_path, "foreach name bl bl_ bl1 bl1_", "foreach name bl bl_ blx bl1_")
     cells = [stub_latch(tmp_path), stub_column(tmp_path)]
     print("bench probing blx for BL1")
     with pytest.raises(sim.SimError, match=r"ngspice error"):
@@ -492,13 +485,14 @@ def test_a_missing_bitline_trace_fails(chosen, tmp_path):
 
 def test_no_held_run_prints_no_errors(chosen, tmp_path):
     # Take no case for one that removes a pull-down
-    deck = edited_bench(tmp_path, "let removes = removes or (struck and (right eq 0))", "let removes = 0")
+    deck = edited_copy(BENCH, tmp_path, "let removes = removes or (struck and (right eq 0))", "let removes = 0")
     cells = [stub_latch(tmp_path), stub_column(tmp_path)]
     print("bench that repeats no case with the word line held low")
     with pytest.raises(sim.SimError, match=r"figure errors was not printed"):
         sim.run_bench(chosen, deck, cells, "tt", tmp_path / "run", figures=FIGURES)
     log = log_of(tmp_path / "run")
-    assert re.search(r"^strike_write: 16 cases and 0 runs with the word line held low where 16 and 8 are due$", log, re.M)
+    assert re.search(r"^strike_write: 16 cases and 0 runs with the word line held low where 16 and 8 are due$", log,
+                     re.M)
     assert not re.search(r"^\s*(errors|write_slack_ns|pull_down_slack_ns)\s*=", log, re.M)
 
 
