@@ -465,32 +465,35 @@ def test_a_case_failing_both_ways_counts_once(chosen, tmp_path):
     assert no_slack(figures)
 
 
+def failed_edited_run(chosen, folder, old, new, message):
+    """Run a copy of the bench with one line replaced on the stand-in column, which must fail, and give its log"""
+    deck = edited_copy(BENCH, folder, old, new)
+    cells = [stub_latch(folder), stub_column(folder)]
+    with pytest.raises(sim.SimError, match=message):
+        sim.run_bench(chosen, deck, cells, "tt", folder / "run", figures=FIGURES)
+    return log_of(folder / "run")
+
+
 def test_a_missing_bitline_trace_fails(chosen, tmp_path):
     # Probe a bitline that the deck does not have
-    deck = edited_copy(BENCH, tmp_path, "foreach name bl bl_ bl1 bl1_", "foreach name bl bl_ blx bl1_")
-    cells = [stub_latch(tmp_path), stub_column(tmp_path)]
     print("bench probing blx for BL1")
-    with pytest.raises(sim.SimError, match=r"ngspice error"):
-        sim.run_bench(chosen, deck, cells, "tt", tmp_path / "run", figures=FIGURES)
+    log = failed_edited_run(chosen, tmp_path, "foreach name bl bl_ bl1 bl1_", "foreach name bl bl_ blx bl1_",
+                            r"ngspice error")
 
     # Check that the deck also fails the two cases on BL1 by itself, apart from the voided run
     found = held_cases(tmp_path / "run")
     print("  late cases " + ", ".join(f"{key}" for key, case in sorted(found.items()) if case["late"]))
     assert {key for key, case in found.items() if case["late"]} == {(0, 4), (0, 5)}
     assert found[(0, 4)]["fall"] is None and found[(0, 5)]["fall"] is None
-    log = log_of(tmp_path / "run")
     assert re.search(r"^pull_down_late = 2$", log, re.M) and re.search(r"^errors = 2$", log, re.M)
     assert not re.search(r"^\s*(write_slack_ns|pull_down_slack_ns)\s*=", log, re.M)
 
 
 def test_no_held_run_prints_no_errors(chosen, tmp_path):
     # Take no case for one that removes a pull-down
-    deck = edited_copy(BENCH, tmp_path, "let removes = removes or (struck and (right eq 0))", "let removes = 0")
-    cells = [stub_latch(tmp_path), stub_column(tmp_path)]
     print("bench that repeats no case with the word line held low")
-    with pytest.raises(sim.SimError, match=r"figure errors was not printed"):
-        sim.run_bench(chosen, deck, cells, "tt", tmp_path / "run", figures=FIGURES)
-    log = log_of(tmp_path / "run")
+    log = failed_edited_run(chosen, tmp_path, "let removes = removes or (struck and (right eq 0))", "let removes = 0",
+                            r"figure errors was not printed")
     assert re.search(r"^strike_write: 16 cases and 0 runs with the word line held low where 16 and 8 are due$", log,
                      re.M)
     assert not re.search(r"^\s*(errors|write_slack_ns|pull_down_slack_ns)\s*=", log, re.M)
