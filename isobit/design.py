@@ -27,6 +27,7 @@ PERIPHERY = {
     "sense": ("tail", "input", "latch_n", "latch_p", "reset_p", "out_n", "out_p"),
     "olatch": ("pass_n", "pass_p", "forward_n", "forward_p", "feedback_n", "feedback_p", "clock_n", "clock_p"),
     "celement": ("stack_n", "stack_p", "forward_n", "forward_p", "keeper_n", "keeper_p"),
+    "wldriver": ("input_n", "input_p", "output_n", "output_p"),
 }
 
 

@@ -8,6 +8,7 @@ class NetlistError(ValueError):
 
 
 ROWS = 8
+COLUMNS = 8
 BITLINES = ["BL", "BL_", "BL1", "BL1_"]
 PORTS = {
     "dice_cell": [*BITLINES, "WL", "VDD", "VSS"],
@@ -17,6 +18,9 @@ PORTS = {
     "sense": ["BL", "BL_", "SAE", "OUT", "OUT_", "VDD", "VSS"],
     "dice_col": [*(f"WL{row}" for row in range(ROWS)), "PRE_N", "GCLK", "WE", "D", "SAE", "SP", "Q", *BITLINES,
                  "VDD", "VSS"],
+    "wldriver": ["RS", "WL", "VDD", "VSS"],
+    "dice8x8": [*(f"RS{row}" for row in range(ROWS)), "PRE_N", "GCLK", "WE", *(f"D{column}" for column in range(COLUMNS)),
+                "SAE", "SP", *(f"Q{column}" for column in range(COLUMNS)), "VDD", "VSS"],
 }
 
 # Storage nodes of the DICE ring: (node, pull-up gate, pull-down gate, bitline)
@@ -166,8 +170,35 @@ def dice_col(design):
     return lines
 
 
+# Word-line driver: an input inverter, and an output inverter of two fingers on each side
+WLDRIVER = [
+    ("NI", "WLB", "RS", "VSS", "input_n"), ("NOA", "WL", "WLB", "VSS", "output_n"),
+    ("NOB", "WL", "WLB", "VSS", "output_n"),
+    ("PI", "WLB", "RS", "VDD", "input_p"), ("POA", "WL", "WLB", "VDD", "output_p"),
+    ("POB", "WL", "WLB", "VDD", "output_p"),
+]
+
+
+def wldriver(design):
+    return devices(design, "wldriver", WLDRIVER)
+
+
+def column_bitlines(column):
+    """Bitlines of one column of dice8x8, which are inner nets of the array"""
+    return [f"C{column}_{bitline}" for bitline in BITLINES]
+
+
+def dice8x8(design):
+    word_lines = " ".join(f"WL{row}" for row in range(ROWS))
+    lines = [f"Xdriver{row} RS{row} WL{row} VDD VSS wldriver" for row in range(ROWS)]
+    for column in range(COLUMNS):
+        lines.append(f"Xcol{column} {word_lines} PRE_N GCLK WE D{column} SAE SP Q{column} "
+                     f"{' '.join(column_bitlines(column))} VDD VSS dice_col")
+    return lines
+
+
 BODIES = {"dice_cell": dice_cell, "ref6t": ref6t, "wlatch": wlatch, "olatch": olatch, "sense": sense,
-          "dice_col": dice_col}
+          "dice_col": dice_col, "wldriver": wldriver, "dice8x8": dice8x8}
 
 
 def subcircuit(design, cell):

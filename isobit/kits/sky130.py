@@ -12,7 +12,7 @@ W_MIN = 0.42
 GRID = 0.005
 
 # Cells that the layout generator draws on this kit
-LAID_CELLS = ("dice_cell", "ref6t", "wlatch", "olatch", "sense", "dice_col")
+LAID_CELLS = ("dice_cell", "ref6t", "wlatch", "olatch", "sense", "dice_col", "wldriver", "dice8x8")
 
 # Second-metal lines of the read rows of dice_col, in um from the column's left edge. The sense leaf is
 # placed once as drawn and once mirrored, so each of its vias must clear the lines of both placements.
@@ -77,6 +77,10 @@ LAYERS = {
     "m2": (69, 20),
     "m2_label": (69, 5),
     "m2_pin": (69, 16),
+    "via2": (69, 44),
+    "m3": (70, 20),
+    "m3_label": (70, 5),
+    "m3_pin": (70, 16),
 }
 
 # The layer names of the kit's KLayout layer properties, for the tests
@@ -86,6 +90,7 @@ LAYER_NAMES = {
     "li": "li1.drawing", "li_label": "li1.label", "mcon": "mcon.drawing", "m1": "met1.drawing",
     "m1_label": "met1.label", "m1_pin": "met1.pin", "via1": "via.drawing", "m2": "met2.drawing",
     "m2_label": "met2.label", "m2_pin": "met2.pin",
+    "via2": "via2.drawing", "m3": "met3.drawing", "m3_label": "met3.label", "m3_pin": "met3.pin",
 }
 
 # Design rules in um, each with where the kit states it: (value, deck, rule)
@@ -138,6 +143,15 @@ RULES = {
     "m2_area": (0.0676, "magic", "met2.6"),
     "m2_wide_width": (3.0, "klayout", "m2.3ab"),
     "m2_wide_space": (0.28, "klayout", "m2.3ab"),
+    "via2_size": (0.2, "klayout", "via2.1a_a"),
+    "via2_space": (0.2, "klayout", "via2.2"),
+    "m2_via2_enclosure": (0.04, "klayout", "via2.4"),
+    "m2_via2_enclosure_end": (0.085, "klayout", "via2.5"),
+    "m3_via2_enclosure": (0.065, "klayout", "m3.4"),
+    "m3_via2_enclosure_end": (0.065, "klayout", "m3.4"),
+    "m3_width": (0.3, "klayout", "m3.1"),
+    "m3_space": (0.3, "klayout", "m3.2"),
+    "m3_area": (0.24, "klayout", "m3.6"),
     "nwell_width": (0.84, "klayout", "nwell.1"),
     "nwell_space": (1.27, "klayout", "nwell.2a"),
     "nwell_pdiff_enclosure": (0.18, "magic", "diff/tap.8"),
@@ -158,6 +172,8 @@ CELL_ROLES = {
     "track": ("m1", "m1"),
     "step": ("via1", "via"),
     "bitline": ("m2", "m2"),
+    "lift": ("via2", "via2"),
+    "strap": ("m3", "m3"),
     "tap": ("tap", "tap"),
     "cover": ("npc", "npc"),
 }

@@ -22,6 +22,10 @@ def draw(design, name):
         return periphery.sense(design).draw()
     if name == "dice_col":
         return tiler.dice_col(design)
+    if name == "wldriver":
+        return periphery.word_line_driver(design).draw()
+    if name == "dice8x8":
+        return tiler.dice8x8(design)
     raise LayoutError(f"no layout plan for cell {name!r}")
 
 

@@ -260,3 +260,47 @@ def celement(design):
                 Landing("Q", 3, "q", via=True)]
     return Row(design.kit, "celement", [stacks, forward], Plan(*heights(rules, sizes), 4), width=width,
                landings=landings)
+
+
+# Levels of the word-line driver's channel: the row select, then the inverted row select
+SELECT, SELECT_BAR = range(2)
+
+
+class WordLineDriver(Row):
+    """Row select to word line through two inverters, at the height of a cell row.
+    The output inverter is two fingers about the word-line contact, and its output runs down to the
+    cell's word-line track and out at the right edge, where the first cell of the row abuts."""
+
+    def __init__(self, design, name="wldriver"):
+        rules = Rules(design.kit)
+        sizes = design.block("wldriver")
+        cell = Drawing(design, "dice_cell")
+        self.word_line = cell.rows.wl
+
+        def size(key):
+            return nm(rules, sizes[key])
+
+        output = Gate(("WLB", size("output_n"), SELECT_BAR), ("WLB", size("output_p"), SELECT_BAR))
+        chains = [
+            Chain([Contact("VSS", "VDD", "i0"), Contact("WLB", "WLB", "i1")],
+                  [Gate(("RS", size("input_n"), SELECT), ("RS", size("input_p"), SELECT))]),
+            Chain([Contact("VSS", "VDD", "o0"), Contact("WL", "WL", "o1"), Contact("VSS", "VDD", "o2")],
+                  [output, output])]
+        super().__init__(design.kit, name, chains, Plan(*heights(rules, sizes), 2, jog=False),
+                         landings=[Landing("RS", SELECT, "i0")], ports=netlist.PORTS["wldriver"],
+                         height=cell.rows.height)
+
+    def draw_ports(self):
+        # Take the output's first-metal strip down to the word-line track and run the track to the right edge
+        m = self.m
+        x = self.sites["o1"].x
+        low, _ = self.spans[x]
+        bottom = self.word_line - m.track // 2
+        self.metal(x, bottom, low)
+        self.box("track", x - m.track // 2, bottom, self.width, bottom + m.track)
+        self.pins["WL"] = (self.width - m.track, self.word_line)
+        super().draw_ports()
+
+
+def word_line_driver(design):
+    return WordLineDriver(design)

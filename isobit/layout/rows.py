@@ -90,8 +90,9 @@ class Row:
     """One row of devices between a VSS rail at the bottom and a VDD rail at the top"""
 
     def __init__(self, kit, name, chains, plan, width=None, landings=(), jogs=(), gate_jogs=(), ports=(),
-                 via_pads=False, stubs=()):
+                 via_pads=False, stubs=(), height=None):
         self.kit, self.name, self.chains, self.plan = kit, name, chains, plan
+        self.fixed_height = height
         for table in ("CELL_ROLES", "CELL_IMPLANTS"):
             if not hasattr(kit, table):
                 raise LayoutError(f"kit {kit.NAME} has no {table} for the periphery")
@@ -198,6 +199,7 @@ class Row:
                   for index in range(len(chain.contacts))]
         first = min(contact_centres(r, m, 0, max(width, m.least))[-1] for width in widths) if widths else 0
         self.nmos = r.up(max(floor - first + cut // 2 + m.track_end,
+                             self.ptap[1] + r("diff_space"),
                              ptap_edge + implant_keep(r, "nmos", {"diff": 0, "gate": 0, "cut": m.end}),
                              self.ptap[1] + r("poly_tap_space") + r("poly_endcap")))
         self.ntop = self.nmos + plan.n_height
@@ -229,6 +231,13 @@ class Row:
                                self.ptop + r("poly_endcap") + r("poly_tap_space"),
                                pmos_top_edge + ntap_keep,
                                strip_top + r.space("track", vdd_width) + rail - tap_height // 2))
+
+        # Raise the well tap to the top of a row that must match another's height
+        if self.fixed_height is not None:
+            need = ntap_bottom + tap_height + top_margin
+            if need > self.fixed_height:
+                raise LayoutError(f"{self.name}: the devices need a row {need} nm high, not {self.fixed_height} nm")
+            ntap_bottom = self.fixed_height - top_margin - tap_height
         self.ntap = (ntap_bottom, ntap_bottom + tap_height)
         self.height = self.ntap[1] + top_margin
         self.implants = (ptap_edge, self.pmos - implant_keep(r, "pmos", {"diff": 0, "gate": 0, "cut": m.end}),

@@ -298,3 +298,159 @@ def cell_net(row, node):
 def dice_col(design):
     return Column(design).draw()
 
+
+
+class Array:
+    """dice8x8: a word-line driver beside each cell row on the left, then eight columns, every odd column
+    mirrored about its own middle so that neighbouring columns meet edge to edge as mirror images"""
+
+    def __init__(self, design):
+        self.design = design
+        self.kit = design.kit
+        self.r = Rules(self.kit)
+        self.m = Metrics(self.r)
+        self.roles = {role: layer for role, (layer, _) in self.kit.CELL_ROLES.items()}
+        for role in ("lift", "strap"):
+            if role not in self.roles:
+                raise LayoutError(f"kit {self.kit.NAME} has no {role} layer for the straps of dice8x8")
+        self.column = Column(design)
+        self.driver = periphery.word_line_driver(design)
+        self.left = self.driver.width
+        self.pitch = self.column.width
+        self.width = self.left + netlist.COLUMNS * self.pitch
+        self.height = self.column.height
+        self.strap_width = self.r.up(max(self.r("{strap}_width"), 2 * self.r.reach("strap", "lift")))
+        self.strap_pitch = self.strap_width + self.r("{strap}_space")
+
+    def x(self, column, local):
+        """x in the array of a place in a column"""
+        origin = self.left + column * self.pitch
+        return origin + (self.pitch - local if column % 2 else local)
+
+    def layer(self, role):
+        return self.layout.layer(*self.kit.LAYERS[self.roles.get(role, role)])
+
+    def box(self, role, left, bottom, right, top):
+        self.top.shapes(self.layer(role)).insert(db.Box(left, bottom, right, top))
+
+    def square(self, role, x, y):
+        size = self.r(f"{{{role}}}_size")
+        self.box(role, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+
+    def child(self, name, layout):
+        """Copy a drawn cell in as a child without its labels and pins, which the array gives again"""
+        cell = self.layout.create_cell(name)
+        cell.copy_tree(layout.top_cell())
+        for key, (layer, datatype) in self.kit.LAYERS.items():
+            if key.endswith(("_label", "_pin")):
+                cell.shapes(self.layout.layer(layer, datatype)).clear()
+        return cell
+
+    def draw(self):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell("dice8x8")
+        column = self.child("dice_col", self.column.draw())
+        driver = self.child("wldriver", self.driver.draw())
+
+        # Place the columns, then a driver beside each cell row, mirrored as that row is
+        for index in range(netlist.COLUMNS):
+            origin = self.left + index * self.pitch
+            trans = db.Trans(db.Trans.M90, origin + self.pitch, 0) if index % 2 else db.Trans(origin, 0)
+            self.top.insert(db.CellInstArray(column.cell_index(), trans))
+        for placed in self.cell_rows():
+            if placed.mirrored:
+                trans = db.Trans(db.Trans.M0, 0, placed.bottom + placed.height)
+            else:
+                trans = db.Trans(0, placed.bottom)
+            self.top.insert(db.CellInstArray(driver.cell_index(), trans))
+        self.top.flatten(-1, True)
+
+        self.draw_straps()
+        self.draw_labels()
+        merge_shapes(self.top, self.layout.layer_indexes())
+        return self.layout
+
+    def cell_rows(self):
+        return [self.column.rows[index] for index in self.column.cell_rows]
+
+    def strap_places(self):
+        """(net, y, x in a column of each line that the strap joins) of each strap"""
+        lines = self.column.line_places()
+        read = periphery.read_plan(self.design)["lines"]
+        precharge = self.column.row("precharge")
+        x, y = precharge.drawing.pins["PRE_N"]
+        return [("GCLK", self.strap_pitch, lines["GCLK"]), ("WE", 2 * self.strap_pitch, lines["WE"]),
+                ("SAE", self.height - 2 * self.strap_pitch, read["SAE"]),
+                ("SP", self.height - self.strap_pitch, read["SP"]),
+                ("PRE_N", precharge.y(y), precharge.x(x))]
+
+    def pad(self, x, y, below):
+        """A bitline-layer pad that holds a via from below, or from the strap layer, centred at x, y"""
+        r = self.r
+        widths = [2 * r.reach("bitline", "lift")] + ([2 * r.reach("bitline", "step")] if below else [])
+        lengths = [2 * r.reach("bitline", "lift", end=True)] + ([2 * r.reach("bitline", "step", end=True)]
+                                                                 if below else [])
+        width, length = max(widths), max(lengths)
+        self.box("bitline", x - width // 2, y - length // 2, x - width // 2 + width, y - length // 2 + length)
+
+    def draw_straps(self):
+        """Join each control line of the columns on a strap across the array, through a via on each line.
+        PRE_N lands on the first metal in each column, so its strap comes down to it through two vias."""
+        self.straps = {}
+        half = self.strap_width // 2
+        reach = self.r.reach("strap", "lift", end=True)
+        for net, y, local in self.strap_places():
+            xs = [self.x(index, local) for index in range(netlist.COLUMNS)]
+            for x in xs:
+                if net == "PRE_N":
+                    self.square("step", x, y)
+                self.pad(x, y, below=net == "PRE_N")
+                self.square("lift", x, y)
+            left, right = min(xs) - reach, max(xs) + reach
+            self.box("strap", left, y - half, right, y - half + self.strap_width)
+            self.straps[net] = (left, y)
+
+    def label(self, role, net, x, y):
+        layer = self.kit.LAYERS[f"{self.roles[role]}_label"]
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(net, db.Trans(self.r.down(x), self.r.down(y))))
+
+    def pin(self, role, net, left, bottom, right, top):
+        layer = self.kit.LAYERS[f"{self.roles[role]}_pin"]
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
+        self.label(role, net, (left + right) // 2, (bottom + top) // 2)
+
+    def draw_labels(self):
+        m = self.m
+        half = m.bitline // 2
+        edge = m.bitline
+
+        # Straps, each labelled at its left end
+        size = self.strap_width
+        for net, (left, y) in self.straps.items():
+            self.pin("strap", net, left, y - size // 2, left + size, y - size // 2 + size)
+
+        # D at the bottom and Q at the top of each column, the supplies on the first column's straps
+        lines = self.column.line_places()
+        q, _ = self.column.row("celement").drawing.pins["Q"]
+        for index in range(netlist.COLUMNS):
+            x = self.x(index, lines["D"])
+            self.pin("bitline", f"D{index}", x - half, 0, x - half + m.bitline, edge)
+            x = self.x(index, q)
+            self.pin("bitline", f"Q{index}", x - half, self.height - edge, x - half + m.bitline, self.height)
+        for net, local in self.column.strap_places().items():
+            x = self.x(0, local)
+            self.pin("bitline", net, x - half, 0, x - half + m.bitline, edge)
+
+        # Row selects on their landings, and the word lines where they leave the drivers
+        for row, placed in enumerate(self.cell_rows()):
+            x, y = self.driver.pins["RS"]
+            y = placed.y(y)
+            self.pin("track", f"RS{row}", x - m.track // 2, y - m.track // 2, x - m.track // 2 + m.track,
+                     y - m.track // 2 + m.track)
+            x, y = self.driver.pins["WL"]
+            self.label("track", f"WL{row}", x, placed.y(y))
+
+
+def dice8x8(design):
+    return Array(design).draw()
