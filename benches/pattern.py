@@ -3,6 +3,7 @@
 import argparse
 import bisect
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +25,7 @@ SAMPLE = 4.95
 SETTLED = 0.1
 
 STIMULUS = Path(__file__).resolve().parent / "pattern_stimulus.sp"
+NUMBER = re.compile(r"^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$")
 
 
 class PatternError(ValueError):
@@ -142,25 +144,29 @@ def read_data(path):
     path = Path(path)
     if not path.is_file():
         raise PatternError(f"{path} is missing")
-    lines = path.read_text().splitlines()
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise PatternError(f"{path} is not plain text ({error.reason} at byte {error.start})") from None
     if not lines:
         raise PatternError(f"{path} is empty")
     names = [name.lower() for name in lines[0].split()]
     if not names or names[0] != "time":
         raise PatternError(f"{path}: the first line names {lines[0].split()[:1]}, not time")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise PatternError(f"{path}: the first line names {', '.join(twice)} more than once")
     columns = [[] for _ in names]
     for number_, line in enumerate(lines[1:], start=2):
         values = line.split()
+        if not values and not any(rest.strip() for rest in lines[number_ - 1:]):
+            break
         if len(values) != len(names):
             raise PatternError(f"{path}: line {number_} holds {len(values)} values for {len(names)} names")
         for column, value in zip(columns, values):
-            try:
-                value = float(value)
-            except ValueError:
-                raise PatternError(f"{path}: line {number_} holds {value!r}, not a number") from None
-            if not math.isfinite(value):
-                raise PatternError(f"{path}: line {number_} holds {value}")
-            column.append(value)
+            if not NUMBER.match(value):
+                raise PatternError(f"{path}: line {number_} holds {value!r}, not a number")
+            column.append(float(value))
     data = dict(zip(names, columns))
     time = data["time"]
     if len(time) < 2 or any(later < earlier for earlier, later in zip(time, time[1:])):
@@ -275,7 +281,9 @@ def report(reads, out=sys.stdout):
         slowest = max(timed, key=lambda read: read.delay)
         print(f"pattern: slowest read in cycle {slowest.cycle.index}, row {slowest.cycle.row}, column "
               f"{slowest.column}", file=out)
-    if "read_ns" not in table:
+    if not table["reads_changed"]:
+        print("pattern: no read had to change Q, so read_ns is not given", file=out)
+    elif "read_ns" not in table:
         print(f"pattern: {table['reads_untimed']} of {table['reads_changed']} reads that had to change Q never "
               "took it through half the supply, so read_ns is not given", file=out)
     for name, value in table.items():

@@ -208,6 +208,7 @@ def test_stimulus_follows_the_schedule():
             assert steady(nets["WE"], on, off) == {1}, f"cycle {cycle.index}"
             falls = [begin for begin, _, sense in edges(nets["GCLK"], start, stop) if sense < 0]
             assert len(falls) == 1, f"GCLK falls {len(falls)} times in cycle {cycle.index}"
+            assert falls[0] < write[0] and falls[0] < on, f"GCLK still open at WE or RS in cycle {cycle.index}"
             data = [steady(nets[f"D{column}"], falls[0], write[3]) for column in range(COLUMNS)]
             assert data == [{pattern.bit(cycle.word, column)} for column in range(COLUMNS)], f"cycle {cycle.index}"
         else:
@@ -339,6 +340,14 @@ def test_slowest_read_is_given(tmp_path, order):
     assert printed["read_ns"] == pytest.approx(max(SLOW), abs=1e-3)
 
 
+def test_blank_lines_at_the_end_are_ignored(tmp_path):
+    path = tmp_path / "pattern.dat"
+    write_data(path, waves())
+    path.write_text(path.read_text() + "\n  \n")
+    print("judging data that ends in blank lines")
+    assert judged(path)["errors"] == 0
+
+
 def test_last_crossing_times_the_read(tmp_path):
     # Take Q of one read back across half the supply and over again before the sample
     bounce = (1.0, max(SLOW))
@@ -398,6 +407,21 @@ def time_backwards(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def underscored_number(path):
+    write_data(path, waves())
+    edit_line(path, 100, lambda line: " ".join(["1_8"] + line.split()[1:]))
+
+
+def foreign_bytes(path):
+    write_data(path, waves())
+    path.write_bytes(path.read_bytes().replace(b"e-", "\u00e9-".encode("latin-1"), 1))
+
+
+def repeated_name(path):
+    write_data(path, waves())
+    edit_line(path, 0, lambda line: line.replace("v(q5)", "v(q4)"))
+
+
 def without_names(path):
     write_data(path, waves())
     path.write_text(path.read_text().split("\n", 1)[1])
@@ -413,6 +437,9 @@ BAD_DATA = [
     ("empty file", lambda path: path.write_text(""), r"is empty"),
     ("no v(q3)", without_q3, r"no trace v\(q3\)"),
     ("garbled number", garbled_number, r"line 101 holds '.*x.*', not a number"),
+    ("underscored number", underscored_number, r"line 101 holds '1_8', not a number"),
+    ("bytes that are no text", foreign_bytes, r"is not plain text"),
+    ("repeated name", repeated_name, r"names v\(q4\) more than once"),
     ("short row", short_row, r"line 101 holds 17 values for 18 names"),
     ("time backwards", time_backwards, r"time does not run forward"),
     ("no vector names", without_names, r"names \['0\.00000000e\+00'\], not time"),
