@@ -269,6 +269,8 @@ class Row:
         return contact_centres(self.r, self.m, bottom, bottom + max(contact_width(chain, side, index), self.m.least))
 
     def draw(self):
+        # Start from an empty canvas, so that a second drawing does not add to the first
+        self.canvas = Canvas(self.kit, self.name)
         self.vias = []
         self.draw_diffusion()
         self.draw_gates()
