@@ -7,12 +7,23 @@ VSS VSS 0 0
 
 * Checkerboard, its inverse and the distinct words, each written row by row and read back row by row
 .include $ROOT/benches/pattern_stimulus.sp
-.option method=gear
+
+* Step up to 500 ps between edges, with device bypass and the KLU solver, to fit the run's time on the
+* extracted array. Trapezoidal integration takes fewer steps here than gear and reads the same bits.
+.option method=trap klu trtol=15 bypass=1
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100p 240n
+tran 500p 240n
+
+* Time the first row select through its driver, to the word line where it leaves the driver
+let half = v(vdd)[0] / 2
+meas tran word_line_ns trig v(rs0) val=$&half rise=1 targ v(xdut.wl0) val=$&half rise=1
+let word_line_ns = word_line_ns * 1e9
+echo "word_line_ns = $&word_line_ns"
+
+* Judge every read from the selects and the outputs
 wrdata pattern.dat v(vdd) v(rs0) v(rs1) v(rs2) v(rs3) v(rs4) v(rs5) v(rs6) v(rs7)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 shell python3 $ROOT/benches/pattern.py judge pattern.dat
