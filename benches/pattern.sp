@@ -19,8 +19,8 @@ tran 500p 240n
 
 * Time the first row select through its driver, to the word line where it leaves the driver
 let half = v(vdd)[0] / 2
-meas tran word_line_ns trig v(rs0) val=$&half rise=1 targ v(xdut.wl0) val=$&half rise=1
-let word_line_ns = word_line_ns * 1e9
+meas tran word_line trig v(rs0) val=$&half rise=1 targ v(xdut.wl0) val=$&half rise=1
+let word_line_ns = word_line * 1e9
 echo "word_line_ns = $&word_line_ns"
 
 * Judge every read from the selects and the outputs

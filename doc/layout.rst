@@ -1,7 +1,7 @@
 Leaf cell layout
 ================
 
-``isobit.layout`` draws ``dice_cell`` and ``ref6t`` with klayout.db from the device sizes in
+``isobit.layout`` draws the cells of the block with klayout.db from the device sizes in
 ``designs/KIT.toml`` and the rules of the kit module. No dimension is written in the generator, so
 a new size gives a new layout with no other step. ``python3 -m isobit build --kit KIT`` writes the
 GDS into ``build/KIT/gds``.
@@ -58,6 +58,9 @@ The generator draws layer roles, and each kit module maps them onto its layers.
    * - bitline layer (BL, BL\_, BL1, BL1\_)
      - met2
      - Metal3
+   * - strap layer (GCLK, WE, SAE, SP and PRE_N across ``dice8x8``)
+     - met3
+     - not given yet
 
 Every port is labelled on the label purpose of its metal in the top cell, and so is each storage
 node (X0, X0\_, X1, X1\_ in ``dice_cell``, Q and Q\_ in ``ref6t``), because benches probe those nets
@@ -215,6 +218,59 @@ each lies at the column width less that x, so the OUT\_ via falls at 0.760 um on
 the first SAE via at 4.300 um on the SAE line. The A0 and A1 lines take their places from these
 vias, and the Q line from the Q contact of the C-element row.
 
+Array
+-----
+
+``dice8x8`` places eight ``dice_col`` columns side by side with a word-line driver to the left of
+each cell row. Columns 1, 3, 5 and 7 are mirrored about their own vertical middle, so every column
+edge meets its own mirror image. The rails, taps, wells and implant bands then line up across each
+edge, and the bitlines of neighbouring columns stay apart. The word lines, VDD and VSS cross from
+column to column by abutment on the track layer.
+
+The word-line driver (``wldriver``) is a row of the row generator, drawn at the height of a cell
+row with its rails at the cell's rail centres. An input inverter turns RS into WLB, and an output
+inverter of two fingers on each side drives WL. The output's first-metal strip runs down to the
+cell's word-line track and along it to the driver's right edge, where the first cell of the row
+abuts. Each driver is mirrored as its cell row is. The driver fills the cell row's height with an
+output PMOS of 1.2 um a finger, so a wider output needs more fingers and a wider driver.
+
+GCLK, WE, SAE and SP run vertically in each column and end at its bottom or top edge. The array
+joins each of them on a horizontal strap on the strap layer, over a via onto each column's line,
+with GCLK and WE along the bottom and SAE and SP along the top. PRE_N lands on the first metal of
+the precharge row, so its strap comes down to that landing through a via onto a second-metal pad
+and a via onto the landing. The straps are 0.33 um wide at a pitch of 0.63 um.
+
+The children's labels are removed, and the array labels its ports in its top cell. RS0 to RS7 lie
+on the drivers' RS landings, D and Q on the bottom and top ends of each column's lines, VDD and VSS
+on the first column's supply straps, and the strapped controls at the left end of their straps.
+WL0 to WL7 are labelled where each word line leaves its driver, so that benches can probe them
+after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell (sky130)
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - ``wldriver``
+     - 2.650
+     - 4.525
+     - 11.991
+   * - ``dice_col``
+     - 5.160
+     - 120.990
+     - 624.31
+   * - ``dice8x8``
+     - 43.930
+     - 120.990
+     - 5315.1
+
+The areas are those that ``signoff run signoff/dice8x8_sky130.toml --only drc,lvs,pex`` reported
+at commit 9137996. ``dice8x8`` takes 6.4 % more than eight columns (4994.5 um2), which is the strip
+of drivers. The area stretch row (2500 um2) is not met, because the column alone takes a quarter of
+it, mostly in the eight write latch copies and the two read halves that harden it.
+
 Modules
 -------
 
@@ -236,7 +292,9 @@ without it draws the two bit cells only, as sg13g2 does so far.
    * - ``rows``
      - the row generator of periphery devices
    * - ``periphery``
-     - ``wlatch``, ``olatch``, ``sense``, the write driver rows, the precharge row and the read rows
+     - ``wlatch``, ``olatch``, ``sense``, the write driver rows, the precharge row, the read rows and
+       the word-line driver
    * - ``tiler``
      - ``dice_col``, stacked from the driver rows, the precharge row, eight ``dice_cell`` rows
-       and the read rows, with its lines, straps and labels
+       and the read rows, with its lines, straps and labels, and ``dice8x8``, tiled from the
+       columns and the word-line drivers, with its straps and labels

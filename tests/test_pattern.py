@@ -340,6 +340,24 @@ def test_slowest_read_is_given(tmp_path, order):
     assert printed["read_ns"] == pytest.approx(max(SLOW), abs=1e-3)
 
 
+def test_aliased_rows_pass_the_checkerboard_and_fail_the_distinct_words(tmp_path):
+    # Read back what an array returns whose row selects 0 and 2 reach the same cells
+    stored = {}
+    levels = {}
+    for cycle in pattern.cycles():
+        cells = 0 if cycle.row == 2 else cycle.row
+        if cycle.kind == "write":
+            stored[cells] = cycle.word
+            continue
+        for column in range(COLUMNS):
+            levels[(cycle.index, column)] = SUPPLY * pattern.bit(stored.get(cells, 0), column)
+    path = write_data(tmp_path / "pattern.dat", waves(levels=levels))
+    print("judging an array whose rows 0 and 2 share their cells")
+    figures = judged(path)
+    assert figures["errors_checkerboard"] == 0 and figures["errors_inverse"] == 0
+    assert figures["errors_distinct"] > 0
+
+
 def test_blank_lines_at_the_end_are_ignored(tmp_path):
     path = tmp_path / "pattern.dat"
     write_data(path, waves())
