@@ -11,8 +11,9 @@ VSS VSS 0 0
 * Step up to 500 ps between edges, with device bypass and the KLU solver, to fit the run's time on the
 * extracted array. Trapezoidal integration takes fewer steps here than gear and reads the same bits.
 * The charge, current and voltage tolerances are looser than ngspice's defaults, so that the steps
-* between edges grow sooner. The bench guide compares the figures with a run on 50 ps steps.
-.option method=trap klu trtol=15 bypass=1 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+* between edges grow sooner and devices are bypassed more often. The bench guide compares the figures
+* with a run on 50 ps steps.
+.option method=trap klu trtol=15 bypass=1 chgtol=1e-13 abstol=1e-10 vntol=1e-4
 
 .control
 set wr_singlescale
