@@ -6,8 +6,8 @@ hand calculation, and was reviewed again as it grew. Each finding changed the pl
 requirement or limit was eased to meet it. The findings keep the review's numbers, 1 to 30, which
 the issues and ``signoff/pending`` cite. The last column of each table names the test or sign-off
 run that checks the fix. Where the part that carries that test is not built yet, the row says so.
-Findings 8, 9, 16, 19, 20, 29 and 30 still name only that part, and findings 5, 6, 7, 13 and 21 name a test
-for the part of their fix that is built. Until such a part is built, its specification rows
+Findings 8, 9, 19 and 20 still name only that part, and findings 5, 6 and 21 name a test for the
+part of their fix that is built. Until such a part is built, its specification rows
 stand in ``signoff/pending``, one row for each item. When you build it, name its test or run in the
 row.
 
@@ -117,8 +117,9 @@ reading of the change that finding 11 made to the write driver.
      - One bisection for each struck node kind, polarity and corner, on a 0.5 ns window. The budget
        is counted on 2 cores with both kits side by side, and measured minutes are recorded.
      - The README records the sign-off minutes measured under ``taskset -c 0,1``, and the minutes of
-       strike, strike_write, strike_read, the offset run and the bl_tied_bl1 re-runs at five
-       corners. The pattern budget waits for its bench, which is not built yet.
+       strike, strike_write, strike_read, the offset run, the bl_tied_bl1 re-runs and the pattern
+       bench at five corners, the pattern bench with its checkerboard and distinct-word passes
+       timed apart on one core.
    * - 8
      - The sg13g2 read-time stretch row cannot be met with SAE at 3.8 ns.
      - medium
@@ -183,8 +184,9 @@ reading of the change that finding 11 made to the write driver.
        measured on the leaf cells ``wlatch`` and ``olatch``. Cases start from ``.ic`` on labelled
        nodes without ``uic``. Each fault re-run has its own budget line, and one strike_write case
        and one pattern run are timed before their rows are fixed.
-     - As for finding 7. The README records the sign-off minutes measured under ``taskset -c 0,1``.
-       The pattern budget waits for its bench, which is not built yet.
+     - As for finding 7. The README records the sign-off minutes measured under ``taskset -c 0,1``,
+       and the minutes of one pattern run a corner on one core, which were measured before the
+       deck's steps and tolerances were fixed.
 
 Second review of the plan
 -------------------------
@@ -240,8 +242,13 @@ takes.
      - Besides the checkerboard and its inverse, the pattern bench writes every row and then reads
        every row, with words that make every row and every column different (row r holds r+1 ones,
        in D[0] to D[r]). This runs at least once at tt on the schematic array.
-     - Not built yet. The rule is in the pattern section of the bench guide (Benches), and the
-       reason of the pattern row in ``signoff/pending`` names this case.
+     - The pattern row of ``signoff run`` on the sky130 configuration runs the distinct-word pass
+       at every corner on the extracted ``dice8x8`` and counts its errors apart as
+       ``errors_distinct``, and ``isobit sim pattern --kit sky130 --corner tt`` runs it on the
+       schematic array. ``test_aliased_rows_pass_the_checkerboard_and_fail_the_distinct_words`` in
+       ``tests/test_pattern.py`` judges the reads of an array whose row selects 0 and 2 reach the
+       same cells, and ``test_distinct_words`` tests the words. No planted fault joins two word
+       lines in a simulated array. On sg13g2 the case waits for its array.
    * - 17
      - 4
      - strike_read watches Q only until the next precharge, at most 0.8 ns after SP falls. Without
@@ -434,7 +441,9 @@ findings 26 to 30 in them.
        abutted columns give LVS eight nets for each against one in the schematic.
      - The array joins each across the columns with a horizontal strap above the bitlines, labelled
        as the port. Only the word lines cross by abutment.
-     - Not built yet. lvs of ``dice8x8`` will carry it.
+     - lvs of ``dice8x8`` in ``signoff run`` on the sky130 configuration, and
+       ``test_straps_join_every_column`` in ``tests/test_array.py``, which finds each strap with
+       a via onto every column's line.
    * - 30
      - The distinct-word pass was budgeted at tt only.
      - medium
@@ -442,8 +451,9 @@ findings 26 to 30 in them.
        it misses a word-line driver that selects the wrong word at a slow corner.
      - The pass runs at every corner on the extracted array, its 16 cycles with their own line of
        45 s a corner, and once at tt on the schematic array.
-     - Not built yet. The pattern bench at every corner, and its minutes in the README, will carry
-       it.
+     - The pattern row of ``signoff run`` on the sky130 configuration, which runs the distinct-word
+       pass at every corner on the extracted ``dice8x8``. The README records the minutes of each
+       pass at each corner on one core.
 
 Findings of the project's own runs
 ----------------------------------

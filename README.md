@@ -17,7 +17,7 @@ make test       # install, build, unit tests, then signoff run on both configura
 
 ## Sign-off
 
-Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/dice8x8_sg13g2.toml`. Each includes the locked limits file of its name, copied from the project's shared lock by `scripts/copy_lock`, and lists the seven cells of the block. A cell whose layout is not drawn yet has `layout = ""`, and the rows that wait for it stand in `signoff/pending`, one row for each item with its reason. `signoff lock` compares the copies with the lock.
+Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/dice8x8_sg13g2.toml`. Each includes the locked limits file of its name, copied from the project's shared lock by `scripts/copy_lock`, and lists the cells of the block: eight on sky130, with the word-line driver `wldriver`, and seven on sg13g2, which has no driver yet. A cell whose layout is not drawn yet has `layout = ""`, and the rows that wait for it stand in `signoff/pending`, one row for each item with its reason. `signoff lock` compares the copies with the lock.
 
 `make test` runs the unit tests and then `scripts/signoff_all`, which starts `signoff run` on both configurations side by side and fails when either ends in FAIL or ERROR. `.ci/run` installs what it uses, calls `make test` and prints `signoff/pending`.
 
@@ -36,10 +36,13 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | strike_write | sky130 | 0 cases | every corner | at most 0 cases |
 | strike_read | sky130 | 0 cases | every corner | at most 0 cases |
 | strike, unmet | sky130 | 22 cases of 42 | ss_low_hot, sf_low_cold | at most 0 cases |
+| pattern | sky130 | 0 bits | every corner | at most 0 bits |
+| read_time (stretch), unmet | sky130 | 1.354 ns | sf_low_cold | at most 0.8 ns |
+| area (stretch), unmet | sky130 | 5315.1 um2 | `dice8x8` | at most 2500 um2 |
 | mc_offset, sigma of 40 samples (stretch) | sky130 | 44.8 mV | fs_high_hot | none |
 | mc_offset, sigma of 40 samples (stretch, schematic) | sg13g2 | 32.5 mV | fs_high_hot | none |
 
-Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write, strike_read, strike and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` within `.ci/run` on a clean clone at commit 48de88c, on the extracted `dice_col` and the extracted `sense` leaf, with the read edges of the column cycle in the bench guide (SAE high from 3.8 to 4.75 ns, SP from 4.15 to 4.65 ns). strike_write now also judges the pull-down that a struck copy leaves with the word line held low, and its write_latch fault entry was caught at every corner, its bl_tied_bl1_write entry at four. strike_read now also measures the capture, hold and SP-open margins at the output latches, with and without four standard deviations of amplifier offset, and the least of them is 0.086 ns. The strike row is `strike.errors`. It fails at every corner, with 17 to 22 failed cases of 42 and 6 at fs_high_hot, and stands in `signoff/pending`. The bench guide gives the figures of each row at each corner, and the Strike study section of the design review gives the sweep behind the strike cases and the changes tried. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The other rows of the column and the array stand in `signoff/pending` until those blocks are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write, strike_read, strike and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` within `.ci/run` on a clean clone at commit 48de88c, on the extracted `dice_col` and the extracted `sense` leaf, with the read edges of the column cycle in the bench guide (SAE high from 3.8 to 4.75 ns, SP from 4.15 to 4.65 ns). strike_write now also judges the pull-down that a struck copy leaves with the word line held low, and its write_latch fault entry was caught at every corner, its bl_tied_bl1_write entry at four. strike_read now also measures the capture, hold and SP-open margins at the output latches, with and without four standard deviations of amplifier offset, and the least of them is 0.086 ns. The strike row is `strike.errors`. It fails at every corner, with 17 to 22 failed cases of 42 and 6 at fs_high_hot, and stands in `signoff/pending`. The bench guide gives the figures of each row at each corner, and the Strike study section of the design review gives the sweep behind the strike cases and the changes tried. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The pattern and read_time rows on sky130 come from `taskset -c 2,3 signoff sim signoff/dice8x8_sky130.toml pattern` at commit 14c92c3 on the extracted `dice8x8`, which read every bit right at every corner, with `read_ns` from 1.076 ns at ff_high_cold to 1.354 ns at sf_low_cold. read_time misses its stretch limit because SP opens 0.85 ns after the row select rises. The area row is that of `signoff run signoff/dice8x8_sky130.toml --only drc,lvs,pex` at commit 9137996: eight columns of 624.31 um2 take 4994.5 um2, and the word-line drivers bring the block to 5315.1 um2. The bench guide gives the pattern's figures at each corner and the analysis of read_time. The rows of sg13g2 beyond the cell stand in `signoff/pending` until its column and array are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
@@ -65,14 +68,26 @@ The first eight rows come from the strike bench, its fault entries and its study
 | `signoff run signoff/dice8x8_sky130.toml --only faults` (the write_latch re-run of strike_write at five corners, with its rebuild, at commit af7290f) | 2.49 |
 | `taskset -c 2 signoff sim signoff/dice8x8_sky130.toml strike_read` (the strike_read row with its four timing runs a corner and its 10 us hold at five corners on the extracted column, one core, at commit 48de88c) | 1.87 |
 | `taskset -c 0 signoff sim signoff/dice8x8_sky130.toml offset` (the mc_offset row, 40 samples at five corners on the extracted `sense`, one core, at commit 4a81593) | 2.41 |
+| `taskset -c 2,3 signoff sim signoff/dice8x8_sky130.toml pattern` (the pattern row at five corners on the extracted `dice8x8`, two corners at a time, with its extraction, at commit 14c92c3) | 5.84 |
+| `taskset -c 2 python3 -m isobit sim pattern --kit sky130 --corner tt` (the pattern deck on the schematic array, at commit 14c92c3) | 1.29 |
 | `isobit size --kit sky130` (2702 runs of its default bound of 2900) | 14.5 |
 | `isobit size --kit sg13g2` (744 runs of its default bound of 1500) | 6.5 |
+
+The pattern bench has a budget of 90 s a corner on one core for its 32 checkerboard cycles and 45 s for its 16 distinct-word cycles. The seconds below come from the run folders of that `signoff sim` at commit 14c92c3: each corner's whole deck ran on core 2 beside a copy cut at 160 ns (the checkerboard passes alone) on core 3, and the distinct-word pass is the difference. Each includes about 5 s of loading. At ff_high_cold the checkerboard passes took 0.6 s more than their budget in this run. Times vary on this machine by up to a quarter from run to run: an earlier sequence, one run at a time with the deck's voltage tolerance at 1e-5 V, gave 82 to 118 s for the checkerboard passes and 117 to 140 s for the whole deck, 82 s and 135 s at ff_high_cold.
+
+| corner | whole deck (s) | checkerboard passes (s) | distinct words (s) |
+|---|---|---|---|
+| tt | 110.3 | 75.8 | 34.5 |
+| ss_low_hot | 108.7 | 73.9 | 34.8 |
+| ff_high_cold | 129.6 | 90.6 | 39.0 |
+| sf_low_cold | 112.8 | 86.5 | 26.3 |
+| fs_high_hot | 123.5 | 81.5 | 42.0 |
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `isobit/` | the Python package: kits, design, netlist, layout (primitives, bit cells, periphery rows, column tiler), sim, size, cli |
+| `isobit/` | the Python package: kits, design, netlist, layout (primitives, bit cells, periphery rows with the word-line driver, column and array tiler), sim, size, cli |
 | `designs/KIT.toml` | device sizes of each kit: the cell's, written by `isobit size`, and the periphery's, which it keeps |
 | `benches/` | ngspice decks run by `signoff` on extracted netlists and by `isobit sim` on schematics |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
