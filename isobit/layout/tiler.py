@@ -1,4 +1,4 @@
-"""Column tiler"""
+"""Column and array tilers"""
 
 from dataclasses import dataclass
 
@@ -31,8 +31,8 @@ class Placed:
         return self.width - local if self.flipped else local
 
 
-class Column:
-    """dice_col: the write latch rows at the bottom, the precharge row, then the cells"""
+class Tiler:
+    """Shapes and labels by layer role in the top cell of a tiled block, from self.layout and self.top"""
 
     def __init__(self, design):
         self.design = design
@@ -40,6 +40,32 @@ class Column:
         self.r = Rules(self.kit)
         self.m = Metrics(self.r)
         self.roles = {role: layer for role, (layer, _) in self.kit.CELL_ROLES.items()}
+
+    def layer(self, role):
+        return self.layout.layer(*self.kit.LAYERS[self.roles.get(role, role)])
+
+    def box(self, role, left, bottom, right, top):
+        self.top.shapes(self.layer(role)).insert(db.Box(left, bottom, right, top))
+
+    def square(self, role, x, y):
+        size = self.r(f"{{{role}}}_size")
+        self.box(role, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
+
+    def label(self, role, net, x, y):
+        layer = self.kit.LAYERS[f"{self.roles[role]}_label"]
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(net, db.Trans(self.r.down(x), self.r.down(y))))
+
+    def pin(self, role, net, left, bottom, right, top):
+        layer = self.kit.LAYERS[f"{self.roles[role]}_pin"]
+        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
+        self.label(role, net, (left + right) // 2, (bottom + top) // 2)
+
+
+class Column(Tiler):
+    """dice_col: the write latch rows at the bottom, the precharge row, then the cells"""
+
+    def __init__(self, design):
+        super().__init__(design)
         cell = Drawing(design, "dice_cell")
         self.width = cell.width
         self.bitlines = bitline_places(cell)
@@ -75,16 +101,6 @@ class Column:
 
     def row(self, name):
         return next(placed for placed in self.rows if placed.name == name)
-
-    def layer(self, role):
-        return self.layout.layer(*self.kit.LAYERS[self.roles.get(role, role)])
-
-    def box(self, role, left, bottom, right, top):
-        self.top.shapes(self.layer(role)).insert(db.Box(left, bottom, right, top))
-
-    def square(self, role, x, y):
-        size = self.r(f"{{{role}}}_size")
-        self.box(role, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
 
     def draw(self):
         self.layout = db.Layout()
@@ -218,15 +234,6 @@ class Column:
                     if bottom <= y <= top:
                         self.square("step", x, y)
 
-    def label(self, role, net, x, y):
-        layer = self.kit.LAYERS[f"{self.roles[role]}_label"]
-        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(net, db.Trans(self.r.down(x), self.r.down(y))))
-
-    def pin(self, role, net, left, bottom, right, top):
-        layer = self.kit.LAYERS[f"{self.roles[role]}_pin"]
-        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
-        self.label(role, net, (left + right) // 2, (bottom + top) // 2)
-
     def draw_labels(self):
         m = self.m
         half = m.bitline // 2
@@ -300,16 +307,12 @@ def dice_col(design):
 
 
 
-class Array:
+class Array(Tiler):
     """dice8x8: a word-line driver beside each cell row on the left, then eight columns, every odd column
     mirrored about its own middle so that neighbouring columns meet edge to edge as mirror images"""
 
     def __init__(self, design):
-        self.design = design
-        self.kit = design.kit
-        self.r = Rules(self.kit)
-        self.m = Metrics(self.r)
-        self.roles = {role: layer for role, (layer, _) in self.kit.CELL_ROLES.items()}
+        super().__init__(design)
         for role in ("lift", "strap"):
             if role not in self.roles:
                 raise LayoutError(f"kit {self.kit.NAME} has no {role} layer for the straps of dice8x8")
@@ -326,16 +329,6 @@ class Array:
         """x in the array of a place in a column"""
         origin = self.left + column * self.pitch
         return origin + (self.pitch - local if column % 2 else local)
-
-    def layer(self, role):
-        return self.layout.layer(*self.kit.LAYERS[self.roles.get(role, role)])
-
-    def box(self, role, left, bottom, right, top):
-        self.top.shapes(self.layer(role)).insert(db.Box(left, bottom, right, top))
-
-    def square(self, role, x, y):
-        size = self.r(f"{{{role}}}_size")
-        self.box(role, x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
 
     def child(self, name, layout):
         """Copy a drawn cell in as a child without its labels and pins, which the array gives again"""
@@ -410,15 +403,6 @@ class Array:
             left, right = min(xs) - reach, max(xs) + reach
             self.box("strap", left, y - half, right, y - half + self.strap_width)
             self.straps[net] = (left, y)
-
-    def label(self, role, net, x, y):
-        layer = self.kit.LAYERS[f"{self.roles[role]}_label"]
-        self.top.shapes(self.layout.layer(*layer)).insert(db.Text(net, db.Trans(self.r.down(x), self.r.down(y))))
-
-    def pin(self, role, net, left, bottom, right, top):
-        layer = self.kit.LAYERS[f"{self.roles[role]}_pin"]
-        self.top.shapes(self.layout.layer(*layer)).insert(db.Box(left, bottom, right, top))
-        self.label(role, net, (left + right) // 2, (bottom + top) // 2)
 
     def draw_labels(self):
         m = self.m
