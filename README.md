@@ -42,11 +42,11 @@ Each kit has its own configuration, `signoff/dice8x8_sky130.toml` and `signoff/d
 | mc_offset, sigma of 40 samples (stretch) | sky130 | 44.8 mV | fs_high_hot | none |
 | mc_offset, sigma of 40 samples (stretch, schematic) | sg13g2 | 32.5 mV | fs_high_hot | none |
 
-Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write, strike_read, strike and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` within `.ci/run` on a clean clone at commit 48de88c, on the extracted `dice_col` and the extracted `sense` leaf, with the read edges of the column cycle in the bench guide (SAE high from 3.8 to 4.75 ns, SP from 4.15 to 4.65 ns). strike_write now also judges the pull-down that a struck copy leaves with the word line held low, and its write_latch fault entry was caught at every corner, its bl_tied_bl1_write entry at four. strike_read now also measures the capture, hold and SP-open margins at the output latches, with and without four standard deviations of amplifier offset, and the least of them is 0.086 ns. The strike row is `strike.errors`. It fails at every corner, with 17 to 22 failed cases of 42 and 6 at fs_high_hot, and stands in `signoff/pending`. The bench guide gives the figures of each row at each corner, and the Strike study section of the design review gives the sweep behind the strike cases and the changes tried. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The pattern and read_time rows on sky130 come from `taskset -c 2,3 signoff sim signoff/dice8x8_sky130.toml pattern` at commit 14c92c3 on the extracted `dice8x8`, which read every bit right at every corner, with `read_ns` from 1.076 ns at ff_high_cold to 1.354 ns at sf_low_cold. read_time misses its stretch limit because SP opens 0.85 ns after the row select rises. The area row is that of `signoff run signoff/dice8x8_sky130.toml --only drc,lvs,pex` at commit 9137996: eight columns of 624.31 um2 take 4994.5 um2, and the word-line drivers bring the block to 5315.1 um2. The bench guide gives the pattern's figures at each corner and the analysis of read_time. The rows of sg13g2 beyond the cell stand in `signoff/pending` until its column and array are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
+Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the extracted `dice_cell`, from `signoff run` on the configuration of its kit at commit beea111. The runs timed below at commit 5ec10c0 gave the same figures. The strike_write, strike_read, strike and mc_offset rows on sky130 come from `signoff run signoff/dice8x8_sky130.toml` within `.ci/run` on a clean clone at commit 48de88c, on the extracted `dice_col` and the extracted `sense` leaf, with the read edges of the column cycle in the bench guide (SAE high from 3.8 to 4.75 ns, SP from 4.15 to 4.65 ns). strike_write now also judges the pull-down that a struck copy leaves with the word line held low, and its write_latch fault entry was caught at every corner, its bl_tied_bl1_write entry at four. strike_read now also measures the capture, hold and SP-open margins at the output latches, with and without four standard deviations of amplifier offset, and the least of them is 0.086 ns. The strike row is `strike.errors`. It fails at every corner, with 17 to 22 failed cases of 42 and 6 at fs_high_hot, and stands in `signoff/pending`. The bench guide gives the figures of each row at each corner, and the Strike study section of the design review gives the sweep behind the strike cases and the changes tried. The sg13g2 mc_offset row ran on the schematic `sense`, which has no layout there yet, in `signoff run signoff/dice8x8_sg13g2.toml --only spec` at commit 8c24273. The bench guide gives the critical charges, the read timing margins and the offset at each corner. The read rows and mc_offset are stretch rows of the project. The pattern and read_time rows on sky130 come from `taskset -c 2,3 signoff sim signoff/dice8x8_sky130.toml pattern` at commit 14c92c3 on the extracted `dice8x8`, which read every bit right at every corner, with `read_ns` from 1.076 ns at ff_high_cold to 1.354 ns at sf_low_cold. read_time misses its stretch limit because SP opens 0.85 ns after the row select rises. The area row is that of `signoff run signoff/dice8x8_sky130.toml --only drc,lvs,pex` at commit 9137996, and the sign-off run within `.ci/run` at commit 1a5b941 gave the same figures of all three rows: eight columns of 624.31 um2 take 4994.5 um2, and the word-line drivers bring the block to 5315.1 um2. The bench guide gives the pattern's figures at each corner and the analysis of read_time. The rows of sg13g2 beyond the cell stand in `signoff/pending` until its column and array are built. Both figures at the crossings of supply, temperature and process, with 300 mismatch samples at the worst of them, are in the document "Crossing study of the cell". The sizes come from `isobit size`, and the sizing guide gives its criteria and reports.
 
 ### Run times
 
-The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit 48de88c, the strike_write and strike_read rows on one core at commit 48de88c, and the offset row on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
+The `.ci/run` rows at commit 1a5b941 come from one run under `taskset -c 0,1`. The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit 48de88c, the strike_write and strike_read rows on one core at commit 48de88c, and the offset row on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
@@ -58,8 +58,10 @@ The first eight rows come from the strike bench, its fault entries and its study
 | the write_latch re-run of strike_write at five corners, with its rebuild | 2.75 |
 | `scripts/strike_study` on 6 workers at commit c9e5373, the sweep of both columns and strike_write on both (outside CI) | 37 |
 | `scripts/strike_study --skip sweep` on 4 workers at commit d422c61, the upset charge search of both cells and strike_write on both (outside CI) | 12.5 |
-| `.ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit 48de88c | 25.8 |
-| the unit tests alone within that run (738 passed, 1 listed expected failure) | 9.0 |
+| `taskset -c 0,1 .ci/run` on a clean clone with an empty HOME (install, build, unit tests, both sign-off runs side by side), at commit 1a5b941, with `dice8x8` and the pattern row | 33.8 |
+| the unit tests alone within that run (798 passed, 1 listed expected failure) | 10.2 |
+| the sky130 spec check within that run, with the pattern row at five corners | 16.0 |
+| `.ci/run` on a clean clone with an empty HOME, at commit 48de88c, before `dice8x8` | 25.8 |
 | `make test` from an empty `build/` (build, unit tests, both sign-off runs side by side) | 5.55 |
 | `scripts/signoff_all dice8x8_sky130 dice8x8_sg13g2` (both sign-off runs side by side) | 3.69 |
 | `signoff run signoff/dice8x8_sky130.toml` alone | 2.46 |
