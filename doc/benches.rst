@@ -235,8 +235,9 @@ them in order:
 * the checkerboard, in which row r holds one in column c when r + c is even,
 * its inverse, so that every cell is written and read in both values with its neighbours opposite,
 * the distinct words, in which row r holds ones in D[0] to D[r] and zeros above. Every row and every
-  column holds a different number of ones, so a row select that reaches the wrong word line, or two
-  joined word lines, reads back wrong.
+  column holds a different number of ones, so an array in which two row selects reach the same
+  cells, or two word lines are joined, reads back wrong. Row selects that are only exchanged, each
+  reaching another row's cells alone, read back right in every pattern and lose no data.
 
 A checkerboard holds only two words, and an array whose row selects 0 and 2 reach the same cells
 passes it (second review, case 3). The distinct-word pass runs at every corner, because a word-line
