@@ -105,7 +105,6 @@ class Row:
         self.via_pads = via_pads
         self.stubs = list(stubs)  # (net, level, x) to which a level's bar reaches with no contact there
         self.ports = list(ports)
-        self.canvas = Canvas(kit, name)
         self.place_columns(width)
         self.place_rows()
         self.columns = {}
