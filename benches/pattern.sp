@@ -1,11 +1,24 @@
 * write-and-read pattern of dice8x8
 * The run header sets vdd for the corner. A .param vdd here would override it.
-Xdut RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 PRE_N GCLK WE D0 D1 D2 D3 D4 D5 D6 D7 SAE SP Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
-+ VDD VSS dice8x8
+Xdut RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 PRE_N GCLK WE DATA0 DATA1 DATA2 DATA3 DATA4 DATA5 DATA6 DATA7 SAE SP
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS dice8x8
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* Checkerboard, its inverse and the distinct words, each written row by row and read back row by row
+* Drive each data input from the kit's smallest buffer on the block's supply, as the logic in front of the
+* block would. signoff drops this include and gives the buffer as extracted from its layout.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+XDATA0 D0 VSS VSS VDD VDD DATA0 sky130_fd_sc_hd__buf_1
+XDATA1 D1 VSS VSS VDD VDD DATA1 sky130_fd_sc_hd__buf_1
+XDATA2 D2 VSS VSS VDD VDD DATA2 sky130_fd_sc_hd__buf_1
+XDATA3 D3 VSS VSS VDD VDD DATA3 sky130_fd_sc_hd__buf_1
+XDATA4 D4 VSS VSS VDD VDD DATA4 sky130_fd_sc_hd__buf_1
+XDATA5 D5 VSS VSS VDD VDD DATA5 sky130_fd_sc_hd__buf_1
+XDATA6 D6 VSS VSS VDD VDD DATA6 sky130_fd_sc_hd__buf_1
+XDATA7 D7 VSS VSS VDD VDD DATA7 sky130_fd_sc_hd__buf_1
+
+* Checkerboard, its inverse and the distinct words, each written row by row and read back row by row.
+* The data sources drive the buffers' inputs D0 to D7.
 .include $ROOT/benches/pattern_stimulus.sp
 
 * Step up to 500 ps between edges, with device bypass and the KLU solver, to fit the run's time on the

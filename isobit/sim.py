@@ -162,7 +162,13 @@ def body(deck):
         if END.match(line):
             break
 
-        # Name the project's root as signoff does, for the scripts that a deck runs
+        # Name the project's root as signoff does, for the scripts that a deck runs, and the kits' root for
+        # the kit cells that a deck includes
+        if "$PDK_ROOT" in line:
+            try:
+                line = line.replace("$PDK_ROOT", str(kits.pdk_root()))
+            except kits.KitError as error:
+                raise SimError(f"{path}: {error}") from None
         line = line.replace("$ROOT", str(ROOT))
         for what, pattern in OWNED.items():
             if pattern.match(line):

@@ -264,6 +264,22 @@ def test_deck_names_the_root_as_signoff_does(tmp_path):
                               ".endc"]
 
 
+def test_deck_names_the_kits_root(tmp_path, monkeypatch):
+    deck = tmp_path / "kit_cell.sp"
+    deck.write_text("* kit cell\n.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+                    ".end\n")
+    root = tmp_path / "kits"
+    root.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    print(f"checking that $PDK_ROOT becomes {root} in the body of a deck")
+    assert sim.body(deck) == [f".include {root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]
+
+    print("checking that a deck that names $PDK_ROOT is refused while PDK_ROOT is unset")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(sim.SimError, match="PDK_ROOT is not set"):
+        sim.body(deck)
+
+
 def test_missing_vector_voids_the_run(chosen, netlists, tmp_path):
     deck = tmp_path / "missing.sp"
     deck.write_text("* missing vector\nXcell BL BL_ BL1 BL1_ WL VDD VSS dice_cell\nVDD VDD 0 {vdd}\nVSS VSS 0 0\n"
