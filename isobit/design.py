@@ -21,7 +21,8 @@ class Size:
 
 # Devices of the periphery, by table of the design file
 PERIPHERY = {
-    "wlatch": ("pass_n", "pass_p", "forward_n", "forward_p", "feedback_n", "feedback_p", "clock_n", "clock_p"),
+    "wlatch": ("pass_n", "pass_p", "forward_n", "forward_p", "feedback_n", "feedback_p", "hold_n", "hold_p", "clock_n",
+               "clock_p"),
     "stack": ("data", "enable"),
     "precharge": ("pull_up",),
     "sense": ("tail", "input", "latch_n", "latch_p", "reset_p", "out_n", "out_p"),

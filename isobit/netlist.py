@@ -70,11 +70,15 @@ def ref6t(design):
     return lines
 
 
-# Write latch devices: (name, drain, gate, source, size key), the PMOS last
+# Write latch devices: (name, drain, gate, source, size key), the PMOS last.
+# HN and HP open the feedback while GCLK is high, so D writes the latch with no contention and
+# sees only the charge of the latch nodes.
 WLATCH = [
-    ("TN", "Q", "GCLK", "D", "pass_n"), ("FN", "Q_", "Q", "VSS", "forward_n"), ("KN", "Q", "Q_", "VSS", "feedback_n"),
+    ("TN", "Q", "GCLK", "D", "pass_n"), ("FN", "Q_", "Q", "VSS", "forward_n"),
+    ("KN", "HOLDN", "Q_", "VSS", "feedback_n"), ("HN", "Q", "GCLK_", "HOLDN", "hold_n"),
     ("CN", "GCLK_", "GCLK", "VSS", "clock_n"),
-    ("TP", "Q", "GCLK_", "D", "pass_p"), ("FP", "Q_", "Q", "VDD", "forward_p"), ("KP", "Q", "Q_", "VDD", "feedback_p"),
+    ("TP", "Q", "GCLK_", "D", "pass_p"), ("FP", "Q_", "Q", "VDD", "forward_p"),
+    ("KP", "HOLDP", "Q_", "VDD", "feedback_p"), ("HP", "Q", "GCLK", "HOLDP", "hold_p"),
     ("CP", "GCLK_", "GCLK", "VDD", "clock_p"),
 ]
 
@@ -102,8 +106,14 @@ def wlatch(design):
     return devices(design, "wlatch", WLATCH)
 
 
-# The output latch is the write latch clocked by SP
-OLATCH = [tuple("SP" if net == "GCLK" else "SPB" if net == "GCLK_" else net for net in row) for row in WLATCH]
+# Output latch devices. Its feedback inverter stays on while SP is high, and the amplifier's output
+# inverter writes through the pass gate against it.
+OLATCH = [
+    ("TN", "Q", "SP", "D", "pass_n"), ("FN", "Q_", "Q", "VSS", "forward_n"), ("KN", "Q", "Q_", "VSS", "feedback_n"),
+    ("CN", "SPB", "SP", "VSS", "clock_n"),
+    ("TP", "Q", "SPB", "D", "pass_p"), ("FP", "Q_", "Q", "VDD", "forward_p"), ("KP", "Q", "Q_", "VDD", "feedback_p"),
+    ("CP", "SPB", "SP", "VDD", "clock_p"),
+]
 
 
 def olatch(design):

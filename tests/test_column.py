@@ -275,6 +275,31 @@ def test_straps_need_room_between_the_lines(column):
     assert straps["VDD"] < built.width // 2 < straps["VSS"]
 
 
+def test_vss_strap_runs_straight_where_it_clears_the_lines(column, chosen):
+    built, _ = column
+    read_vss = periphery.read_plan(chosen)["lines"]["VSS"]
+    pitch = built.m.bitline + built.r.space("bitline", built.m.bitline)
+    print(f"checking that the VSS strap takes the read rows' place, {read_vss} nm, as drawn")
+    assert built.strap_places()["VSS"] == read_vss
+
+    # Move D to exactly a pitch from that place, then one nm nearer, on either side
+    saved = {placed.name: dict(placed.drawing.pins) for placed in built.drivers()}
+    try:
+        for offset, straight in ((pitch, True), (pitch - 1, False), (-pitch, True), (1 - pitch, False)):
+            for placed in built.drivers():
+                _, y = placed.drawing.pins["D"]
+                placed.drawing.pins["D"] = (read_vss + offset, y)
+            place = built.strap_places()["VSS"]
+            print(f"checking D at {offset:+} nm from it: VSS strap at {place} nm")
+            assert (place == read_vss) == straight
+            taken = [*built.bitlines, *built.line_places().values()]
+            assert min(abs(place - x) for x in taken) >= pitch
+    finally:
+        for placed in built.drivers():
+            placed.drawing.pins = saved[placed.name]
+    assert built.strap_places()["VSS"] == read_vss
+
+
 def test_a_bridge_across_another_bar_is_refused():
     size = (420, 150)
     print("checking that a bridge strip that crosses another net's bar below its level is refused")

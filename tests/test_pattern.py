@@ -175,9 +175,17 @@ def test_stimulus_drives_the_deck():
     stop = re.search(r"^tran \S+ (\d+)n$", deck, re.M)[1]
     print(f"{len(nets)} sources, Xdut ports {' '.join(instance[:-1])}, run to {stop} ns")
 
-    # Check that every source drives a port and every point lies in the run
+    # Check that every source drives a port, the data sources through a buffer each, and every point
+    # lies in the run
+    buffers = {words[1]: words[6] for words in (line.split() for line in deck.splitlines())
+               if len(words) == 8 and words[0].startswith("X") and words[7] == "sky130_fd_sc_hd__buf_1"
+               and words[2:6] == ["VSS", "VSS", "VDD", "VDD"]}
+    print(f"data buffers: {buffers}")
     assert set(nets) == NETS
-    assert NETS <= set(instance)
+    assert set(buffers) == {f"D{column}" for column in range(COLUMNS)}
+    assert len(set(buffers.values())) == COLUMNS
+    assert {buffers.get(net, net) for net in NETS} <= set(instance)
+    assert not set(buffers) & set(instance)
     assert float(stop) == END
     for net, points in nets.items():
         times = [time for time, _ in points]

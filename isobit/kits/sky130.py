@@ -18,7 +18,7 @@ LAID_CELLS = ("dice_cell", "ref6t", "wlatch", "olatch", "sense", "dice_col", "wl
 # placed once as drawn and once mirrored, so each of its vias must clear the lines of both placements.
 READ_PLAN = {
     "sense_vias": {"SAE": (0.860, 4.300), "OUT": 3.800, "OUT_": 4.400},
-    "lines": {"SAE": 4.300, "SP": 4.750, "Q0_": 1.300, "Q1_": 2.175, "VSS": 3.330},
+    "lines": {"SAE": 4.300, "SP": 4.750, "Q0_": 1.300, "Q1_": 2.175, "VSS": 3.320},
     "olatch0_clock": 0.560,
 }
 

@@ -5,8 +5,13 @@ from isobit.layout.bitcell import Drawing
 from isobit.layout.primitives import LayoutError, Metrics, Rules
 from isobit.layout.rows import Chain, Contact, Gate, Landing, Plan, Row
 
-# Levels of the channel: the clock and write enable, the two latch nodes, the clock complement
-CLOCK, TRUE, COMPLEMENT, CLOCK_BAR = range(4)
+# Levels of the write rows' channel: the hold gate's clock complement, the latch node, the clock and write
+# enable, the complement node, and the pass gate's clock complement. Each split gate takes its NMOS gate
+# from a level two below its PMOS gate, which leaves room for both pads.
+HOLD_BAR, TRUE, CLOCK, COMPLEMENT, CLOCK_BAR = range(5)
+
+# Levels of the output latch's channel: the clock, the two latch nodes, the clock complement
+SAMPLE, SAMPLE_TRUE, SAMPLE_COMPLEMENT, SAMPLE_BAR = range(4)
 
 
 def bitline_places(cell):
@@ -34,14 +39,18 @@ def latch_chains(rules, sizes):
     def size(key):
         return nm(rules, sizes[key])
 
-    # Forward and feedback inverters and the pass gate share one diffusion, the clock inverter its own
+    # Forward and feedback inverters, the hold devices and the pass gate share one diffusion, the clock
+    # inverter its own
     latch = Chain(
-        [Contact("Q_", "Q_", "s0"), Contact("VSS", "VDD", "s1"), Contact("Q", "Q", "s2"), Contact("D", "D", "s3")],
+        [Contact("Q_", "Q_", "s0"), Contact("VSS", "VDD", "s1"), Contact("HOLDN", "HOLDP", "h", internal=True),
+         Contact("Q", "Q", "s2"), Contact("D", "D", "s3")],
         [Gate(("Q", size("forward_n"), TRUE), ("Q", size("forward_p"), TRUE)),
          Gate(("Q_", size("feedback_n"), COMPLEMENT), ("Q_", size("feedback_p"), COMPLEMENT)),
+         Gate(("GCLK_", size("hold_n"), HOLD_BAR), ("GCLK", size("hold_p"), CLOCK)),
          Gate(("GCLK", size("pass_n"), CLOCK), ("GCLK_", size("pass_p"), CLOCK_BAR))])
+    # The clock inverter's rail contact leads, so that GCLK lands over it, clear of the last bitline
     clock = Chain(
-        [Contact("GCLK_", "GCLK_", "b0"), Contact("VSS", "VDD", "b1")],
+        [Contact("VSS", "VDD", "b0"), Contact("GCLK_", "GCLK_", "b1")],
         [Gate(("GCLK", size("clock_n"), CLOCK), ("GCLK", size("clock_p"), CLOCK))])
     return [latch, clock]
 
@@ -51,14 +60,14 @@ def plan(rules, design):
     n_height = max(rules.units(size.w) for key, size in latch.items() if key.endswith("_n"))
     n_height = max(n_height, *(rules.units(size.w) for size in stack.values()))
     p_height = max(rules.units(size.w) for key, size in latch.items() if key.endswith("_p"))
-    return Plan(n_height, p_height, 4)
+    return Plan(n_height, p_height, 5)
 
 
 def wlatch(design):
     """The write latch leaf, on the same plan as the latch rows of the column"""
     rules = Rules(design.kit)
     row = Row(design.kit, "wlatch", latch_chains(rules, design.block("wlatch")), plan(rules, design),
-              landings=[Landing("GCLK", CLOCK, "b0", beside=1)], ports=netlist.PORTS["wlatch"])
+              landings=[Landing("GCLK", CLOCK, "b0")], ports=netlist.PORTS["wlatch"])
     return row
 
 
@@ -85,7 +94,7 @@ def driver(design, copy, bitline_xs, width, name=None):
                      Gate((data, nm(rules, stack["data"]), COMPLEMENT if node else TRUE))],
                     at=("t2", bitline_xs[0]))]
     chains += latch_chains(rules, design.block("wlatch"))
-    landings = [Landing("GCLK", CLOCK, "b0", via=True, beside=1), Landing("WE", CLOCK, "t0", via=True),
+    landings = [Landing("GCLK", CLOCK, "b0", via=True), Landing("WE", CLOCK, "t0", via=True),
                 Landing("D", CLOCK, "s3", via=True)]
     return Row(design.kit, name or f"wdriver{copy}", chains, plan(rules, design), width=width, landings=landings,
                jogs=[("t2", bitline_x)])
@@ -186,12 +195,12 @@ def olatch_chains(rules, sizes, clock_at=None):
 
     latch = Chain(
         [Contact("D", "D", "d"), Contact("Q", "Q", "q"), Contact("VSS", "VDD", "s"), Contact("Q_", "Q_", "qb")],
-        [Gate(("SP", size("pass_n"), CLOCK), ("SPB", size("pass_p"), CLOCK_BAR)),
-         Gate(("Q_", size("feedback_n"), COMPLEMENT), ("Q_", size("feedback_p"), COMPLEMENT)),
-         Gate(("Q", size("forward_n"), TRUE), ("Q", size("forward_p"), TRUE))])
+        [Gate(("SP", size("pass_n"), SAMPLE), ("SPB", size("pass_p"), SAMPLE_BAR)),
+         Gate(("Q_", size("feedback_n"), SAMPLE_COMPLEMENT), ("Q_", size("feedback_p"), SAMPLE_COMPLEMENT)),
+         Gate(("Q", size("forward_n"), SAMPLE_TRUE), ("Q", size("forward_p"), SAMPLE_TRUE))])
     inverter = Chain(
         [Contact("VSS", "VDD", "c"), Contact("SPB", "SPB", "cb")],
-        [Gate(("SP", size("clock_n"), CLOCK), ("SP", size("clock_p"), CLOCK))],
+        [Gate(("SP", size("clock_n"), SAMPLE), ("SP", size("clock_p"), SAMPLE))],
         at=None if clock_at is None else ("cb", clock_at))
     return latch, inverter
 
@@ -201,7 +210,7 @@ def olatch(design):
     rules = Rules(design.kit)
     sizes = design.block("olatch")
     return Row(design.kit, "olatch", list(olatch_chains(rules, sizes)), latch_plan(rules, sizes),
-               landings=[Landing("SP", CLOCK, "cb", beside=1)], ports=netlist.PORTS["olatch"])
+               landings=[Landing("SP", SAMPLE, "cb", beside=1)], ports=netlist.PORTS["olatch"])
 
 
 def output_latch(design, half, mirrored):
@@ -218,8 +227,9 @@ def output_latch(design, half, mirrored):
     latch, inverter = olatch_chains(rules, sizes, clock_at=width - plan["olatch0_clock"] if mirrored else None)
     latch.at = ("d", lines["D"])
     chains = [latch, inverter]
-    landings = [Landing("D", CLOCK, "d", via=True), Landing("Q_", COMPLEMENT, "qb", via=True, via_x=lines["Q_"]),
-                Landing("SP", CLOCK, "d" if mirrored else "cb", beside=-2 if mirrored else 1, via=True,
+    landings = [Landing("D", SAMPLE, "d", via=True),
+                Landing("Q_", SAMPLE_COMPLEMENT, "qb", via=True, via_x=lines["Q_"]),
+                Landing("SP", SAMPLE, "d" if mirrored else "cb", beside=-2 if mirrored else 1, via=True,
                         via_x=lines["SP"])]
     return Row(design.kit, f"olatch{half}", chains, latch_plan(rules, sizes), width=width, landings=landings)
 

@@ -155,9 +155,16 @@ class Column(Tiler):
         pitch = m.bitline + self.r.space("bitline", m.bitline)
         taken = sorted([*self.bitlines, *self.line_places().values()])
 
-        # Take the widest gap of each half, VDD on the left and VSS on the right
+        # Run VSS straight on at the read rows' place where it clears every line below them
         straps = {}
+        read_vss = periphery.read_plan(self.design)["lines"]["VSS"]
+        if all(abs(read_vss - x) >= pitch for x in taken):
+            straps["VSS"] = read_vss
+
+        # Take the widest gap of each half for the others, VDD on the left and VSS on the right
         for net, side in (("VDD", 0), ("VSS", 1)):
+            if net in straps:
+                continue
             gaps = [(right - left, left, right) for left, right in zip(taken, taken[1:])
                     if ((left + right) // 2 < self.width // 2) == (side == 0)]
             width, left, right = max(gaps, default=(0, 0, 0))
