@@ -6,7 +6,7 @@ write driver and the read path. The write driver is eight write latch copies, ea
 pull-down stack onto its own bitline. The read path is two sense amplifiers, each followed by its
 own output latch, and a C-element that merges the two latches into Q. The column is drawn on sky130
 from the device sizes in ``designs/sky130.toml``. ``python3 -m isobit build --kit sky130`` writes
-its netlist and GDS with those of the leaf cells. At commit 4a81593,
+its netlist and GDS with those of the leaf cells. At commit c33681d,
 ``signoff run signoff/dice8x8_sky130.toml`` passed drc, lvs and pex on ``dice_col`` and on every
 leaf cell.
 
@@ -23,7 +23,7 @@ stacked from the bottom edge in the order below.
      - Height of each (um)
      - Mirrored
    * - write driver rows, copy 0 to copy 7
-     - 5.865
+     - 5.445
      - copies 0, 2, 4 and 6, top to bottom
    * - precharge row
      - 2.965
@@ -47,8 +47,8 @@ stacked from the bottom edge in the order below.
      - 7.445
      - no
 
-The heights come from the generator at commit 4a81593. The column is 5.160 um wide and 120.990 um
-high, an area of 624.3 um2, which signoff reports as ``dice_col.area_um2``. Copy 0 lies at the
+The heights come from the generator at commit c33681d. The column is 5.160 um wide and 117.630 um
+high, an area of 606.97 um2, which signoff reports as ``dice_col.area_um2``. Copy 0 lies at the
 bottom edge. Cell row 0 sits next to the precharge row, and cell row 7, the farthest from the write
 drivers, sits under the read rows. The C-element row lies at the top edge.
 
@@ -83,13 +83,19 @@ stack, the latch and the clock inverter. In copy k the latch node is Wk and its 
      - 0.42/0.15
    * - feedback inverter, NMOS and PMOS
      - Wk\_
-     - 0.42/0.45
+     - 0.42/0.15
+   * - hold NMOS, between the feedback NMOS and Wk
+     - GCLK\_
+     - 0.42/0.15
+   * - hold PMOS, between the feedback PMOS and Wk
+     - GCLK
+     - 0.42/0.15
    * - pass gate NMOS
      - GCLK
      - 0.42/0.15
    * - pass gate PMOS
      - GCLK\_
-     - 1.26/0.15
+     - 0.42/0.15
    * - clock inverter, NMOS and PMOS
      - GCLK
      - 0.42/0.15
@@ -98,9 +104,12 @@ The stack sits at the left edge with its bitline contact under BL. Its output ru
 track under the NMOS devices to a via on its own bitline. The clock inverter makes GCLK\_ for this
 copy alone.
 
-The feedback inverter stays on while the latch is written, so the pass PMOS must lift the latch node
-past the feedback NMOS to write a one. A sweep of that write on the schematic latch at sf_low_cold,
-the worst corner, needed a pass PMOS at least 0.65 um wide, so 1.26 um leaves about twice that.
+The hold devices sit in series with the feedback inverter and are off while GCLK is high, so the
+pass gate writes the latch node with nothing against it. D then sees only the charge of the eight
+latch nodes and their wiring, and draws no current once they have settled (see Ports). When GCLK
+falls, the pass gate turns off and the hold devices close the loop, so the latch holds from the
+same edge. Because no contention has to be won, the pass gate and the feedback inverter take the
+least width and length of the kit.
 
 The precharge row holds one PMOS pull-up of 1.0/0.15 um on each bitline, gated by PRE_N. The
 leaf cell ``wlatch`` is the same latch and clock inverter on the plan of the driver rows, without
@@ -188,10 +197,10 @@ signed off on its own.
 Output latch
 ~~~~~~~~~~~~
 
-``olatch`` is the write latch clocked by SP, with sizes of its own, and is transparent while SP is
-high. As drawn, its row holds D, the pass gate, Q, the feedback inverter, the rail, the forward
-inverter and Q\_, then the clock inverter that makes SPB, the inverted clock. D sits under the line of its amplifier's
-true output.
+``olatch`` is a transmission-gate latch clocked by SP, with sizes of its own, and is transparent
+while SP is high. Unlike the write latch it has no hold devices. As drawn, its row holds D, the pass
+gate, Q, the feedback inverter, the rail, the forward inverter and Q\_, then the clock inverter that
+makes SPB, the inverted clock. D sits under the line of its amplifier's true output.
 
 .. list-table::
    :header-rows: 1
@@ -225,8 +234,8 @@ one. The pass PMOS and the output PMOS are therefore 2.0 um wide, and the feedba
 long. The forward inverter is wider than that of the write latch because Q\_ drives the large gates
 of the C-element.
 
-The leaf cell ``olatch`` is the same latch on its own, 3.870 um wide and 6.445 um high (generator at
-commit 4a81593), and is signed off on its own.
+The leaf cell ``olatch`` is the same latch on its own, 4.060 um wide and 6.445 um high (generator at
+commit c33681d), and is signed off on its own.
 
 C-element
 ~~~~~~~~~
@@ -264,7 +273,7 @@ Vertical lines
 --------------
 
 Every vertical line is on metal 2. The table gives the centre of each line from the left edge,
-from the generator at commit 4a81593.
+from the generator at commit c33681d.
 
 .. list-table::
    :header-rows: 1
@@ -300,23 +309,20 @@ from the generator at commit 4a81593.
      - 2.860
      - the bottom edge to its input via in sense1
    * - VSS strap
-     - 3.330
-     - the read rows
+     - 3.320
+     - the whole height
    * - D
-     - 3.510
+     - 3.720
      - the driver rows
    * - A0
      - 3.800
      - sense0 to olatch0
-   * - VSS strap
-     - 3.980
-     - the bottom edge to the read rows
+   * - GCLK
+     - 4.280
+     - the driver rows
    * - SAE
      - 4.300
      - the top edge to sense0
-   * - GCLK
-     - 4.455
-     - the driver rows
    * - SP
      - 4.750
      - the top edge to olatch1
@@ -324,8 +330,11 @@ from the generator at commit 4a81593.
      - 4.880
      - the bottom edge to its input via in sense1
 
-Each strap has a via on every rail of its net. The two pieces of the VSS strap meet on the VSS rail
-between cell row 7 and sense0, where the strap moves clear of the read lines. Every driver row lands
+Each strap has a via on every rail of its net. The VSS strap takes its place in the read rows from
+the kit's read plan and runs straight down at that place, since it clears D and BL1 there by a line
+pitch. Where a line of the driver rows came nearer, the generator would move the part below the read
+rows to the widest gap on the right, and the two parts would meet on the VSS rail between cell row 7
+and sense0. Every driver row lands
 D, GCLK and WE at the same x. A read line that joins two rows ends at a via in each, and the
 generator refuses a line that misses one of its vias.
 
@@ -360,7 +369,8 @@ The ports are listed in the order of the netlist.
    * - D
      - input
      - metal 2
-     - write data
+     - write data. While GCLK is high, D charges the eight latch nodes through their pass gates and
+       draws no current once they have settled, a load of about 60 fF (see Data input load).
    * - SAE
      - input
      - metal 2
@@ -384,6 +394,56 @@ The ports are listed in the order of the netlist.
 
 GCLK, WE, D, the bitlines and the supplies are pinned at the bottom edge, and SAE, SP and Q at the
 top edge.
+
+Data input load
+---------------
+
+While GCLK is high, D charges the eight latch nodes of the column through their pass gates, and the
+hold devices keep the feedback off them. The data_load bench (``benches/data_load.sp``) drives D of
+the extracted column from an ideal source with GCLK high, takes D up and down in 100 ps, and divides
+the charge that D draws in each edge by the supply. It also checks that all eight latch nodes
+followed D within a tenth of the supply, and prints no load if one did not. The figures below come
+from ``signoff run signoff/dice8x8_sky130.toml`` at commit c33681d, where the data_load stretch row
+records the rising figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rising (fF)
+     - Falling (fF)
+     - Current once settled (nA)
+   * - tt
+     - 59.9
+     - 59.8
+     - 0.4
+   * - ss_low_hot
+     - 60.7
+     - 60.6
+     - 0.9
+   * - ff_high_cold
+     - 59.4
+     - 59.3
+     - 0.2
+   * - sf_low_cold
+     - 57.9
+     - 57.7
+     - 0.2
+   * - fs_high_hot
+     - 61.8
+     - 62.1
+     - 2.1
+
+Of the 60 fF, 16.6 fF is the wiring of the D line, which couples mostly to VSS (6.2 fF) and GCLK (4.6
+fF). The rest is the eight latch nodes with the diffusion of their pass gates. A driver of D must
+bring the last latch node within reach of the supply before GCLK falls. In the pattern bench each D
+is driven by ``sky130_fd_sc_hd__buf_1``, which writes every bit at every corner.
+
+``tests/test_data_load.py`` runs the bench on stand-in columns whose D is a capacitor of 20, 40 and
+80 fF, which must read back within 1 %, and 40 fF with 1 Mohm beside it, whose 1.8 uA must read back
+as the settled current. Stand-in latch nodes at 85 % of D, or stuck at either rail, must leave the
+load unprinted, and nodes at 95 % of D must not. A load of 0.9 fF, under the bench's floor of 1 fF,
+and a D that joins nothing must leave it unprinted too, so the row fails.
 
 Latch copies
 ------------
@@ -537,33 +597,39 @@ Bitline capacitance
 
 The pex step of signoff extracts the column with parasitics ``c``. The wiring capacitance of each
 bitline below is the sum of the capacitors on its net in the netlist that ``signoff run`` extracted
-at commit af7290f, before the read rows were added, when every bitline still ran the whole height
-of the column.
+at commit c33681d. Each bitline runs from the bottom edge to its amplifier's input.
 
 .. list-table::
    :header-rows: 1
 
    * - Bitline
      - Wiring capacitance (fF)
+     - Largest couplings (fF)
    * - BL
-     - 12.5
+     - 13.1
+     - VSS 5.4, VDD 2.7, WE 2.3
    * - BL\_
-     - 22.5
+     - 23.0
+     - VDD 8.7, BL1 7.6, VSS 2.5
    * - BL1
-     - 21.5
+     - 26.8
+     - VSS 12.4, BL\_ 7.6, VDD 2.0
    * - BL1\_
-     - 17.5
+     - 19.4
+     - VSS 8.8, GCLK 3.6, VDD 1.5
 
-The difference comes mainly from coupling. BL\_ and BL1 ran side by side over the whole height and
-coupled 7.7 fF to each other, and BL\_ coupled another 9.0 fF to VDD. The write bench runs on the
-extracted column, so the write drivers see the loads of the column as it now stands.
+The difference comes mainly from the lines beside each bitline. BL\_ and BL1 run side by side over
+the whole height, and the VSS strap runs 0.46 um from BL1. At commit 78ad8dd, with the strap at
+3.980 um below the read rows and D beside BL1 in the driver rows, BL1 carried 25.1 fF, of which 5.8
+fF to VSS and 3.4 fF to D, and BL1\_ 20.7 fF. The write bench runs on the extracted column, so the
+write drivers see the loads of the column as it now stands.
 
 Clock complement under a strike
 -------------------------------
 
 Each copy makes GCLK\_ with its own clock inverter. A strike on that node while GCLK is low can
-open only the pass gate of that copy. Because D is held through the write, the copy then reloads the
-value that it holds. Even if D had changed, only that one copy could follow it, which is the single
+turn on only the pass gate of that copy and turn off its hold NMOS. Because D is held through the
+write, the copy then reloads the value that it holds. Even if D had changed, only that one copy could follow it, which is the single
 upset that the two copies of each bitline tolerate. A GCLK\_ shared by all eight copies would open
 every pass gate at once.
 
@@ -572,9 +638,10 @@ Write cycle under a strike
 
 The strike_write section of the bench guide (Benches) gives the cases and the figures at each
 corner. On the extracted column every case wrote at every corner of the table and at every point of
-the crossing study, and the last written node crossed half the supply at least 0.438 ns before the
-word line closed (ss_low_hot). strike_write counts a write that reaches its value only after the word
-line closes as an error, which the column with BL tied to BL1 does at four corners.
+the crossing study, and the last written node crossed half the supply at least 0.425 ns before the
+word line closed (ss_low_hot, ``signoff run`` at commit c33681d). strike_write counts a write that
+reaches its value only after the word line closes as an error, which the column with BL tied to BL1
+does at four corners.
 
 Read under a strike
 -------------------

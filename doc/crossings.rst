@@ -198,9 +198,9 @@ at fs, 1.62 V and 125 C on sky130 (0.460 V) and at sf_low_cold on sg13g2 (0.268 
 mismatch samples put the nominal 7.1 and 5.4 sample deviations above the limits, which the six-
 deviation rule of the sizer, with its upper bound, does not accept on sg13g2.
 
-The study above covers only the leaf cell. The column is run at the crossings in the next section.
-The crossings of the array wait for that block, and the pending row of the crossings stays until
-then.
+The study above covers only the leaf cell. The column and the array are run at the crossings in the
+sections below. The pending row of the crossings stays until the read half of the column and the
+rest of the array's points have been run.
 
 The column at the crossings
 ---------------------------
@@ -212,13 +212,14 @@ extracts, as plain capacitors, and no resistor or capacitor of the kit. The pass
 and ``cap``) therefore change nothing in these runs. Crossing them with ss and ff (high with ff, low
 with ss) would repeat the same runs, so it was not run.
 
-The runs were made on commit af7290f, each column in a worktree of its own, by the commands below.
-Commit d554ad4 extracts the same clean netlists, byte for byte.
+The runs were made on commit c33681d, each column in a clone of its own, with the netlists that the
+commands below write. The clean netlists equal, byte for byte, those that a whole ``signoff run``
+wrote in a clean clone of that commit.
 
 .. code-block:: sh
 
-   git worktree add /tmp/xclean HEAD
-   git worktree add /tmp/xfault HEAD
+   git clone . /tmp/xclean
+   git clone . /tmp/xfault
    (cd /tmp/xfault && patch -p1 < tests/faults/write_latch.patch)
    for copy in /tmp/xclean /tmp/xfault; do
        (cd $copy && python3 -m isobit build --kit sky130 && signoff run signoff/dice8x8_sky130.toml --only pex)
@@ -226,17 +227,19 @@ Commit d554ad4 extracts the same clean netlists, byte for byte.
    mkdir -p /tmp/xcol/netlists/clean /tmp/xcol/netlists/fault
    cp /tmp/xclean/build/signoff/dice8x8_sky130/netlists/*.spice /tmp/xcol/netlists/clean
    cp /tmp/xfault/build/signoff/dice8x8_sky130/netlists/*.spice /tmp/xcol/netlists/fault
-   taskset -c 2-7 scripts/crossings_column --column clean=/tmp/xcol/netlists/clean \
-       --column fault=/tmp/xcol/netlists/fault --out /tmp/xcol/runs
+   taskset -c 2,3,6,7 scripts/crossings_column --column clean=/tmp/xcol/netlists/clean \
+       --column fault=/tmp/xcol/netlists/fault --out /tmp/xcol/runs --workers 4
 
-``scripts/crossings_column`` runs the bench through ``isobit.sim`` with seed 1, six workers and one
-thread for each ngspice run, in a run folder of its own for each point. The extracted column is
-flat, so the script runs a copy of the deck in which the cell nodes are named as signoff names them
-(``v(xdut.xcell7.x0)`` becomes ``v(xdut.xcell7_x0)``). The 90 runs took 4.7 minutes, about 19 s
-each.
+``scripts/crossings_column`` runs the bench through ``isobit.sim`` with seed 1 and one thread for
+each ngspice run, in a run folder of its own for each point. The extracted column is flat, so the
+script runs a copy of the deck in which the cell nodes are named as signoff names them
+(``v(xdut.xcell7.x0)`` becomes ``v(xdut.xcell7_x0)``). The 90 runs took 42.1 minutes on four
+workers, on a machine that ran the pattern deck about 2.65 times slower than the one of the earlier
+runs (see the bench guide, pattern).
 
 The critical charges are those of the leaf latch, which is the same in both columns. The bench
-prints the slack only when all 16 cases wrote, and no strike left its latch unflipped.
+prints the slack only when all 16 cases wrote, no strike left its latch unflipped, and every
+bitline fell in time with the word line held low, so the faulted column prints none.
 
 .. list-table:: strike_write of the extracted column
    :header-rows: 1
@@ -250,473 +253,462 @@ prints the slack only when all 16 cases wrote, and no strike left its latch unfl
      - Clean errors
      - Clean write_slack_ns (ns)
      - Faulted errors
-     - Faulted write_slack_ns (ns)
    * - tt
      - 1.62
      - -40
      -
-     - 7.03
-     - 17.68
+     - 8.09
+     - 15.67
      - 0
-     - 0.538
+     - 0.530
      - 1
-     - not printed
    * - tt
      - 1.62
      - 27
      -
-     - 7.09
-     - 14.88
+     - 8.31
+     - 14.42
      - 0
-     - 0.522
+     - 0.513
      - 1
-     - not printed
    * - tt
      - 1.62
      - 125
      -
-     - 7.23
-     - 12.34
+     - 8.47
+     - 13.35
      - 0
-     - 0.504
-     - 0
-     - -0.014
+     - 0.495
+     - 1
    * - tt
      - 1.8
      - -40
      -
-     - 8.40
-     - 20.47
+     - 9.51
+     - 18.78
      - 0
-     - 0.582
+     - 0.578
      - 1
-     - not printed
    * - tt
      - 1.8
      - 27
      - table corner tt
-     - 8.38
-     - 17.12
+     - 9.64
+     - 17.15
      - 0
-     - 0.569
-     - 0
-     - 0.285
+     - 0.564
+     - 1
    * - tt
      - 1.8
      - 125
      -
-     - 8.44
-     - 14.09
+     - 9.81
+     - 15.70
      - 0
-     - 0.554
-     - 0
-     - 0.369
+     - 0.548
+     - 1
    * - tt
      - 1.98
      - -40
      -
-     - 9.86
-     - 23.22
+     - 10.90
+     - 21.88
      - 0
-     - 0.605
-     - 0
-     - 0.458
+     - 0.603
+     - 1
    * - tt
      - 1.98
      - 27
      -
-     - 9.73
-     - 19.37
+     - 11.05
+     - 19.92
      - 0
-     - 0.596
-     - 0
-     - 0.469
+     - 0.592
+     - 1
    * - tt
      - 1.98
      - 125
      -
-     - 9.74
-     - 15.85
+     - 11.29
+     - 18.04
      - 0
-     - 0.583
-     - 0
-     - 0.471
+     - 0.574
+     - 1
    * - ss
      - 1.62
      - -40
      -
-     - 7.20
-     - 16.60
+     - 7.70
+     - 13.62
      - 0
-     - 0.483
+     - 0.473
      - 1
-     - not printed
    * - ss
      - 1.62
      - 27
      -
-     - 7.24
-     - 14.11
+     - 7.93
+     - 12.58
      - 0
-     - 0.462
+     - 0.450
      - 1
-     - not printed
    * - ss
      - 1.62
      - 125
      - table corner ss_low_hot
-     - 7.35
-     - 11.81
+     - 8.09
+     - 11.64
      - 0
-     - 0.438
+     - 0.425
      - 1
-     - not printed
    * - ss
      - 1.8
+     - -40
+     -
+     - 9.06
+     - 16.45
+     - 0
+     - 0.539
+     - 1
+   * - ss
+     - 1.8
+     - 27
+     -
+     - 9.20
+     - 15.00
+     - 0
+     - 0.519
+     - 1
+   * - ss
+     - 1.8
+     - 125
+     -
+     - 9.28
+     - 13.70
+     - 0
+     - 0.497
+     - 1
+   * - ss
+     - 1.98
+     - -40
+     -
+     - 10.41
+     - 19.24
+     - 0
+     - 0.578
+     - 1
+   * - ss
+     - 1.98
+     - 27
+     -
+     - 10.45
+     - 17.44
+     - 0
+     - 0.562
+     - 1
+   * - ss
+     - 1.98
+     - 125
+     -
+     - 10.52
+     - 15.79
+     - 0
+     - 0.539
+     - 1
+   * - ff
+     - 1.62
      - -40
      -
      - 8.54
-     - 19.31
+     - 17.54
      - 0
-     - 0.546
+     - 0.576
      - 1
-     - not printed
-   * - ss
-     - 1.8
-     - 27
-     -
-     - 8.48
-     - 16.22
-     - 0
-     - 0.527
-     - 1
-     - not printed
-   * - ss
-     - 1.8
-     - 125
-     -
-     - 8.47
-     - 13.42
-     - 0
-     - 0.505
-     - 0
-     - 0.149
-   * - ss
-     - 1.98
-     - -40
-     -
-     - 9.92
-     - 21.92
-     - 0
-     - 0.582
-     - 0
-     - 0.044
-   * - ss
-     - 1.98
-     - 27
-     -
-     - 9.74
-     - 18.30
-     - 0
-     - 0.566
-     - 0
-     - 0.343
-   * - ss
-     - 1.98
-     - 125
-     -
-     - 9.64
-     - 15.02
-     - 0
-     - 0.549
-     - 0
-     - 0.377
-   * - ff
-     - 1.62
-     - -40
-     -
-     - 6.82
-     - 18.65
-     - 0
-     - 0.581
-     - 1
-     - not printed
    * - ff
      - 1.62
      - 27
      -
-     - 6.95
-     - 15.60
+     - 8.72
+     - 16.11
      - 0
-     - 0.570
-     - 0
-     - 0.223
+     - 0.565
+     - 1
    * - ff
      - 1.62
      - 125
      -
-     - 7.17
-     - 12.88
+     - 8.90
+     - 14.90
      - 0
-     - 0.558
-     - 0
-     - 0.366
+     - 0.553
+     - 1
    * - ff
      - 1.8
      - -40
      -
-     - 8.29
-     - 21.57
+     - 10.02
+     - 20.93
      - 0
-     - 0.608
-     - 0
-     - 0.454
+     - 0.607
+     - 1
    * - ff
      - 1.8
      - 27
      -
-     - 8.34
-     - 17.99
+     - 10.23
+     - 19.14
      - 0
-     - 0.601
-     - 0
-     - 0.478
+     - 0.598
+     - 1
    * - ff
      - 1.8
      - 125
      -
-     - 8.51
-     - 14.76
+     - 10.48
+     - 17.47
      - 0
-     - 0.591
-     - 0
-     - 0.486
+     - 0.584
+     - 1
    * - ff
      - 1.98
      - -40
      - table corner ff_high_cold
-     - 9.86
-     - 24.47
+     - 11.64
+     - 24.33
      - 0
-     - 0.622
-     - 0
-     - 0.547
+     - 0.619
+     - 1
    * - ff
      - 1.98
      - 27
      -
-     - 9.84
-     - 20.38
+     - 11.91
+     - 22.17
      - 0
-     - 0.616
-     - 0
-     - 0.543
+     - 0.612
+     - 1
    * - ff
      - 1.98
      - 125
      -
-     - 9.94
-     - 16.66
+     - 12.17
+     - 20.00
      - 0
-     - 0.608
-     - 0
-     - 0.535
+     - 0.600
+     - 1
    * - sf
      - 1.62
      - -40
      - table corner sf_low_cold
-     - 6.80
-     - 17.79
+     - 7.38
+     - 17.26
      - 0
-     - 0.564
-     - 0
-     - -0.034
+     - 0.559
+     - 1
    * - sf
      - 1.62
      - 27
      -
-     - 6.90
-     - 14.80
+     - 7.76
+     - 15.59
      - 0
-     - 0.557
-     - 0
-     - 0.351
+     - 0.552
+     - 1
    * - sf
      - 1.62
      - 125
      - crossing sf_low_hot
-     - 7.17
-     - 12.07
+     - 8.11
+     - 14.00
      - 0
-     - 0.549
-     - 0
-     - 0.424
+     - 0.543
+     - 1
    * - sf
      - 1.8
      - -40
      -
-     - 8.23
-     - 20.53
+     - 8.81
+     - 20.31
      - 0
-     - 0.600
-     - 0
-     - 0.478
+     - 0.597
+     - 1
    * - sf
      - 1.8
      - 27
      -
-     - 8.27
-     - 16.94
+     - 9.09
+     - 18.22
      - 0
-     - 0.592
-     - 0
-     - 0.494
+     - 0.588
+     - 1
    * - sf
      - 1.8
      - 125
      -
-     - 8.44
-     - 13.74
+     - 9.42
+     - 16.25
      - 0
-     - 0.583
-     - 0
-     - 0.500
+     - 0.573
+     - 1
    * - sf
      - 1.98
      - -40
      -
-     - 9.72
-     - 23.16
+     - 10.16
+     - 23.25
      - 0
-     - 0.616
-     - 0
-     - 0.542
+     - 0.611
+     - 1
    * - sf
      - 1.98
      - 27
      -
-     - 9.67
-     - 19.09
+     - 10.43
+     - 20.81
      - 0
-     - 0.610
-     - 0
-     - 0.540
+     - 0.604
+     - 1
    * - sf
      - 1.98
      - 125
      - crossing sf_high_hot
-     - 9.74
-     - 15.44
+     - 10.83
+     - 18.47
      - 0
-     - 0.599
-     - 0
-     - 0.536
+     - 0.591
+     - 1
    * - fs
      - 1.62
      - -40
      - crossing fs_low_cold
-     - 7.30
-     - 17.36
+     - 8.60
+     - 14.35
      - 0
-     - 0.502
+     - 0.486
      - 1
-     - not printed
    * - fs
      - 1.62
      - 27
      -
-     - 7.24
-     - 14.78
+     - 8.59
+     - 13.35
      - 0
-     - 0.477
+     - 0.461
      - 1
-     - not printed
    * - fs
      - 1.62
      - 125
      - crossing fs_low_hot
-     - 7.22
+     - 8.44
      - 12.48
      - 0
-     - 0.450
+     - 0.435
      - 1
-     - not printed
    * - fs
      - 1.8
      - -40
      -
-     - 8.59
-     - 20.20
+     - 9.99
+     - 17.47
      - 0
-     - 0.558
+     - 0.549
      - 1
-     - not printed
    * - fs
      - 1.8
      - 27
      -
-     - 8.44
-     - 17.09
+     - 9.92
+     - 16.10
      - 0
-     - 0.538
+     - 0.529
      - 1
-     - not printed
    * - fs
      - 1.8
      - 125
      -
-     - 8.40
-     - 14.28
+     - 9.78
+     - 14.81
      - 0
-     - 0.515
-     - 0
-     - -0.258
+     - 0.507
+     - 1
    * - fs
      - 1.98
      - -40
      -
-     - 9.97
-     - 23.02
+     - 11.40
+     - 20.64
      - 0
-     - 0.590
+     - 0.586
      - 1
-     - not printed
    * - fs
      - 1.98
      - 27
      -
-     - 9.77
-     - 19.41
+     - 11.34
+     - 18.89
      - 0
-     - 0.575
-     - 0
-     - 0.138
+     - 0.571
+     - 1
    * - fs
      - 1.98
      - 125
      - table corner fs_high_hot
-     - 9.70
-     - 16.09
+     - 11.32
+     - 17.16
      - 0
-     - 0.558
-     - 0
-     - 0.319
+     - 0.550
+     - 1
 
-The clean column wrote every case at every point. Its least slack is 0.438 ns at the table corner
-ss_low_hot, and at the other points it is at least 0.450 ns (fs, 1.62 V, 125 C). The clean column
+The clean column wrote every case at every point. Its least slack is 0.425 ns at the table corner
+ss_low_hot, and at the other points it is at least 0.435 ns (fs, 1.62 V, 125 C). The clean column
 fails nowhere, so the crossings add no corner for it. The least critical charges also lie at table
-corners, 6.80 fC for the n strike at sf_low_cold and 11.81 fC for the p strike at ss_low_hot.
+corners, 7.38 fC for the n strike at sf_low_cold and 11.64 fC for the p strike at ss_low_hot.
 
-The fault is caught at 15 of the 45 points, each time by one case, data 1 on copy 2. Of the table
-corners only ss_low_hot catches it, as in the table. The other points that catch it are ss and fs
-at 1.62 V at every temperature, ss and fs at 1.8 V and tt at 1.62 V at -40 and 27 C, and tt at
-1.8 V, ff at 1.62 V and fs at 1.98 V at -40 C. Of the kit's ``CROSSINGS``, fs_low_cold and
-fs_low_hot catch it. Under the fault the struck copy 2 drives both BL\_ stacks, and it stands
-between 0.09 and 0.75 V when the word line rises. Whether the cell is written then depends closely
-on the point (tt at 1.62 V catches it at -40 and 27 C but not at 125 C).
+The fault is caught at all 45 points, each time by one case, data 1 on copy 2. Under the fault the
+struck copy 2 drives both BL\_ stacks, and with the word line held low BL\_ stays above a tenth of
+the supply at 4.0 ns at every point. With the word line open, the cell also ends unwritten at 15
+points: ss and fs at 1.62 V at every temperature, ss and fs at 1.8 V at -40 and 27 C, tt at 1.62 V
+at -40 and 27 C, tt at 1.8 V, ff at 1.62 V and fs at 1.98 V at -40 C.
 
-Where the fault is not caught, its slack is below the clean column's at every point. At three points
-it is negative (tt at 1.62 V and 125 C, -0.014 ns, sf_low_cold, -0.034 ns, and fs at 1.8 V and
-125 C, -0.258 ns), so the cell reaches the written value only after the word line has closed. The
-bench counts no error there, because it judges the cell at the end of the cycle.
+The array at the crossings
+--------------------------
+
+The write latches must take D from a kit cell at the cold points of low supply, where a buffer
+drives least current. The pattern bench, with each data input driven by
+``sky130_fd_sc_hd__buf_1``, was run on the extracted ``dice8x8`` at the two such points that the
+table does not hold, ss and fs at 1.62 V and -40 C. sf_low_cold is a corner of the table. The
+netlist is the one that the pex step of ``signoff run signoff/dice8x8_sky130.toml`` wrote at commit
+c33681d, and the buffer is the kit's schematic, since ``isobit.sim`` reads the kit's library:
+
+.. code-block:: sh
+
+   mkdir -p /tmp/xarr
+   cp build/signoff/dice8x8_sky130/netlists/dice8x8.spice /tmp/xarr
+   taskset -c 6,7 scripts/crossings_array --netlists /tmp/xarr --point ss,1.62,-40 \
+       --point fs,1.62,-40 --out /tmp/xarr_runs
+
+.. list-table:: pattern of the extracted array
+   :header-rows: 1
+
+   * - Process
+     - Supply (V)
+     - Temperature (C)
+     - errors
+     - read_ns (ns)
+     - word_line_ns (ns)
+   * - ss
+     - 1.62
+     - -40
+     - 0
+     - 1.353
+     - 0.241
+   * - fs
+     - 1.62
+     - -40
+     - 0
+     - 1.243
+     - 0.205
+
+Both read every bit right in all three passes. The two runs took 4.9 minutes side by side. The
+other points of the array have not been run.
 

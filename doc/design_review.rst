@@ -459,7 +459,7 @@ Findings of the project's own runs
 ----------------------------------
 
 The findings below came from the project's own sign-off runs and studies, not from the design
-review, so they are labelled P1 to P8 to keep them apart from the review's numbers.
+review, so they are labelled P1 to P12 to keep them apart from the review's numbers.
 
 sg13g2 sign-off runs
 ~~~~~~~~~~~~~~~~~~~~
@@ -565,6 +565,11 @@ Sizing runs
      - ``test_collapsed_sample_is_run_again`` and ``test_deck_that_always_collapses_fails`` in
        ``tests/test_read_margin.py``, and 300 samples of the extracted sg13g2 cell at fs_high_hot
        with every sample measured (Crossings).
+   * - P12
+     - The write latches kept their feedback on while GCLK was high, so no hd buffer could write a
+       one through D.
+     - Hold devices open the feedback while GCLK is high.
+     - The pattern row, each D driven by ``sky130_fd_sc_hd__buf_1``.
 
 Strike study
 ------------

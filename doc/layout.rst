@@ -113,7 +113,8 @@ cell rows are drawn by a row generator. A row lies between VSS with the substrat
 bottom edge and VDD with the n-well tap along its top edge. NMOS chains sit at the bottom and PMOS
 chains at the top. A chain is a run of diffusion in which contacts alternate with gates, with one
 contact more than gates. A gate is either one poly line through both chains, or split into an NMOS
-gate and a PMOS gate of different nets, as the pass gate of the latch is (GCLK and GCLK\_).
+gate and a PMOS gate of different nets, as the pass gate and the hold devices of the write latch
+are (GCLK and GCLK\_).
 
 The channel between the NMOS and PMOS chains holds horizontal levels. Each gate has a poly contact
 on the level given for its net, and a bar on the local layer (li1 on sky130) joins the contacts of
@@ -153,6 +154,13 @@ of levels. The generator refuses two nets that meet on one level, a device wider
 split gate whose two levels leave no room for both contacts, a pinned chain that overlaps the chain
 before it, and a chain that does not have one contact more than gates. The floorplan of the column
 is given in the column guide (The column).
+
+The write rows, ``wlatch`` and the eight driver rows, share a plan of five levels. From the bottom
+they carry GCLK\_ for the hold NMOS, the latch node, GCLK and WE, the complement node, and GCLK\_
+for the pass PMOS. Each split gate takes its NMOS gate from two levels below its PMOS gate, because
+neighbouring levels leave no room for two poly contacts. GCLK\_ reaches both of its levels on the
+first metal of the clock inverter's output. The clock inverter's rail contact comes first in its
+chain, so that GCLK lands over it with its via, clear of the BL1\_ line at the right edge.
 
 Read rows
 ---------
@@ -207,8 +215,9 @@ rows on a kit without it. sg13g2 has none yet. Each x below is from the left edg
      - the Q1\_ line
      - 2.175
    * - ``lines`` VSS
-     - the VSS strap in the read rows
-     - 3.330
+     - the VSS strap in the read rows, which runs straight on below them where it clears the lines
+       of the driver rows by a line pitch
+     - 3.320
    * - ``olatch0_clock``
      - the SPB contact of the clock inverter of olatch0, in the column
      - 0.560
@@ -259,15 +268,14 @@ after extraction.
      - 11.991
    * - ``dice_col``
      - 5.160
-     - 120.990
-     - 624.31
+     - 117.630
+     - 606.97
    * - ``dice8x8``
      - 43.930
-     - 120.990
-     - 5315.1
+     - 117.630
+     - 5167.5
 
-The areas are those that ``signoff run signoff/dice8x8_sky130.toml --only drc,lvs,pex`` reported
-at commit 9137996. ``dice8x8`` takes 6.4 % more than eight columns (4994.5 um2), which is the strip
+The areas are those that ``signoff run signoff/dice8x8_sky130.toml`` reported at commit c33681d. ``dice8x8`` takes 6.4 % more than eight columns (4855.8 um2), which is the strip
 of drivers. The area stretch row (2500 um2) is not met, because the column alone takes a quarter of
 it, mostly in the eight write latch copies and the two read halves that harden it.
 

@@ -165,8 +165,8 @@ def column_charges(chosen, netlists, tmp_path_factory):
 # Copy 2 drives the gate of its own pull-down stack from the struck node, and copy 0 does not
 @pytest.mark.parametrize("copy", [0, pytest.param(2, marks=pytest.mark.xfail(strict=True, reason=(
     "listed miss: the stack gate on the struck node of copies 2, 3, 6 and 7 raises their critical charge "
-    "above the leaf's, by about 31 % for n and 8 % for p at tt on the schematic, so the bench strikes "
-    "them with about 1.5 times their own n figure, not twice")))])
+    "above the leaf's, by about 26 % for n and 9 % for p at tt on the schematic, so the bench strikes "
+    "them with about 1.6 times their own n figure, not twice")))])
 def test_leaf_stands_for_the_copies(column_charges, copy):
     leaf, inside = column_charges["leaf"], column_charges[f"copy {copy}"]
     gaps = {}
