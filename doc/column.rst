@@ -334,8 +334,7 @@ Each strap has a via on every rail of its net. The VSS strap takes its place in 
 the kit's read plan and runs straight down at that place, since it clears D and BL1 there by a line
 pitch. Where a line of the driver rows came nearer, the generator would move the part below the read
 rows to the widest gap on the right, and the two parts would meet on the VSS rail between cell row 7
-and sense0. Every driver row lands
-D, GCLK and WE at the same x. A read line that joins two rows ends at a via in each, and the
+and sense0. Every driver row lands D, GCLK and WE at the same x. A read line that joins two rows ends at a via in each, and the
 generator refuses a line that misses one of its vias.
 
 Ports

@@ -566,8 +566,8 @@ Sizing runs
        ``tests/test_read_margin.py``, and 300 samples of the extracted sg13g2 cell at fs_high_hot
        with every sample measured (Crossings).
    * - P12
-     - The write latches kept their feedback on while GCLK was high, so no hd buffer could write a
-       one through D.
+     - Write-latch feedback stayed on while GCLK was high, so at cold low supply no hd buffer wrote
+       a one through D.
      - Hold devices open the feedback while GCLK is high.
      - The pattern row, each D driven by ``sky130_fd_sc_hd__buf_1``.
 

@@ -275,9 +275,10 @@ after extraction.
      - 117.630
      - 5167.5
 
-The areas are those that ``signoff run signoff/dice8x8_sky130.toml`` reported at commit c33681d. ``dice8x8`` takes 6.4 % more than eight columns (4855.8 um2), which is the strip
-of drivers. The area stretch row (2500 um2) is not met, because the column alone takes a quarter of
-it, mostly in the eight write latch copies and the two read halves that harden it.
+The areas are those that ``signoff run signoff/dice8x8_sky130.toml`` reported at commit c33681d.
+``dice8x8`` takes 6.4 % more than eight columns (4855.8 um2), which is the strip of drivers. The
+area stretch row (2500 um2) is not met, because the column alone takes a quarter of it, mostly in
+the eight write latch copies and the two read halves that harden it.
 
 Modules
 -------

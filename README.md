@@ -47,7 +47,7 @@ Each figure is `write_margin.margin_v` or `read_margin.read_margin_v` on the ext
 
 ### Run times
 
-The rows at commit c33681d were measured on a machine that ran the pattern deck about 2.65 times slower than the one of the other rows (292 s against 110 s for the same deck at tt), beside other runs on other cores; the bench guide gives that comparison. The `.ci/run` rows at commit 1a5b941 come from one run under `taskset -c 0,1`. The first eight rows come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit 48de88c, the strike_write and strike_read rows on one core at commit 48de88c, and the offset row on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
+The rows at commit c33681d were measured on a machine that ran the pattern deck about 2.65 times slower than the one of the other rows (292 s against 110 s for the same deck at tt), beside other runs on other cores; the bench guide gives that comparison. The `.ci/run` rows at commit 1a5b941 come from one run under `taskset -c 0,1`. The eight rows after the first five come from the strike bench, its fault entries and its study: the sign-off rows from one `taskset -c 0,1 signoff run signoff/dice8x8_sky130.toml` at commit 2abda66, and the study rows from runs on 6 and 4 workers that shared the machine with other runs. The next two rows were measured with `taskset -c 0,1` at commit 48de88c, the strike_write and strike_read rows on one core at commit 48de88c, and the offset row on one core at commit 4a81593. The other rows predate the read half. They were measured with `taskset -c 0,1` on a clean clone at commit 5ec10c0, with the leaf cells of both kits, the sky130 `wlatch` and `dice_col`, the write_margin, read_margin and strike_write benches and the write_latch fault entry, and on the sizer runs that wrote `designs/` (sky130 at commit a4b0863, sg13g2 at commit 4505b74).
 
 | run | minutes |
 |---|---|
