@@ -252,10 +252,9 @@ add all zeros and all ones outside CI.
 Each cycle has the edges of the column benches. Every edge takes 50 ps. PRE_N is low from the start
 of the cycle to 3.2 ns, and the row's RS is high from 3.3 to 4.0 ns. A write cycle opens the write
 latches with GCLK high from the start to 2.8 ns, changes the buffer inputs at the start, and drives
-the bitlines
-with WE high from 3.2 to 4.2 ns. A read cycle has SAE high from 3.8 to 4.75 ns and SP from 4.15 to
-4.65 ns. The first cycle starts from the operating point with PRE_N low, GCLK high and D on the
-first word, so the Q outputs start wherever the operating point leaves the output latches.
+the bitlines with WE high from 3.2 to 4.2 ns. A read cycle has SAE high from 3.8 to 4.75 ns and SP
+from 4.15 to 4.65 ns. The first cycle starts from the operating point with PRE_N low, GCLK high and D
+on the first word, so the Q outputs start wherever the operating point leaves the output latches.
 
 ``pattern.py judge`` reads the supply, the eight selects and the eight outputs from the run's
 ``wrdata`` file. In each cycle only the row of the cycle may be selected, and its RS must rise once;
@@ -348,9 +347,8 @@ The deck of commit 14c92c3, the same as that of 78ad8dd, took 110 s at tt in the
 the README records, so this machine ran about 2.65 times slower. The deck is 20 % slower than
 before, 16 % from the larger array and 4 % from the buffers. Scaled back by the same factor, its
 checkerboard passes take about 106 s at tt, over their budget of 90 s, and the distinct words about
-27 s, within 45 s. Over the whole deck at tt the
-time points rose by 1 % (3781 against 3742) and the Newton iterations by 11 % (16204 against 14635),
-and each iteration costs more on the larger array.
+27 s, within 45 s. Over the whole deck at tt the time points rose by 1 % (3781 against 3742) and the
+Newton iterations by 11 % (16204 against 14635), and each iteration costs more on the larger array.
 
 Three attempts at a cheaper run, each with every case, were not kept. On the checkerboard passes, a
 largest step of 1 or 2 ns removed 2 % of the time points and no time, and a truncation error factor

@@ -58,11 +58,11 @@ def test_a_larger_capacitor_reads_larger(chosen, tmp_path):
 
 
 def test_a_resistor_shows_static_current(chosen, tmp_path):
-    # 1.8 V on 1 Mohm draws 1.8 uA once D is high
+    # The supply in V on 1 Mohm draws that many uA once D is high
     print("measuring a stand-in column whose D is 40 fF and 1 Mohm to VSS")
     found = measured(chosen, tmp_path, "CD D VSS 40f", "RD D VSS 1meg")
     print(found)
-    assert found["data_static_ua"] == pytest.approx(SUPPLY / 1e6 * 1e6, rel=TOLERANCE)
+    assert found["data_static_ua"] == pytest.approx(SUPPLY, rel=TOLERANCE)
 
 
 def test_a_missing_column_voids_the_run(chosen, tmp_path):
